@@ -1,0 +1,71 @@
+# SHIPRO build and benches
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK ?= ihp-sg13g2
+export PDK
+CORNER ?= tt
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+LEAVES := ota bias cds_sample test_drive lvl_shift
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all netlists rtl test typ testmode wake sim signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# Make a private xschem home, since a missing ~/.xschem makes parallel runs exit with no netlist.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/xschem-home/.xschem
+	@echo "netlist $*"
+	@HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; cat build/xschem/$*.log; exit 1; }
+
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_cosim.spice
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build/rtl
+	@echo "compile sequencer"
+	iverilog -g2012 -o $@ $<
+
+# The model line needs the absolute path of the compiled sequencer.
+build/rtl/sequencer_cosim.spice: build/rtl/sequencer.vvp
+	@echo "* sequencer model for d_cosim, written by make" > $@
+	@echo '.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$(CURDIR)/build/rtl/sequencer.vvp"]' >> $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+sim: all
+	signoff sim signoff/shipro.toml $(BENCH) --corner $(CORNER)
+
+typ: all
+	@signoff sim signoff/shipro.toml frame --corner tt | tee build/typ.log
+	@$(PYTHON) -c "import re,sys; t=open('build/typ.log').read(); m=re.search(r'signal_mv=([-0-9.eE+]+)',t); \
+	  v=float(m.group(1)) if m else sys.exit('no signal_mv in the frame run'); \
+	  print(f'CDS differential output {v:.2f} mV against 2It/Cf = 66.00 mV ({100*(v/66-1):+.2f}%)')"
+
+testmode: all
+	@signoff sim signoff/shipro.toml testmode --corner $(CORNER) | tee build/testmode.log
+	@$(PYTHON) -c "import re,sys; t=open('build/testmode.log').read(); m=re.search(r'gain_vv=([-0-9.eE+]+)',t); \
+	  v=float(m.group(1)) if m else sys.exit('no gain_vv in the testmode run'); \
+	  print(f'test-mode gain {v:.4f} V/V per volt of step against 2*Ctest/Cf = 1.0000 V/V ({100*(v-1):+.2f}%) at $(CORNER)')"
+
+wake: all
+	@signoff sim signoff/shipro.toml wake --corner $(CORNER) | tee build/wake.log
+	@$(PYTHON) -c "import re,sys; t=open('build/wake.log').read(); m=re.search(r'wake_us=([-0-9.eE+]+)',t); \
+	  v=float(m.group(1)) if m else sys.exit('no wake_us in the wake run'); \
+	  print(f'wake-up to within 1 mV of the reset level: {v:.2f} us (limit 20 us) at $(CORNER)')"
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

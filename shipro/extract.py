@@ -1,0 +1,302 @@
+"""Channel bench measurements"""
+
+import math
+import re
+import sys
+
+import numpy as np
+
+Q_E = 1.602176634e-19
+K_B = 1.380649e-23
+
+# 12.5 fF MIM unit, 8 in Cf and 4 in Ctest
+UNIT_F = 12.5e-15
+CF_F = 8 * UNIT_F
+CTEST_F = 4 * UNIT_F
+IDEAL_TEST_GAIN = 2 * CTEST_F / CF_F
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+_FAILED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=?\s*failed", re.IGNORECASE)
+
+
+class ExtractError(ValueError):
+    """A bench result that is missing, garbled or inconsistent."""
+
+
+def read_figures(text):
+    """Return the last value printed under each name in an ngspice log."""
+    figures = {}
+    failed = set()
+    for line in text.splitlines():
+        match = _FAILED.match(line)
+        if match:
+            failed.add(match.group(1).lower())
+            continue
+        match = _FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    # A failed meas keeps its old value, so a name that failed anywhere is dropped.
+    for name in failed:
+        figures.pop(name, None)
+    return figures
+
+
+def require(figures, names):
+    values = {}
+    for name in names:
+        if name not in figures:
+            raise ExtractError(f"missing figure {name}")
+        value = figures[name]
+        if not math.isfinite(value):
+            raise ExtractError(f"figure {name} is not finite")
+        values[name] = value
+    return values
+
+
+def cds_output(samples, suffix=""):
+    """Differential CDS output in volts.
+
+    samples holds outra, outsa, outrb, outsb (held levels) and t_sh1, t_sh2 (the falling
+    edges that took them), each name followed by suffix. The earlier edge is the reset
+    level, whatever its label.
+    """
+    names = ["outra", "outsa", "outrb", "outsb", "t_sh1", "t_sh2"]
+    held = require(samples, [name + suffix for name in names])
+    held = {name: held[name + suffix] for name in names}
+    if held["t_sh1"] == held["t_sh2"]:
+        raise ExtractError("both samples were taken at the same instant")
+    side_a = held["outsa"] - held["outra"]
+    side_b = held["outsb"] - held["outrb"]
+    if held["t_sh2"] < held["t_sh1"]:
+        side_a, side_b = -side_a, -side_b
+    return side_a - side_b
+
+
+def cmrr_db(dark, differential, common):
+    """Common-mode rejection from three CDS outputs, the dark one subtracted from both."""
+    wanted = differential - dark
+    unwanted = common - dark
+    if not all(math.isfinite(value) for value in (dark, differential, common)):
+        raise ExtractError("frame outputs are not finite")
+    if wanted == 0 or unwanted == 0:
+        raise ExtractError("a frame gave exactly the dark output, so the ratio is undefined")
+    return 20.0 * math.log10(abs(wanted) / abs(unwanted))
+
+
+def settling_time(time, value, release, end, band=1e-3, final_window=20e-6):
+    """Time from release until value stays within band of its final level.
+
+    The final level is the mean over the last final_window before end. The result is an
+    error when the value is still outside the band inside that window.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 4:
+        raise ExtractError("waveform needs matching time and value arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ExtractError("waveform holds non-finite values")
+    if not time[0] <= release < end - final_window <= time[-1]:
+        raise ExtractError("release and end do not fit the waveform")
+    inside = (time >= release) & (time <= end)
+    window = (time >= end - final_window) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise ExtractError("too few points in the final window")
+    final = np.mean(value[window])
+    outside = inside & (np.abs(value - final) > band)
+    if not np.any(outside):
+        return 0.0
+    last = time[outside][-1]
+    if last >= end - final_window:
+        raise ExtractError("the value had not settled by the end of its window")
+    # next sample after the last excursion
+    after = time[inside & (time > last)]
+    return float(after[0] - release)
+
+
+def test_gain(cds_volts, vth, vtl):
+    """Charge gain per volt of plate step, and its error against 2 Ctest/Cf in percent."""
+    step = vth - vtl
+    if not all(math.isfinite(value) for value in (cds_volts, vth, vtl)):
+        raise ExtractError("test frame figures are not finite")
+    if step <= 0:
+        raise ExtractError(f"plate step {step:.4g} V is not positive (vth below vtl)")
+    gain = cds_volts / step
+    return gain, 100.0 * (gain / IDEAL_TEST_GAIN - 1.0)
+
+
+def cds_noise_variance(freq, density, t_int, flat_cycles=50, points_per_cycle=40):
+    """Variance of a CDS sample pair taken t_int apart, from a one-sided noise density.
+
+    density is in V/sqrt(Hz) on the frequency grid of a .noise run. The CDS transfer is
+    4 sin^2(pi f t_int). Below flat_cycles/t_int it is applied on a fine linear grid; above,
+    its mean of 2 is used, because the log grid cannot follow its ripple there.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 4:
+        raise ExtractError("noise spectrum needs matching frequency and density arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise ExtractError("noise spectrum holds non-finite values")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ExtractError("noise frequencies must rise from above zero")
+    if t_int <= 0:
+        raise ExtractError("integration time must be positive")
+
+    psd = density ** 2
+    log_f = np.log(freq)
+    log_psd = np.log(np.maximum(psd, 1e-300))
+
+    # fine grid across the ripple of the CDS transfer
+    f_split = min(flat_cycles / t_int, freq[-1])
+    f_low = max(freq[0], 0.0)
+    count = int(math.ceil((f_split - f_low) * t_int * points_per_cycle)) + 1
+    fine = np.linspace(f_low, f_split, max(count, 2))
+    fine_psd = np.exp(np.interp(np.log(fine), log_f, log_psd))
+    transfer = 4.0 * np.sin(math.pi * fine * t_int) ** 2
+    low_part = np.trapezoid(fine_psd * transfer, fine)
+
+    # mean transfer above the split
+    upper = freq > f_split
+    grid = np.concatenate(([f_split], freq[upper]))
+    grid_psd = np.exp(np.interp(np.log(grid), log_f, log_psd))
+    high_part = 2.0 * np.trapezoid(grid_psd, grid)
+    return low_part + high_part
+
+
+def band_variance(freq, density):
+    """Variance of a noise density over its whole grid (a sample read once)."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise ExtractError("noise spectrum needs matching frequency and density arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise ExtractError("noise spectrum holds non-finite values")
+    return float(np.trapezoid(density ** 2, freq))
+
+
+def volts_to_electrons(volts, cf=CF_F):
+    """Input-referred charge of a differential CDS output: V Cf / 2 over q."""
+    return volts * cf / (2.0 * Q_E)
+
+
+def noise_electrons(ctia, follower, t_int, temp_c, hold_c=1e-12, followers=4, holds=4, cf=CF_F):
+    """Input-referred noise in electrons rms, with its parts.
+
+    ctia is (freq, density) of the differential CTIA output, sampled through CDS;
+    follower is (freq, density) at one source-follower output with its hold node held,
+    read once for each of the four outputs; the hold capacitors add kT/C each.
+    """
+    kelvin = temp_c + 273.15
+    parts_v2 = {
+        "ctia": cds_noise_variance(ctia[0], ctia[1], t_int),
+        "followers": followers * band_variance(follower[0], follower[1]),
+        "hold_ktc": holds * K_B * kelvin / hold_c,
+    }
+    parts_e = {name: volts_to_electrons(math.sqrt(value), cf) for name, value in parts_v2.items()}
+    total = volts_to_electrons(math.sqrt(sum(parts_v2.values())), cf)
+    return total, parts_e
+
+
+def read_spectrum(path):
+    """Read a two-column wrdata file (frequency, density)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ExtractError(f"cannot read spectrum {path}: {error}") from error
+    if data.shape[1] < 2 or data.shape[0] < 4:
+        raise ExtractError(f"spectrum {path} has too few rows or columns")
+    return data[:, 0], data[:, 1]
+
+
+def _log_figures(path):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ExtractError(f"cannot read {path}: {error}") from error
+    return read_figures(text)
+
+
+def _frame(log_path):
+    volts = cds_output(_log_figures(log_path))
+    print(f"signal_mv = {1e3 * volts:.4f}")
+
+
+def _dark(log_path):
+    volts = cds_output(_log_figures(log_path))
+    print(f"dark_mv = {abs(1e3 * volts):.4f}")
+
+
+def _cmrr(log_path):
+    figures = _log_figures(log_path)
+    outputs = {name: cds_output(figures, "_" + name) for name in ("dark", "diff", "cm")}
+    for name, volts in outputs.items():
+        print(f"{name}_mv = {1e3 * volts:.4f}")
+    print(f"cmrr_db = {cmrr_db(outputs['dark'], outputs['diff'], outputs['cm']):.3f}")
+
+
+def _testmode(log_path):
+    figures = _log_figures(log_path)
+    volts = cds_output(figures)
+    pads = require(figures, ["vth_pad", "vtl_pad"])
+    gain, error = test_gain(volts, pads["vth_pad"], pads["vtl_pad"])
+    print(f"test_out_mv = {1e3 * volts:.4f}")
+    print(f"step_mv = {1e3 * (pads['vth_pad'] - pads['vtl_pad']):.4f}")
+    print(f"gain_vv = {gain:.6f}")
+    print(f"ideal_vv = {IDEAL_TEST_GAIN:.6f}")
+    print(f"gain_err_pct = {error:.4f}")
+    print(f"zero_mv = {1e3 * cds_output(figures, '_zero'):.4f}")
+
+
+def _wake(run_dir, releases):
+    try:
+        data = np.loadtxt(f"{run_dir}/wake.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ExtractError(f"cannot read wake waveform: {error}") from error
+    if data.shape[1] != 4:
+        raise ExtractError("wake waveform needs time, outA, time, outB columns")
+    worst = 0.0
+    for number, (release, end) in enumerate(releases, start=1):
+        for side, column in (("a", 1), ("b", 3)):
+            settle = settling_time(data[:, 0], data[:, column], release, end)
+            print(f"wake{number}_{side}_us = {1e6 * settle:.3f}")
+            worst = max(worst, settle)
+    print(f"wake_us = {1e6 * worst:.3f}")
+
+
+def _noise(run_dir, temp_c, t_int):
+    ctia = read_spectrum(f"{run_dir}/noise_ctia.txt")
+    follower = read_spectrum(f"{run_dir}/noise_follower.txt")
+    total, parts = noise_electrons(ctia, follower, t_int, temp_c)
+    for name, value in parts.items():
+        print(f"noise_{name}_e = {value:.3f}")
+    print(f"noise_e = {total:.3f}")
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit("usage: python -m shipro.extract frame|dark|cmrr|testmode LOG | noise DIR TEMP_C T_INT"
+                         " | wake DIR RELEASE END [RELEASE END ...]")
+    kind = argv[0]
+    if kind == "frame":
+        _frame(argv[1])
+    elif kind == "dark":
+        _dark(argv[1])
+    elif kind == "cmrr":
+        _cmrr(argv[1])
+    elif kind == "testmode":
+        _testmode(argv[1])
+    elif kind == "wake" and len(argv) >= 4 and len(argv) % 2 == 0:
+        times = [float(value) for value in argv[2:]]
+        _wake(argv[1], list(zip(times[::2], times[1::2])))
+    elif kind == "noise" and len(argv) == 4:
+        _noise(argv[1], float(argv[2]), float(argv[3]))
+    else:
+        raise SystemExit(f"unknown measurement {' '.join(argv)}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except ExtractError as error:
+        print(f"extract error: {error}", file=sys.stderr)
+        sys.exit(1)

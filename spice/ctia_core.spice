@@ -1,0 +1,57 @@
+* Dual CTIA core
+
+.subckt ctia_core inA inB outA outB vref rst plA plB vbp vbcp vbcn vdda vssa
+
+* integrators, non-inverting inputs on vref
+xotaA vref inA outA vbp vbcp vbcn vdda vssa ota
+xotaB vref inB outB vbp vbcp vbcn vdda vssa ota
+
+* feedback capacitors, 8 units a side
+* The unit is 2.835 um square, so 1.5 fF/um2 of area plus 40 aF/um of edge gives 12.5 fF.
+xcfA1 inA outA cap_cmim w=2.835u l=2.835u m=1
+xcfA2 inA outA cap_cmim w=2.835u l=2.835u m=1
+xcfA3 inA outA cap_cmim w=2.835u l=2.835u m=1
+xcfA4 inA outA cap_cmim w=2.835u l=2.835u m=1
+xcfA5 inA outA cap_cmim w=2.835u l=2.835u m=1
+xcfA6 inA outA cap_cmim w=2.835u l=2.835u m=1
+xcfA7 inA outA cap_cmim w=2.835u l=2.835u m=1
+xcfA8 inA outA cap_cmim w=2.835u l=2.835u m=1
+xcfB1 inB outB cap_cmim w=2.835u l=2.835u m=1
+xcfB2 inB outB cap_cmim w=2.835u l=2.835u m=1
+xcfB3 inB outB cap_cmim w=2.835u l=2.835u m=1
+xcfB4 inB outB cap_cmim w=2.835u l=2.835u m=1
+xcfB5 inB outB cap_cmim w=2.835u l=2.835u m=1
+xcfB6 inB outB cap_cmim w=2.835u l=2.835u m=1
+xcfB7 inB outB cap_cmim w=2.835u l=2.835u m=1
+xcfB8 inB outB cap_cmim w=2.835u l=2.835u m=1
+
+* test capacitors, 4 units a side, top plate on the drive
+xctA1 plA inA cap_cmim w=2.835u l=2.835u m=1
+xctA2 plA inA cap_cmim w=2.835u l=2.835u m=1
+xctA3 plA inA cap_cmim w=2.835u l=2.835u m=1
+xctA4 plA inA cap_cmim w=2.835u l=2.835u m=1
+xctB1 plB inB cap_cmim w=2.835u l=2.835u m=1
+xctB2 plB inB cap_cmim w=2.835u l=2.835u m=1
+xctB3 plB inB cap_cmim w=2.835u l=2.835u m=1
+xctB4 plB inB cap_cmim w=2.835u l=2.835u m=1
+
+* dummy ring units on a fixed net
+xcd1 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd2 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd3 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd4 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+
+* reset switches across Cf
+* Minimum width keeps the released charge near 1 fC, which CDS removes with the reset level.
+xswA inA rst outA vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+xswB inB rst outB vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+
+* estimated wire loads
+xwiA inA vssa cparasitic c=8f
+xwiB inB vssa cparasitic c=8f
+xwoA outA vssa cparasitic c=6f
+xwoB outB vssa cparasitic c=6f
+xwpA plA vssa cparasitic c=4f
+xwpB plB vssa cparasitic c=4f
+
+.ends ctia_core

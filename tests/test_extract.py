@@ -1,0 +1,187 @@
+"""Extractor known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from shipro import extract
+
+FRAME_LOG = """
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+t_sh1               =  4.000000e-05
+t_sh2               =  1.690000e-03
+outra               =  2.005000e+00
+outsa               =  2.038000e+00
+outrb               =  2.004000e+00
+outsb               =  1.971000e+00
+"""
+
+
+def test_cds_known_answer():
+    figures = extract.read_figures(FRAME_LOG)
+    assert extract.cds_output(figures) == pytest.approx(0.066, abs=1e-9)
+
+
+def test_cds_swapped_sample_order_gives_same_answer():
+    figures = extract.read_figures(FRAME_LOG)
+    swapped = dict(figures)
+    swapped["outra"], swapped["outsa"] = figures["outsa"], figures["outra"]
+    swapped["outrb"], swapped["outsb"] = figures["outsb"], figures["outrb"]
+    swapped["t_sh1"], swapped["t_sh2"] = figures["t_sh2"], figures["t_sh1"]
+    assert extract.cds_output(swapped) == pytest.approx(0.066, abs=1e-9)
+
+
+def test_cds_sign_follows_sides():
+    figures = extract.read_figures(FRAME_LOG)
+    mirrored = dict(figures)
+    mirrored["outra"], mirrored["outrb"] = figures["outrb"], figures["outra"]
+    mirrored["outsa"], mirrored["outsb"] = figures["outsb"], figures["outsa"]
+    assert extract.cds_output(mirrored) == pytest.approx(-0.066, abs=1e-9)
+
+
+def test_cds_missing_sample_fails():
+    figures = extract.read_figures(FRAME_LOG)
+    del figures["outsb"]
+    with pytest.raises(extract.ExtractError):
+        extract.cds_output(figures)
+
+
+def test_failed_measure_is_dropped():
+    figures = extract.read_figures(FRAME_LOG + "outsb failed!\n")
+    assert "outsb" not in figures
+    with pytest.raises(extract.ExtractError):
+        extract.cds_output(figures)
+
+
+def test_garbled_log_fails():
+    garbled = FRAME_LOG.replace("1.971000e+00", "nan").replace("outra  ", "outra_x")
+    with pytest.raises(extract.ExtractError):
+        extract.cds_output(extract.read_figures(garbled))
+
+
+def test_same_instant_fails():
+    figures = extract.read_figures(FRAME_LOG)
+    figures["t_sh2"] = figures["t_sh1"]
+    with pytest.raises(extract.ExtractError):
+        extract.cds_output(figures)
+
+
+def test_gain_known_answer():
+    gain, error = extract.test_gain(0.49, 1.1, 0.6)
+    assert gain == pytest.approx(0.98)
+    assert error == pytest.approx(-2.0)
+    assert extract.IDEAL_TEST_GAIN == pytest.approx(1.0)
+
+
+def test_gain_swapped_levels_fail():
+    with pytest.raises(extract.ExtractError):
+        extract.test_gain(0.49, 0.6, 1.1)
+
+
+def test_gain_not_finite_fails():
+    with pytest.raises(extract.ExtractError):
+        extract.test_gain(float("nan"), 1.1, 0.6)
+
+
+def _single_pole(s0, corner, decades=(-1, 9), per_decade=200):
+    freq = np.logspace(decades[0], decades[1], (decades[1] - decades[0]) * per_decade + 1)
+    return freq, np.sqrt(s0 / (1 + (freq / corner) ** 2))
+
+
+@pytest.mark.parametrize("corner", [100.0, 1e4, 1e6])
+def test_cds_variance_single_pole(corner):
+    s0, t_int = 1e-12, 1.65e-3
+    freq, density = _single_pole(s0, corner)
+    expected = s0 * math.pi * corner * (1 - math.exp(-2 * math.pi * corner * t_int))
+    assert extract.cds_noise_variance(freq, density, t_int) == pytest.approx(expected, rel=0.01)
+
+
+def test_cds_variance_integrator():
+    # a white current on a capacitor: density A/f, CDS variance 2 pi^2 T A^2
+    amplitude, t_int = 1e-6, 1.65e-3
+    freq = np.logspace(-2, 8, 2001)
+    value = extract.cds_noise_variance(freq, amplitude / freq, t_int)
+    assert value == pytest.approx(2 * math.pi ** 2 * t_int * amplitude ** 2, rel=0.01)
+
+
+def test_noise_electrons_conversion():
+    # 1 mV of CDS output at Cf = 100 fF
+    volts = 1e-3
+    assert extract.volts_to_electrons(volts) == pytest.approx(volts * 100e-15 / (2 * extract.Q_E))
+    assert extract.volts_to_electrons(volts) == pytest.approx(312.075, rel=1e-4)
+
+
+def test_noise_electrons_ktc_part():
+    freq = np.logspace(0, 6, 601)
+    quiet = (freq, np.full_like(freq, 1e-15))
+    total, parts = extract.noise_electrons(quiet, quiet, 1.65e-3, 70.0)
+    kt = extract.K_B * 343.15
+    expected = math.sqrt(4 * kt / 1e-12) * 100e-15 / (2 * extract.Q_E)
+    assert parts["hold_ktc"] == pytest.approx(expected, rel=1e-6)
+    assert total >= parts["hold_ktc"]
+
+
+def test_noise_spectrum_garbled_fails():
+    freq = np.logspace(0, 6, 601)
+    density = np.full_like(freq, 1e-9)
+    density[10] = np.nan
+    with pytest.raises(extract.ExtractError):
+        extract.cds_noise_variance(freq, density, 1.65e-3)
+    with pytest.raises(extract.ExtractError):
+        extract.cds_noise_variance(freq[::-1], density, 1.65e-3)
+
+
+def test_missing_spectrum_file_fails(tmp_path):
+    with pytest.raises(extract.ExtractError):
+        extract.read_spectrum(tmp_path / "absent.txt")
+
+
+def test_cmrr_known_answer():
+    assert extract.cmrr_db(0.002, 0.068, 0.00266) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_cmrr_subtracts_dark_from_both():
+    # without the dark subtraction this would read 20*log10(68/2.66), about 28 dB
+    assert extract.cmrr_db(0.002, 0.068, 0.00266) > 30
+
+
+def test_cmrr_sign_of_common_response_does_not_matter():
+    assert extract.cmrr_db(0.002, 0.068, 0.00134) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_cmrr_undefined_fails():
+    with pytest.raises(extract.ExtractError):
+        extract.cmrr_db(0.002, 0.068, 0.002)
+
+
+def _exponential(tau, release=20e-6, end=150e-6, step=0.2):
+    time = np.linspace(0, end, 15001)
+    value = np.where(time < release, 0.0, 1.1 - step * np.exp(-(time - release) / tau))
+    return time, value
+
+
+@pytest.mark.parametrize("tau", [1e-6, 3e-6])
+def test_settling_known_answer(tau):
+    time, value = _exponential(tau)
+    expected = tau * math.log(0.2 / 1e-3)
+    assert extract.settling_time(time, value, 20e-6, 150e-6) == pytest.approx(expected, abs=2e-8)
+
+
+def test_settling_from_above_and_below_agree():
+    time, rising = _exponential(2e-6)
+    falling = 2.2 - rising
+    assert extract.settling_time(time, rising, 20e-6, 150e-6) == pytest.approx(
+        extract.settling_time(time, falling, 20e-6, 150e-6))
+
+
+def test_settling_not_settled_fails():
+    time, value = _exponential(40e-6)
+    with pytest.raises(extract.ExtractError):
+        extract.settling_time(time, value, 20e-6, 150e-6)
+
+
+def test_settling_window_outside_waveform_fails():
+    time, value = _exponential(1e-6)
+    with pytest.raises(extract.ExtractError):
+        extract.settling_time(time, value, 20e-6, 400e-6)
