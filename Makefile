@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK
 CORNER ?= tt
 PYTHON ?= python3
@@ -10,6 +10,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := ota bias cds_sample test_drive lvl_shift
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
+
+.DELETE_ON_ERROR:
 
 .PHONY: all netlists rtl test typ testmode wake sim signoff clean
 
@@ -24,6 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 	@HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; cat build/xschem/$*.log; exit 1; }
+	@! grep 'IS MISSING' $@ || { echo "xschem found no symbol for the devices above in $*"; exit 1; }
 
 rtl: build/rtl/sequencer.vvp build/rtl/sequencer_cosim.spice
 
@@ -32,10 +35,18 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@echo "compile sequencer"
 	iverilog -g2012 -o $@ $<
 
-# The model line needs the absolute path of the compiled sequencer.
+# ngspice lower-cases the d_cosim path, so a tree whose path has capitals gets a lower-case copy.
+VVP := $(CURDIR)/build/rtl/sequencer.vvp
+VVP_LOWER := $(shell echo '$(VVP)' | tr A-Z a-z)
+ifneq ($(VVP),$(VVP_LOWER))
+VVP_RUN := /tmp/shipro-rtl-$(shell echo '$(CURDIR)' | cksum | cut -d' ' -f1)/sequencer.vvp
+else
+VVP_RUN := $(VVP)
+endif
+
 build/rtl/sequencer_cosim.spice: build/rtl/sequencer.vvp
-	@echo "* sequencer model for d_cosim, written by make" > $@
-	@echo '.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$(CURDIR)/build/rtl/sequencer.vvp"]' >> $@
+	@if [ "$(VVP_RUN)" != "$(VVP)" ]; then mkdir -p $(dir $(VVP_RUN)) && cp $< $(VVP_RUN); fi
+	@printf '* Sequencer model for d_cosim, written by the build\n.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["%s"]\n' "$(VVP_RUN)" > $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -2,8 +2,10 @@ SHIPRO common-mode bench, dark, differential and common-mode frames
 
 .include benches/harness.spice
 * sequencer
-vrstn rstn_a 0 pwl(0 0 2u 0 2.01u {vddl})
-vframe frame_a 0 pwl(0 0 5u 0 5.01u {vddl} 25u {vddl} 25.01u 0
+* Release reset after the first clock edge at 5 us: d_cosim holds its outputs at zero until
+* Icarus has seen an event, and an earlier release left the sequencer idle for good.
+vrstn rstn_a 0 pwl(0 0 7u 0 7.01u {vddl})
+vframe frame_a 0 pwl(0 0 20u 0 20.01u {vddl} 40u {vddl} 40.01u 0
 + 1.9m 0 1.90001m {vddl} 1.92m {vddl} 1.92001m 0
 + 3.8m 0 3.80001m {vddl} 3.82m {vddl} 3.82001m 0)
 vtest test_a 0 0
@@ -18,25 +20,29 @@ icmB 0 inB pwl(0 0 3.75m 0 3.7501m 2p)
 
 .control
 set num_threads=1
+* sh2 also falls as each frame wakes, so its signal sample is every second fall.
 save v(outra) v(outsa) v(outrb) v(outsb) v(sh1_l) v(sh2_l) v(valid_l)
-tran 0.5u 5.65m 0 2u
+tran 0.5u 5.65m 0 0.5u
 meas tran t_sh1_dark when v(sh1_l)=0.5 fall=1
-meas tran t_sh2_dark when v(sh2_l)=0.5 fall=1
-meas tran outra_dark find v(outra) when v(valid_l)=0.5 rise=1
-meas tran outsa_dark find v(outsa) when v(valid_l)=0.5 rise=1
-meas tran outrb_dark find v(outrb) when v(valid_l)=0.5 rise=1
-meas tran outsb_dark find v(outsb) when v(valid_l)=0.5 rise=1
+meas tran t_sh2_dark when v(sh2_l)=0.5 fall=2
+meas tran t_valid_dark when v(valid_l)=0.5 rise=1
+meas tran held_ra_dark find v(outra) at=$&t_valid_dark
+meas tran held_sa_dark find v(outsa) at=$&t_valid_dark
+meas tran held_rb_dark find v(outrb) at=$&t_valid_dark
+meas tran held_sb_dark find v(outsb) at=$&t_valid_dark
 meas tran t_sh1_diff when v(sh1_l)=0.5 fall=2
-meas tran t_sh2_diff when v(sh2_l)=0.5 fall=2
-meas tran outra_diff find v(outra) when v(valid_l)=0.5 rise=2
-meas tran outsa_diff find v(outsa) when v(valid_l)=0.5 rise=2
-meas tran outrb_diff find v(outrb) when v(valid_l)=0.5 rise=2
-meas tran outsb_diff find v(outsb) when v(valid_l)=0.5 rise=2
+meas tran t_sh2_diff when v(sh2_l)=0.5 fall=4
+meas tran t_valid_diff when v(valid_l)=0.5 rise=2
+meas tran held_ra_diff find v(outra) at=$&t_valid_diff
+meas tran held_sa_diff find v(outsa) at=$&t_valid_diff
+meas tran held_rb_diff find v(outrb) at=$&t_valid_diff
+meas tran held_sb_diff find v(outsb) at=$&t_valid_diff
 meas tran t_sh1_cm when v(sh1_l)=0.5 fall=3
-meas tran t_sh2_cm when v(sh2_l)=0.5 fall=3
-meas tran outra_cm find v(outra) when v(valid_l)=0.5 rise=3
-meas tran outsa_cm find v(outsa) when v(valid_l)=0.5 rise=3
-meas tran outrb_cm find v(outrb) when v(valid_l)=0.5 rise=3
-meas tran outsb_cm find v(outsb) when v(valid_l)=0.5 rise=3
+meas tran t_sh2_cm when v(sh2_l)=0.5 fall=6
+meas tran t_valid_cm when v(valid_l)=0.5 rise=3
+meas tran held_ra_cm find v(outra) at=$&t_valid_cm
+meas tran held_sa_cm find v(outsa) at=$&t_valid_cm
+meas tran held_rb_cm find v(outrb) at=$&t_valid_cm
+meas tran held_sb_cm find v(outsb) at=$&t_valid_cm
 .endc
 .end

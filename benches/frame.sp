@@ -2,8 +2,10 @@ SHIPRO frame bench, 2 pA differential for 1.65 ms
 
 .include benches/harness.spice
 * sequencer
-vrstn rstn_a 0 pwl(0 0 2u 0 2.01u {vddl})
-vframe frame_a 0 pwl(0 0 5u 0 5.01u {vddl} 25u {vddl} 25.01u 0)
+* Release reset after the first clock edge at 5 us: d_cosim holds its outputs at zero until
+* Icarus has seen an event, and an earlier release left the sequencer idle for good.
+vrstn rstn_a 0 pwl(0 0 7u 0 7.01u {vddl})
+vframe frame_a 0 pwl(0 0 20u 0 20.01u {vddl} 40u {vddl} 40.01u 0)
 vtest test_a 0 0
 xseq frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l busy_l valid_l vddl 0 sequencer_drive
 .include spice/sequencer_drive.spice
@@ -14,13 +16,15 @@ idet inA inB 2p
 
 .control
 set num_threads=1
+* sh2 also falls as each frame wakes, so its signal sample is every second fall.
 save v(outra) v(outsa) v(outrb) v(outsb) v(sh1_l) v(sh2_l) v(valid_l)
-tran 0.5u 1.8m 0 2u
+tran 0.5u 1.8m 0 0.5u
 meas tran t_sh1 when v(sh1_l)=0.5 fall=1
-meas tran t_sh2 when v(sh2_l)=0.5 fall=1
-meas tran outra find v(outra) when v(valid_l)=0.5 rise=1
-meas tran outsa find v(outsa) when v(valid_l)=0.5 rise=1
-meas tran outrb find v(outrb) when v(valid_l)=0.5 rise=1
-meas tran outsb find v(outsb) when v(valid_l)=0.5 rise=1
+meas tran t_sh2 when v(sh2_l)=0.5 fall=2
+meas tran t_valid when v(valid_l)=0.5 rise=1
+meas tran held_ra find v(outra) at=$&t_valid
+meas tran held_sa find v(outsa) at=$&t_valid
+meas tran held_rb find v(outrb) at=$&t_valid
+meas tran held_sb find v(outsb) at=$&t_valid
 .endc
 .end

@@ -2,7 +2,9 @@ SHIPRO power bench, power-down then one frame
 
 .include benches/harness.spice
 * sequencer
-vrstn rstn_a 0 pwl(0 0 2u 0 2.01u {vddl})
+* Release reset after the first clock edge at 5 us: d_cosim holds its outputs at zero until
+* Icarus has seen an event, and an earlier release left the sequencer idle for good.
+vrstn rstn_a 0 pwl(0 0 7u 0 7.01u {vddl})
 vframe frame_a 0 pwl(0 0 250u 0 250.01u {vddl} 270u {vddl} 270.01u 0)
 vtest test_a 0 0
 xseq frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l busy_l valid_l vddl 0 sequencer_drive
@@ -12,7 +14,7 @@ xseq frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l busy_l valid_l vddl 0 se
 .control
 set num_threads=1
 save i(vdda) i(vddl) i(vibias) v(vdda) v(vddl)
-tran 0.5u 1.6m 0 2u
+tran 0.5u 1.6m 0 0.5u
 * Count VDDA, VDDL and whatever still flows into ibias.
 let isum = -i(vdda) - i(vddl) + i(vibias)
 let psum = -i(vdda)*v(vdda) - i(vddl)*v(vddl) + i(vibias)*v(vdda)

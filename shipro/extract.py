@@ -56,17 +56,17 @@ def require(figures, names):
 def cds_output(samples, suffix=""):
     """Differential CDS output in volts.
 
-    samples holds outra, outsa, outrb, outsb (held levels) and t_sh1, t_sh2 (the falling
-    edges that took them), each name followed by suffix. The earlier edge is the reset
-    level, whatever its label.
+    samples holds held_ra, held_sa, held_rb, held_sb (the four outputs read during
+    read-out) and t_sh1, t_sh2 (the falling edges that took them), each name followed by
+    suffix. The earlier edge is the reset level, whatever its label.
     """
-    names = ["outra", "outsa", "outrb", "outsb", "t_sh1", "t_sh2"]
+    names = ["held_ra", "held_sa", "held_rb", "held_sb", "t_sh1", "t_sh2"]
     held = require(samples, [name + suffix for name in names])
     held = {name: held[name + suffix] for name in names}
     if held["t_sh1"] == held["t_sh2"]:
         raise ExtractError("both samples were taken at the same instant")
-    side_a = held["outsa"] - held["outra"]
-    side_b = held["outsb"] - held["outrb"]
+    side_a = held["held_sa"] - held["held_ra"]
+    side_b = held["held_sb"] - held["held_rb"]
     if held["t_sh2"] < held["t_sh1"]:
         side_a, side_b = -side_a, -side_b
     return side_a - side_b
@@ -208,6 +208,13 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
+def smallest_margin(figures, modes=("reset", "sample", "hold")):
+    """Smallest phase margin over the loop states, each of which must be present."""
+    margins = require(figures, [f"pm_{mode}" for mode in modes])
+    worst = min(margins, key=margins.get)
+    return margins[worst], worst.removeprefix("pm_")
+
+
 def _log_figures(path):
     try:
         text = open(path).read()
@@ -232,6 +239,12 @@ def _cmrr(log_path):
     for name, volts in outputs.items():
         print(f"{name}_mv = {1e3 * volts:.4f}")
     print(f"cmrr_db = {cmrr_db(outputs['dark'], outputs['diff'], outputs['cm']):.3f}")
+
+
+def _stability(log_path):
+    margin, mode = smallest_margin(_log_figures(log_path))
+    print(f"pm_deg = {margin:.3f}")
+    print(f"worst state: {mode}")
 
 
 def _testmode(log_path):
@@ -274,7 +287,7 @@ def _noise(run_dir, temp_c, t_int):
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python -m shipro.extract frame|dark|cmrr|testmode LOG | noise DIR TEMP_C T_INT"
+        raise SystemExit("usage: python -m shipro.extract frame|dark|cmrr|testmode|stability LOG | noise DIR TEMP_C T_INT"
                          " | wake DIR RELEASE END [RELEASE END ...]")
     kind = argv[0]
     if kind == "frame":
@@ -285,6 +298,8 @@ def main(argv):
         _cmrr(argv[1])
     elif kind == "testmode":
         _testmode(argv[1])
+    elif kind == "stability":
+        _stability(argv[1])
     elif kind == "wake" and len(argv) >= 4 and len(argv) % 2 == 0:
         times = [float(value) for value in argv[2:]]
         _wake(argv[1], list(zip(times[::2], times[1::2])))

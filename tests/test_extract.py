@@ -11,10 +11,10 @@ FRAME_LOG = """
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 t_sh1               =  4.000000e-05
 t_sh2               =  1.690000e-03
-outra               =  2.005000e+00
-outsa               =  2.038000e+00
-outrb               =  2.004000e+00
-outsb               =  1.971000e+00
+held_ra               =  2.005000e+00
+held_sa               =  2.038000e+00
+held_rb               =  2.004000e+00
+held_sb               =  1.971000e+00
 """
 
 
@@ -26,8 +26,8 @@ def test_cds_known_answer():
 def test_cds_swapped_sample_order_gives_same_answer():
     figures = extract.read_figures(FRAME_LOG)
     swapped = dict(figures)
-    swapped["outra"], swapped["outsa"] = figures["outsa"], figures["outra"]
-    swapped["outrb"], swapped["outsb"] = figures["outsb"], figures["outrb"]
+    swapped["held_ra"], swapped["held_sa"] = figures["held_sa"], figures["held_ra"]
+    swapped["held_rb"], swapped["held_sb"] = figures["held_sb"], figures["held_rb"]
     swapped["t_sh1"], swapped["t_sh2"] = figures["t_sh2"], figures["t_sh1"]
     assert extract.cds_output(swapped) == pytest.approx(0.066, abs=1e-9)
 
@@ -35,27 +35,27 @@ def test_cds_swapped_sample_order_gives_same_answer():
 def test_cds_sign_follows_sides():
     figures = extract.read_figures(FRAME_LOG)
     mirrored = dict(figures)
-    mirrored["outra"], mirrored["outrb"] = figures["outrb"], figures["outra"]
-    mirrored["outsa"], mirrored["outsb"] = figures["outsb"], figures["outsa"]
+    mirrored["held_ra"], mirrored["held_rb"] = figures["held_rb"], figures["held_ra"]
+    mirrored["held_sa"], mirrored["held_sb"] = figures["held_sb"], figures["held_sa"]
     assert extract.cds_output(mirrored) == pytest.approx(-0.066, abs=1e-9)
 
 
 def test_cds_missing_sample_fails():
     figures = extract.read_figures(FRAME_LOG)
-    del figures["outsb"]
+    del figures["held_sb"]
     with pytest.raises(extract.ExtractError):
         extract.cds_output(figures)
 
 
 def test_failed_measure_is_dropped():
-    figures = extract.read_figures(FRAME_LOG + "outsb failed!\n")
-    assert "outsb" not in figures
+    figures = extract.read_figures(FRAME_LOG + "held_sb failed!\n")
+    assert "held_sb" not in figures
     with pytest.raises(extract.ExtractError):
         extract.cds_output(figures)
 
 
 def test_garbled_log_fails():
-    garbled = FRAME_LOG.replace("1.971000e+00", "nan").replace("outra  ", "outra_x")
+    garbled = FRAME_LOG.replace("1.971000e+00", "nan").replace("held_ra  ", "outra_x")
     with pytest.raises(extract.ExtractError):
         extract.cds_output(extract.read_figures(garbled))
 
@@ -185,3 +185,15 @@ def test_settling_window_outside_waveform_fails():
     time, value = _exponential(1e-6)
     with pytest.raises(extract.ExtractError):
         extract.settling_time(time, value, 20e-6, 400e-6)
+
+
+@pytest.mark.parametrize("order", [(61.0, 75.0, 88.0), (88.0, 75.0, 61.0), (75.0, 88.0, 61.0)])
+def test_smallest_margin_in_any_order(order):
+    figures = dict(zip(["pm_reset", "pm_sample", "pm_hold"], order))
+    margin, _ = extract.smallest_margin(figures)
+    assert margin == 61.0
+
+
+def test_smallest_margin_missing_state_fails():
+    with pytest.raises(extract.ExtractError):
+        extract.smallest_margin({"pm_reset": 70.0, "pm_sample": 65.0})

@@ -1,0 +1,163 @@
+bias block wake and power-down bench
+.include ../../../runs/kit/tt.spice
+.include ../../../runs/bias/netlist/bias.spice
+
+* load the bias lines as the channel does, and feed the reference
+.subckt bias_loads ibias vbp vbcp vbcn vbsf vref vth vtl tst tstb bench_supply load_supply
+Iref ref_gate 0 1u
+XMref ref_gate ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMout ibias ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+
+* hang two OTA tails on vbp
+Vtail tail_drain 0 1.8
+Vunit_p tail_drain unit_p 0
+XMtail1 unit_p vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMtail2 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMtail3 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMtail4 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMtail5 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMtail6 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMtail7 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMtail8 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+
+* hang four follower loads on vbsf
+Vfollow follow_drain 0 2.0
+Vunit_s follow_drain unit_s 0
+XMfollow1 unit_s vbsf load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMfollow2 follow_drain vbsf load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMfollow3 follow_drain vbsf load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMfollow4 follow_drain vbsf load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+
+* hang input pair and cascode gates on vref and vbcp
+Vchannel channel 0 2.2
+XMpair1 channel vref channel load_supply sg13_hv_pmos w=20u l=2u ng=1 m=1
+XMpair2 channel vref channel load_supply sg13_hv_pmos w=20u l=2u ng=1 m=1
+XMcasp1 channel vbcp channel load_supply sg13_hv_pmos w=20u l=2u ng=1 m=1
+XMcasp2 channel vbcp channel load_supply sg13_hv_pmos w=20u l=2u ng=1 m=1
+
+* bias four NMOS cascodes from vbcn at 2 uA each
+Vcasn casn_drain 0 1.5
+Isink load_supply sink_gate 2u
+XMsink sink_gate sink_gate 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+XMcasn1 casn_drain vbcn casn1 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+XMcasn2 casn_drain vbcn casn2 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+XMcasn3 casn_drain vbcn casn3 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+XMcasn4 casn_drain vbcn casn4 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+XMsink1 casn1 sink_gate 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+XMsink2 casn2 sink_gate 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+XMsink3 casn3 sink_gate 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+XMsink4 casn4 sink_gate 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+
+* switch two 60 fF test plates between vth and vtl
+Vinput input 0 1.1
+XCplate_a plate_a input cap_cmim w=6.3u l=6.3u m=1
+XCplate_b plate_b input cap_cmim w=6.3u l=6.3u m=1
+XNah plate_a tstb vth 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XPah plate_a tst vth load_supply sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+XNal plate_a tst vtl 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XPal plate_a tstb vtl load_supply sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+XNbh plate_b tst vth 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XPbh plate_b tstb vth load_supply sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+XNbl plate_b tstb vtl 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XPbl plate_b tst vtl load_supply sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+.ends
+
+* set supplies and controls
+Vbench bench_supply 0 {vdd}
+Vload load_supply 0 {vdd}
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Vtst tst 0 pwl(0 0 220u 0 220.01u {vdd})
+Vtstb tstb 0 pwl(0 {vdd} 220u {vdd} 220.01u 0)
+
+* wake copy a at 220 us after 210 us of power-down
+Vdda adda 0 {vdd}
+Vpda apd 0 pwl(0 0 10u 0 10.01u {vdd} 220u {vdd} 220.01u 0)
+Vina aref aibias 0
+Xa aibias apd avbp avbcp avbcn avbsf avref avth avtl adda 0 bias
+Xla aref avbp avbcp avbcn avbsf avref avth avtl low high bench_supply load_supply bias_loads
+
+* wake copy b at 10 us from the power-down operating point, held nodes at 0 V
+Vddb bdda 0 {vdd}
+Vpdb bpd 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
+Vinb bref bibias 0
+Xb bibias bpd bvbp bvbcp bvbcn bvbsf bvref bvth bvtl bdda 0 bias
+Xlb bref bvbp bvbcp bvbcn bvbsf bvref bvth bvtl tst tstb bench_supply load_supply bias_loads
+
+* wake copy c at 10 us with held nodes at the rail their junctions leak to
+Vddc cdda 0 {vdd}
+Vinc cref cibias 0
+Xc cibias bpd cvbp cvbcp cvbcn cvbsf cvref cvth cvtl cdda 0 bias
+Xlc cref cvbp cvbcp cvbcn cvbsf cvref cvth cvtl low high bench_supply load_supply bias_loads
+.ic v(cvref)=0 v(cvbcp)=0 v(cvth)=0 v(cvtl)=0 v(cvbcn)=0 v(xc.hold_p)={vdd} v(xc.hold_s)={vdd}
+
+* Add a 1 TOhm shunt on every node so that the operating point with floating held nodes converges.
+* Without it ngspice falls back to a transient operating point and drops the .ic of copy c.
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+save v(avref) v(avbcp) v(avbcn) v(avth) v(avtl) v(avbp) v(avbsf)
+save v(bvref) v(bvbcp) v(bvbcn) v(bvth) v(bvtl) v(bvbp) v(bvbsf)
+save v(cvref) v(cvbcp) v(cvbcn) v(cvth) v(cvtl) v(cvbp) v(cvbsf)
+save i(vdda) i(vina) i(v.xla.vunit_p) i(v.xla.vunit_s) v(xla.casn1)
+echo running the power-down and wake transient
+tran 20n 280u 0 50n
+
+* measure settled levels of copy a
+echo settled levels after the short power-down
+meas tran vref avg v(avref) from=270u to=280u
+meas tran vbcp avg v(avbcp) from=270u to=280u
+meas tran vbcn avg v(avbcn) from=270u to=280u
+meas tran vth avg v(avth) from=270u to=280u
+meas tran vtl avg v(avtl) from=270u to=280u
+meas tran vbp avg v(avbp) from=270u to=280u
+meas tran vcasn_source avg v(xla.casn1) from=270u to=280u
+meas tran unit_p avg i(v.xla.vunit_p) from=270u to=280u
+meas tran unit_s avg i(v.xla.vunit_s) from=270u to=280u
+let vref_minus_vbcp = vref - vbcp
+let step = vth - vtl
+let unit_vbp_ua = abs(unit_p)*1e6
+let unit_vbsf_ua = abs(unit_s)*1e6
+print vref vbcp vref_minus_vbcp vbcn vcasn_source vth vtl step vbp unit_vbp_ua unit_vbsf_ua
+
+* measure block current, active and in power-down
+meas tran active_dda avg i(vdda) from=2u to=10u
+meas tran active_in avg i(vina) from=2u to=10u
+meas tran pd_dda avg i(vdda) from=212u to=220u
+meas tran pd_in avg i(vina) from=212u to=220u
+let iblock_ua = (active_in - active_dda)*1e6
+let pd_na = (pd_in - pd_dda)*1e9
+print iblock_ua pd_na
+
+* find the last exit from a 1 mV band around each settled level
+echo finding the wake time of each copy
+let late_a = (time ge 270u)*(time le 280u)
+let late_bc = (time ge 200u)*(time le 210u)
+let awake_a = time gt 220.01u
+let awake_bc = (time gt 10.01u)*(time lt 220u)
+let wake_short_us = 0
+let wake_leak_us = 0
+foreach line vref vbcp vbcn vth vtl vbp vbsf
+  let final = mean(v(a$line)*late_a)/mean(late_a)
+  let outside = (abs(v(a$line) - final) gt 1e-3)*awake_a
+  let wake_short_us = max(wake_short_us, (maximum(time*outside) - 220u)*1e6)
+  foreach copy b c
+    let final = mean(v($copy$line)*late_bc)/mean(late_bc)
+    let outside = (abs(v($copy$line) - final) gt 1e-3)*awake_bc
+    let wake_leak_us = max(wake_leak_us, (maximum(time*outside) - 10u)*1e6)
+  end
+end
+let wake_us = max(wake_short_us, wake_leak_us)
+print wake_short_us wake_leak_us wake_us
+
+* step the test plates of copy b and check vth and vtl 10 us later
+meas tran vth_settled avg v(bvth) from=200u to=210u
+meas tran vtl_settled avg v(bvtl) from=200u to=210u
+meas tran vth_low min v(bvth) from=220u to=230u
+meas tran vth_late find v(bvth) at=230u
+meas tran vtl_late find v(bvtl) at=230u
+let step_kick_mv = (vth_settled - vth_low)*1e3
+let step_error_mv = max(abs(vth_late - vth_settled), abs(vtl_late - vtl_settled))*1e3
+print step_kick_mv step_error_mv
+.endc
+.end

@@ -1,0 +1,115 @@
+cds_sample block bench: follower gain, input range, pedestal, settling and supply current
+* Paths are relative to this deck: the scratch kit header (tt here) and the netlist made by xschem.
+.include ../../../runs/kit/tt.spice
+.include ../../../runs/cds/net/cds_sample.spice
+
+.options reltol=1e-4 method=gear
+
+* supplies
+vdda vdda 0 {vdd}
+vbias vbias 0 {vdd}
+
+* follower bias from a unit diode on its own supply
+ibias vbsf 0 1u
+xdiode vbsf vbsf vbias vbias sg13_hv_pmos w=4u l=4u ng=1 m=1
+
+* Power-down pulls vbsf to VDDA from 40 us, as the bias block does.
+spd vbias vbsf pdctl 0 pdswitch
+vpdctl pdctl 0 dc 0 pwl(0 0 40u 0 40.01u 1)
+.model pdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12
+
+* input source behind 50 kOhm (rhigh, 1 um x 35.2 um)
+vsrc src 0 dc 0.8 pwl(0 0.8 9u 0.8 9.01u 1.1 19u 1.1 19.01u 1.4 29u 1.4 29.01u 1.1)
+xrsrc src in 0 rhigh w=1u l=35.2u m=1 b=0
+
+* track while sh is high, hold from 8 us to 10.5 us of each period
+vsh sh 0 dc {vdd} pulse({vdd} 0 8u 10n 10n 2.49u 10u)
+vshb shb 0 dc 0 pulse(0 {vdd} 8u 10n 10n 2.49u 10u)
+
+xdut in out sh shb vbsf vdda 0 cds_sample
+cload out 0 5p
+
+.control
+set num_threads=1
+save v(in) v(out) v(xdut.hold) v(vbsf) i(vdda)
+
+* sweep the tracked input for the follower gain
+echo "cds_sample_dc: dc sweep of the hold node"
+dc vsrc 0 2.5 5m
+let hold = v(xdut.hold)
+let slope = deriv(v(out)) / deriv(hold)
+meas dc gain find slope when v(xdut.hold)=1.1
+let npoints = length(hold)
+let mid = 0
+let k = 0
+while k < npoints
+  if hold[k] < 1.1
+    let mid = k
+  end
+  let k = k + 1
+end
+let low = mid
+let k = mid
+while k >= 0
+  if slope[k] >= 0.999
+    let low = k
+  else
+    break
+  end
+  let k = k - 1
+end
+let high = mid
+let k = mid
+while k < npoints - 2
+  if slope[k] >= 0.999
+    let high = k
+  else
+    break
+  end
+  let k = k + 1
+end
+let range_low_v = hold[low]
+let range_high_v = hold[high]
+echo "range_low_v = $&range_low_v"
+echo "range_high_v = $&range_high_v"
+
+* sample 0.8, 1.1, 1.4 and 1.1 V, then power down
+echo "cds_sample_dc: transient of four samples and power-down"
+tran 5n 100u
+meas tran hold_08_before find v(xdut.hold) at=7.9u
+meas tran hold_08_after find v(xdut.hold) at=8.5u
+meas tran hold_11_before find v(xdut.hold) at=17.9u
+meas tran hold_11_after find v(xdut.hold) at=18.5u
+meas tran hold_14_before find v(xdut.hold) at=27.9u
+meas tran hold_14_after find v(xdut.hold) at=28.5u
+let pedestal_08_mv = 1000 * (hold_08_after - hold_08_before)
+let pedestal_11_mv = 1000 * (hold_11_after - hold_11_before)
+let pedestal_14_mv = 1000 * (hold_14_after - hold_14_before)
+echo "pedestal_08_mv = $&pedestal_08_mv"
+echo "pedestal_11_mv = $&pedestal_11_mv"
+echo "pedestal_14_mv = $&pedestal_14_mv"
+
+* settling of out after the 0.3 V steps at 10.5 us (up) and 30.5 us (down)
+* Time is counted from the sh edge, so it includes the source and switch RC.
+meas tran out_up_final find v(out) at=17.9u
+meas tran out_down_final find v(out) at=37.9u
+let up_band = out_up_final - 1m
+let down_band = out_down_final + 1m
+meas tran t_up when v(out)=up_band cross=last from=10.5u to=17.9u
+meas tran t_down when v(out)=down_band cross=last from=30.5u to=37.9u
+let settle_up_us = 1e6 * (t_up - 10.51u)
+let settle_down_us = 1e6 * (t_down - 30.51u)
+echo "settle_up_us = $&settle_up_us"
+echo "settle_down_us = $&settle_down_us"
+
+* supply current while tracking
+meas tran supply_avg avg i(vdda) from=37u to=37.9u
+let supply_ua = -1e6 * supply_avg
+echo "supply_ua = $&supply_ua"
+
+* Power-down current is taken 50 us after the edge, once out has slid down.
+meas tran pd_supply_avg avg i(vdda) from=90u to=100u
+let pd_supply_na = abs(1e9 * pd_supply_avg)
+echo "pd_supply_na = $&pd_supply_na"
+.endc
+.end

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reviewers who saw only the
+requirements and the plan. Each finding below keeps its failing case, its severity, the fix
+that is now in the design, and the test or run that covers it. A second reading of the plan
+added R14 to R16. Where the covering run is not built yet, the row says so, and the item
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With 2 um by 2 um followers the four follower offsets give about 4.5 mV sigma on
+       the CDS output, 1.5% of a 0.3 V test output, so the one-frame test gain fails.
+     - serious
+     - Each follower is sized near 165 um\ :sup:`2` for at most 0.35 mV sigma, the test
+       output is 0.5 V, and a line for the offsets is in the gain budget. A zero reading
+       inside the test frame is kept as the fallback.
+     - ``testmode`` bench, which also prints ``zero_mv`` from a frame with no step. The
+       mismatch samples of the ``test_gain`` row run in ``signoff run``.
+   * - R2
+     - One 12.5 fF test unit matches to about 0.35%, so the capacitor term alone reaches
+       0.79% at 3 sigma.
+     - serious
+     - Ctest is 4 units and Cf 8 units a side, so 2 Ctest/Cf is 1.0 V/V and the plates
+       step 0.5 V between vth and vtl.
+     - ``testmode`` bench with mismatch samples at every corner.
+   * - R3
+     - With a cascoded follower load the hold node may only reach about 1.6 V at ss_0C
+       and 3.0 V.
+     - minor
+     - vref is about 1.1 V, and the follower input range is checked at ss_0C.
+     - ``benches/blocks/cds_sample_dc.sp`` at ss_0C, and ``testmode`` at ss_0C.
+   * - R4
+     - A MIM unit sized by area alone is 4% small, because cap_cmim has a 40 aF/um edge
+       term.
+     - minor
+     - The unit is 2.835 um square, edge included (12.5 fF).
+     - ``spice/ctia_core.spice`` and the ``frame`` bench at tt.
+   * - R5
+     - A power-down figure that leaves out the reference hides 1 uA, and an opened input
+       fed by an ideal source runs towards 100 V.
+     - serious
+     - The bias block opens its input in power-down, the bench reference is a PMOS
+       mirror on its own supply equal to VDDA, and the figure adds I(VDDA), I(VDDL) and
+       the current into ibias.
+     - ``power`` bench at ff_70C, ``wake`` bench at every corner.
+   * - R6
+     - A test pulse shorter than a clock period, or one that arrives during a frame, is
+       lost by a plain synchroniser.
+     - serious
+     - The test edge sets a flag clocked by the pin itself. The flag is synchronised and
+       starts a test frame when the sequencer is idle or right after the running frame.
+     - Logic bench with short pulses at random phases (not built yet, listed).
+   * - R7
+     - The test-frame window was not defined to the edge.
+     - minor
+     - tst rises one period after sh1 falls and sh2 falls 30 us after the step, so dark
+       current adds 40 us of integration.
+     - ``benches/blocks/sequencer_drive.sp`` (edge times) and the ``testmode`` bench.
+   * - R8
+     - The level shifter fights hardest at ss, 0 C, VDDA 3.6 V and VDDL 1.08 V, which no
+       corner combines.
+     - minor
+     - The pull-down is sized for twice the strength needed there.
+     - ``benches/blocks/lvl_shift_cross.sp``, run outside CI and recorded in
+       ``doc/crossings.md``.
+   * - R9
+     - The 3 sigma statistic was thought to judge the mean only.
+     - checked, no fault
+     - signoff judges mean minus and plus 3 sigma against both bounds. No change.
+     - ``test_gain`` row.
+   * - R10
+     - A drawn core listed in a configuration of kind models is simulated from its
+       extraction but never checked for DRC or LVS.
+     - serious
+     - The core gets its own configuration of kind analog, ``signoff/ctia_core.toml``.
+     - Not built yet: the core is still a schematic, and the layout and its
+       configuration are listed in ``signoff/pending``.
+   * - R11
+     - The dark current over the 40 us test window and the plate-to-input stray were
+       missing from the test-gain budget, which then passed 2%.
+     - serious
+     - Both are in the budget, the follower gain is raised to 0.999, the dummy ring is
+       tied to a fixed net, and the plate routes are to be shielded.
+     - ``testmode`` bench on the extracted core with mismatch (extraction not built yet).
+   * - R12
+     - The detector sits between the inputs, so its capacitance counts twice in the
+       differential noise gain (about 450 fF, not 360 fF), and the dual readout gains
+       about 1.3 dB over one CTIA on the OTA term, not 3 dB.
+     - minor
+     - The noise budget uses 450 fF, and the model is to report the SNR gain term by
+       term.
+     - ``noise`` bench. The model's report is not built yet and is listed.
+   * - R13
+     - The CI time was recomputed at about 96 CPU minutes.
+     - checked, no fault
+     - No change.
+     - The bench times in the README.
+   * - R14
+     - A wake bench that releases after a short power-down finds the decoupling
+       capacitors still charged. After seconds of idle they leak, and a recharge through
+       a 1 uA, 1.1 MOhm branch takes about 77 us.
+     - serious
+     - The ``wake`` bench starts from the operating point in power-down, which is the
+       fully leaked state, and also releases after 100 us of power-down. The larger wake
+       time is the figure.
+     - ``wake`` bench, both releases.
+   * - R15
+     - vth and vtl are driven only during a frame, so a tester's DC meter on the pads reads
+       the power-down state and cannot turn the output into gain.
+     - serious
+     - While the test pin stays high after its test frame, the sequencer holds pd = 0,
+       rst = 1 and tst = 0, so the bias stays on. The testmode bench loads both pads with
+       10 MOhm and 20 pF and divides by their DC difference.
+     - ``testmode`` bench (``vth_pad``, ``vtl_pad``) and the sequencer demo deck.
+   * - R16
+     - busy was undefined, and a user reading when it falls may read unpowered
+       followers.
+     - minor
+     - A ``valid`` output is high only in read-out periods 2 to 4. busy covers wake to
+       the end of read-out. Every bench samples the outputs on the rising edge of valid.
+     - ``frame``, ``dark``, ``cmrr`` and ``testmode`` benches, and the sequencer demo
+       deck.

@@ -1,0 +1,177 @@
+// Frame sequencer
+
+`timescale 1ns/1ps
+
+module sequencer (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic frame,
+    input  logic test,
+    output logic pd,
+    output logic rst,
+    output logic sh1,
+    output logic sh2,
+    output logic tst,
+    output logic busy,
+    output logic valid
+);
+
+    // Set phase lengths in periods, less one
+    localparam logic [7:0] WAKE_LAST           = 8'd2;
+    localparam logic [7:0] INTEGRATE_LAST      = 8'd163;
+    localparam logic [7:0] TEST_INTEGRATE_LAST = 8'd0;
+    localparam logic [7:0] STEP_LAST           = 8'd1;
+    localparam logic [7:0] READ_OUT_LAST       = 8'd3;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        WAKE,
+        SAMPLE_RESET,
+        INTEGRATE,
+        STEP,
+        SAMPLE_SIGNAL,
+        READ_OUT,
+        HOLD
+    } phase_t;
+
+    phase_t     phase, phase_next;
+    logic [7:0] count, count_next;
+    logic       test_frame, test_frame_next;
+    logic       start_test;
+
+    logic frame_meta, frame_sync;
+    logic flag_meta, flag_sync;
+    logic test_meta, test_sync;
+    logic test_flag, flag_clear;
+    logic flag_clear_n;
+
+    // Catch test edges without the clock
+    // The flag flop is clocked by the test pin, so a pulse shorter than a
+    // period still sets it. It is cleared for one period as its frame starts.
+    assign flag_clear_n = rst_n & ~flag_clear;
+
+    always_ff @(posedge test or negedge flag_clear_n)
+        if (!flag_clear_n)
+            test_flag <= 1'b0;
+        else
+            test_flag <= 1'b1;
+
+    // Synchronise requests
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            frame_meta <= 1'b0;
+            frame_sync <= 1'b0;
+            flag_meta  <= 1'b0;
+            flag_sync  <= 1'b0;
+            test_meta  <= 1'b0;
+            test_sync  <= 1'b0;
+        end else begin
+            frame_meta <= frame;
+            frame_sync <= frame_meta;
+            flag_meta  <= test_flag;
+            flag_sync  <= flag_meta;
+            test_meta  <= test;
+            test_sync  <= test_meta;
+        end
+
+    // Choose next phase
+    always_comb begin
+        phase_next      = phase;
+        count_next      = (count == 8'd0) ? 8'd0 : count - 8'd1;
+        test_frame_next = test_frame;
+        start_test      = 1'b0;
+
+        case (phase)
+            IDLE:
+                if (flag_sync)
+                    start_test = 1'b1;
+                else if (frame_sync) begin
+                    phase_next      = WAKE;
+                    count_next      = WAKE_LAST;
+                    test_frame_next = 1'b0;
+                end
+            WAKE:
+                if (count == 8'd0)
+                    phase_next = SAMPLE_RESET;
+            SAMPLE_RESET: begin
+                phase_next = INTEGRATE;
+                count_next = test_frame ? TEST_INTEGRATE_LAST : INTEGRATE_LAST;
+            end
+            INTEGRATE:
+                if (count == 8'd0 && test_frame) begin
+                    phase_next = STEP;
+                    count_next = STEP_LAST;
+                end else if (count == 8'd0)
+                    phase_next = SAMPLE_SIGNAL;
+            STEP:
+                if (count == 8'd0)
+                    phase_next = SAMPLE_SIGNAL;
+            SAMPLE_SIGNAL: begin
+                phase_next = READ_OUT;
+                count_next = READ_OUT_LAST;
+            end
+            READ_OUT:
+                if (count == 8'd0) begin
+                    if (flag_sync)
+                        start_test = 1'b1;
+                    else if (test_frame && test_sync)
+                        phase_next = HOLD;
+                    else
+                        phase_next = IDLE;
+                end
+            HOLD:
+                if (flag_sync)
+                    start_test = 1'b1;
+                else if (!test_sync)
+                    phase_next = IDLE;
+        endcase
+
+        if (start_test) begin
+            phase_next      = WAKE;
+            count_next      = WAKE_LAST;
+            test_frame_next = 1'b1;
+        end
+    end
+
+    // Advance phase and counter
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            phase      <= IDLE;
+            count      <= 8'd0;
+            test_frame <= 1'b0;
+            flag_clear <= 1'b0;
+        end else begin
+            phase      <= phase_next;
+            count      <= count_next;
+            test_frame <= test_frame_next;
+            flag_clear <= start_test;
+        end
+
+    // Register outputs
+    // Outputs are decoded from the next phase and registered, so the
+    // switches never see a decoding glitch. Both hold capacitors track the
+    // CTIA output while Cf is shorted (idle, hold and wake), so no discharged
+    // hold capacitor is connected as reset opens, which would kick its charge
+    // onto Cf.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            pd    <= 1'b1;
+            rst   <= 1'b1;
+            sh1   <= 1'b1;
+            sh2   <= 1'b1;
+            tst   <= 1'b0;
+            busy  <= 1'b0;
+            valid <= 1'b0;
+        end else begin
+            pd    <= (phase_next == IDLE);
+            rst   <= (phase_next == IDLE) || (phase_next == WAKE) || (phase_next == HOLD);
+            sh1   <= (phase_next == IDLE) || (phase_next == HOLD) || (phase_next == WAKE)
+                     || (phase_next == SAMPLE_RESET);
+            sh2   <= (phase_next == IDLE) || (phase_next == HOLD) || (phase_next == SAMPLE_SIGNAL);
+            tst   <= test_frame_next && ((phase_next == STEP) || (phase_next == SAMPLE_SIGNAL)
+                                         || (phase_next == READ_OUT));
+            busy  <= (phase_next != IDLE) && (phase_next != HOLD);
+            valid <= (phase_next == READ_OUT) && (count_next != READ_OUT_LAST);
+        end
+
+endmodule
