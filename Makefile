@@ -13,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl test typ testmode wake sim signoff clean
+.PHONY: all netlists rtl test typ testmode wake sim block signoff clean
 
 all: netlists rtl
 
@@ -71,6 +71,34 @@ wake: all
 	@$(PYTHON) -c "import re,sys; t=open('build/wake.log').read(); m=re.search(r'wake_us=([-0-9.eE+]+)',t); \
 	  v=float(m.group(1)) if m else sys.exit('no wake_us in the wake run'); \
 	  print(f'wake-up to within 1 mV of the reset level: {v:.2f} us (limit 20 us) at $(CORNER)')"
+
+# Block benches, outside signoff
+# Each corner's process, resistor and capacitor models, temperature and supplies, as the
+# locked corners give them.
+MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
+corner_tt := tt typ 27 3.3 1.2
+corner_ss_0C := ss wcs 0 3.0 1.08
+corner_ff_70C := ff bcs 70 3.6 1.32
+corner_words = $(word $(1),$(corner_$(CORNER)))
+
+block: all
+	@test -n "$(corner_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
+	@test -f benches/blocks/$(BENCH).sp || { echo "no block bench $(BENCH)"; exit 1; }
+	@mkdir -p build/blocks/$(BENCH)/$(CORNER)
+	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/blocks/$(BENCH)/$(CORNER)/
+	@cp benches/blocks/$(BENCH).sp build/blocks/$(BENCH)/$(CORNER)/
+	@{ echo "* corner $(CORNER), written by make"; \
+	  for lib in cornerMOSlv.lib:mos_$(call corner_words,1) cornerMOShv.lib:mos_$(call corner_words,1) \
+	    cornerRES.lib:res_$(call corner_words,2) cornerCAP.lib:cap_$(call corner_words,2) \
+	    cornerDIO.lib:dio_$(call corner_words,1); do \
+	    echo ".lib $(MODELS)/$${lib%%:*} $${lib##*:}"; done; \
+	  echo ".temp $(call corner_words,3)"; \
+	  echo ".param vdd=$(call corner_words,4) vddl=$(call corner_words,5)"; \
+	} > build/blocks/$(BENCH)/$(CORNER)/corner.spice
+	@echo "block bench $(BENCH) at $(CORNER)"
+	@cd build/blocks/$(BENCH)/$(CORNER) && ROOT=$(CURDIR) ngspice -b $(BENCH).sp > run.log 2>&1; \
+	  status=$$?; grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log; \
+	  if [ $$status -ne 0 ] || grep -q -E '^Error|[Ee]rror:' run.log; then echo "block bench $(BENCH) failed, see build/blocks/$(BENCH)/$(CORNER)/run.log"; exit 1; fi
 
 signoff: all
 	@for config in $(CONFIGS); do \

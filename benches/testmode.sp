@@ -5,8 +5,8 @@ SHIPRO test-mode bench, one test frame and one frame with no step
 * Release reset after the first clock edge at 5 us: d_cosim holds its outputs at zero until
 * Icarus has seen an event, and an earlier release left the sequencer idle for good.
 vrstn rstn_a 0 pwl(0 0 7u 0 7.01u {vddl})
-vframe frame_a 0 pwl(0 0 450u 0 450.01u {vddl} 470u {vddl} 470.01u 0)
-vtest test_a 0 pwl(0 0 20u 0 20.01u {vddl} 400u {vddl} 400.01u 0)
+vframe frame_a 0 pwl(0 0 550u 0 550.01u {vddl} 570u {vddl} 570.01u 0)
+vtest test_a 0 pwl(0 0 20u 0 20.01u {vddl} 500u {vddl} 500.01u 0)
 xseq frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l busy_l valid_l vddl 0 sequencer_drive
 .include spice/sequencer_drive.spice
 .include build/rtl/sequencer_cosim.spice
@@ -21,7 +21,7 @@ cmeterL vtl 0 20p
 set num_threads=1
 * sh2 also falls as each frame wakes, so its signal sample is every second fall.
 save v(outra) v(outsa) v(outrb) v(outsb) v(sh1_l) v(sh2_l) v(valid_l) v(vth) v(vtl)
-tran 0.5u 2.3m 0 0.5u
+tran 0.5u 2.4m 0 0.5u
 meas tran t_sh1 when v(sh1_l)=0.5 fall=1
 meas tran t_sh2 when v(sh2_l)=0.5 fall=2
 meas tran t_valid when v(valid_l)=0.5 rise=1
@@ -30,8 +30,8 @@ meas tran held_sa find v(outsa) at=$&t_valid
 meas tran held_rb find v(outrb) at=$&t_valid
 meas tran held_sb find v(outsb) at=$&t_valid
 * Read the pads at DC while the test pin holds the bias on after its frame.
-meas tran vth_pad avg v(vth) from=300u to=390u
-meas tran vtl_pad avg v(vtl) from=300u to=390u
+meas tran vth_pad avg v(vth) from=400u to=490u
+meas tran vtl_pad avg v(vtl) from=400u to=490u
 meas tran t_sh1_zero when v(sh1_l)=0.5 fall=2
 meas tran t_sh2_zero when v(sh2_l)=0.5 fall=4
 meas tran t_valid_zero when v(valid_l)=0.5 rise=2

@@ -4,8 +4,8 @@ Design review
 The plan of the channel was reviewed before design work by reviewers who saw only the
 requirements and the plan. Each finding below keeps its failing case, its severity, the fix
 that is now in the design, and the test or run that covers it. A second reading of the plan
-added R14 to R16. Where the covering run is not built yet, the row says so, and the item
-stands in ``signoff/pending``.
+added R14 to R16, and the first simulation of the channel added R17. Where the covering run
+is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +129,15 @@ stands in ``signoff/pending``.
        the end of read-out. Every bench samples the outputs on the rising edge of valid.
      - ``frame``, ``dark``, ``cmrr`` and ``testmode`` benches, and the sequencer demo
        deck.
+   * - R17
+     - Found in the first frame simulation, after the review: sh1 rose on the clock edge
+       on which rst fell, so a hold capacitor discharged in power-down pulled the CTIA
+       output while the reset switch was still opening. About 0.4 V of charge stayed on
+       Cf, and the outputs started the frame near the top of their range.
+     - serious
+     - Both hold capacitors track the CTIA output while Cf is shorted (idle, hold, wake and
+       reset), sh1 falls at the end of the sample period and sh2 rises for the signal
+       sample. The frame table in the README shows the change. The integration time is
+       unchanged.
+     - ``frame`` bench (reset levels near 1.1 V plus the follower shift), and the
+       sequencer demo deck.

@@ -18,6 +18,7 @@ module sequencer (
 
     // Set phase lengths in periods, less one
     localparam logic [7:0] WAKE_LAST           = 8'd2;
+    localparam logic [7:0] TEST_WAKE_LAST      = 8'd14;
     localparam logic [7:0] INTEGRATE_LAST      = 8'd163;
     localparam logic [7:0] TEST_INTEGRATE_LAST = 8'd0;
     localparam logic [7:0] STEP_LAST           = 8'd1;
@@ -126,9 +127,13 @@ module sequencer (
                     phase_next = IDLE;
         endcase
 
+        // Wake longer before a test frame
+        // A tester's meter drains the test-level pads in power-down, and they
+        // recharge through about 1 MOhm of bias string, so the step must wait
+        // 15 periods for them to settle.
         if (start_test) begin
             phase_next      = WAKE;
-            count_next      = WAKE_LAST;
+            count_next      = TEST_WAKE_LAST;
             test_frame_next = 1'b1;
         end
     end

@@ -1,6 +1,6 @@
 bias block wake and power-down bench
-.include ../../../runs/kit/tt.spice
-.include ../../../runs/bias/netlist/bias.spice
+.include corner.spice
+.include $ROOT/build/xschem/bias.spice
 
 * load the bias lines as the channel does, and feed the reference
 .subckt bias_loads ibias vbp vbcp vbcn vbsf vref vth vtl tst tstb bench_supply load_supply

@@ -1,7 +1,7 @@
 cds_sample block bench: follower gain, input range, pedestal, settling and supply current
-* Paths are relative to this deck: the scratch kit header (tt here) and the netlist made by xschem.
-.include ../../../runs/kit/tt.spice
-.include ../../../runs/cds/net/cds_sample.spice
+* make block BENCH=cds_sample_dc CORNER=tt writes corner.spice beside a copy of this deck.
+.include corner.spice
+.include $ROOT/build/xschem/cds_sample.spice
 
 .options reltol=1e-4 method=gear
 

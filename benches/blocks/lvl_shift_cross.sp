@@ -1,12 +1,9 @@
 SHIPRO level shifter at its crossing, ss 0 C, VDDA 3.6 V, VDDL 1.08 V
 
-* Run outside signoff with: ngspice -b lvl_shift_cross.sp from a folder holding the kit's
-* .spiceinit, after make netlists.
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
-.temp 0
-.include ../../build/xschem/lvl_shift.spice
+* Run with make block BENCH=lvl_shift_cross CORNER=ss_0C, which sets the slow models and 0 C.
+* The supplies below are the crossing's own, not the corner's.
+.include corner.spice
+.include $ROOT/build/xschem/lvl_shift.spice
 
 vdda vdda 0 3.6
 vddl vddl 0 1.08

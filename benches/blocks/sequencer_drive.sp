@@ -1,7 +1,7 @@
 Sequencer drive demo
 
 * Include the kit header, cells, sequencer model and wrapper
-.include ../../../runs/kit/tt.spice
+.include corner.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/rtl/sequencer_cosim.spice
 .include $ROOT/spice/sequencer_drive.spice
@@ -33,12 +33,14 @@ save v(vddl) v(pd_l) v(sh1_l) v(sh2_l) v(tst_l) vl#branch
 tran 1u 2m
 
 * Find the edges at half of VDDL
+* sh2 also falls as a frame wakes from idle. The test frame follows the normal one with no
+* idle period between, so its signal sample is the third fall.
 let half = 0.5 * v(vddl)[0]
 meas tran sh1_fall when v(sh1_l)=$&half fall=1
-meas tran sh2_fall when v(sh2_l)=$&half fall=1
+meas tran sh2_fall when v(sh2_l)=$&half fall=2
 meas tran test_sh1_fall when v(sh1_l)=$&half fall=2
 meas tran tst_rise when v(tst_l)=$&half rise=1
-meas tran test_sh2_fall when v(sh2_l)=$&half fall=2
+meas tran test_sh2_fall when v(sh2_l)=$&half fall=3
 meas tran idle_start when v(pd_l)=$&half rise=last
 
 * Average the supply current once idle

@@ -1,0 +1,126 @@
+# SHIPRO
+
+SHIPRO is a readout channel for one duty-cycled, uncooled pyroelectric (PVDF) element, built in IHP SG13G2 on 3.3 V sg13_hv devices with a 1.2 V logic supply. The element sits between the inverting inputs of two capacitive transimpedance amplifiers (CTIAs), so its current leaves one integrator and enters the other. The signal appears with opposite sign on the two outputs and doubles in their difference, while leakage common to both inputs cancels. A correlated double sampler (CDS) holds the reset level and the integrated level of each side on 1 pF capacitors, and four PMOS source followers bring them off the block. A SystemVerilog sequencer on a 100 kHz clock runs each frame, and a pulse on the test pin makes the next frame a test frame, in which two test capacitors step with opposite sign into the two inputs, so a tester reads the charge gain in one frame. Between frames the analog part is powered down, and a precharged bias network brings it back.
+
+```
+            VDDL domain                 |  VDDA domain
+                                        |
+ clk ──► sequencer ─ pd,rst,sh1,sh2,tst ─► lvl_shift x5 ─┬─► bias ──► vbp vbcp vbcn vbsf vref vth vtl
+ frame ─►  (rtl)   ─ busy, valid        |                ├─► rst ──────────────┐
+ test ──►                               |                ├─► tst ─► test_drive ─► plA plB
+                                        |                └─► sh1 sh2 ─────────────────────┐
+                         ┌──────────────── ctia_core ─────────────────────────┐         │
+  detector      inA ─────┤ Ctest_A ─ inA ─┬─ Cf_A ─┬─ ota A ── outA ──────────┼─► cds_sample RA, SA ─► outRA outSA
+  90 fF ‖ 180 G    │     │ reset switch A ┘        │   (+ input at vref)      │
+  ‖ Isig        inB ─────┤ Ctest_B ─ inB ─┬─ Cf_B ─┬─ ota B ── outB ──────────┼─► cds_sample RB, SB ─► outRB outSB
+                         └────────────────────────────────────────────────────┘
+```
+
+The CDS differential output is (outSA − outRA) − (outSB − outRB). A detector current out of inA and into inB, and a test step, both give a positive output. The differential charge gain is 2/Cf, with Cf = 100 fF (8 MIM units of 12.5 fF) and Ctest = 50 fF (4 units) a side, so 2 pA for 1.65 ms gives 66 mV and the test gain is 2·Ctest/Cf = 1.0 V per volt of plate step.
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff run signoff/shipro.toml` on 2026-12-22, at the corner named. The corners are tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C). The datasheet in `doc/datasheet.md` gives every figure with its run.
+
+| Row | Limit | Result | Corner | Status |
+|---|---|---|---|---|
+| CDS output, 2 pA for 1.65 ms (typical) | 62.7 to 69.3 mV | 66.0 mV | tt | met |
+| CDS output, every corner | 56.1 to 75.9 mV | 60.2 to 73.1 mV | all | met |
+| Test-mode gain error, 3 sigma of 10 mismatch samples | ±2% | see `signoff/pending` | all | open |
+| Dark output at 70 C | at most 40 mV | see the datasheet | all at 70 C | see `signoff/pending` |
+| Common-mode rejection, 8 mismatch samples | at least 30 dB | see the datasheet | all | see `signoff/pending` |
+| Input-referred noise at 70 C (estimate from .noise) | at most 250 e | 160 e | tt | met |
+| Wake-up to 1 mV of the reset level | at most 20 us | 15.2 to 15.8 us | all | met |
+| Active power | at most 150 uW | 51.3 uW | tt | met |
+| Power-down current at 70 C | at most 200 nA | 35 nA | ff_70C | met |
+| Smallest CTIA phase margin | at least 60 deg | 63.4 deg | ff_70C | met |
+| Noise stretch | at most 150 e | 160 e | tt | missed (stretch) |
+| Wake-up stretch | at most 8 us | 15.8 us | ss_0C | missed (stretch) |
+
+The model, the logic bench, the reset test, the flow and the drawn core are not built yet, and their rows stand in `signoff/pending`.
+
+## Frame
+
+One clock period is 10 us. The integration time runs from the falling edge of sh1 to the falling edge of sh2, exactly 165 periods (1.65 ms). Both hold capacitors track the CTIA outputs whenever Cf is shorted, so no discharged hold capacitor is connected as reset opens.
+
+| Phase | Periods | pd | rst | sh1 | sh2 | tst | busy | valid |
+|---|---|---|---|---|---|---|---|---|
+| power-down | until a frame or test request | 1 | 1 | 1 | 1 | 0 | 0 | 0 |
+| wake | 2 | 0 | 1 | 1 | 0 | 0 | 1 | 0 |
+| reset | 1 | 0 | 1 | 1 | 0 | 0 | 1 | 0 |
+| sample reset level | 1 | 0 | 0 | 1 | 0 | 0 | 1 | 0 |
+| integrate | 164 | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
+| sample signal level | 1 | 0 | 0 | 0 | 1 | 0 | 1 | 0 |
+| read out | 4 | 0 | 0 | 0 | 0 | 0 | 1 | 0, then 1 for the last 3 |
+
+Sample all four outputs while valid is high. The followers are off in power-down, so a reading taken after valid falls is not valid.
+
+A rising edge on test sets a flag that needs no clock, so a pulse shorter than a period is not lost. A test frame wakes for 15 periods in place of 3, because a tester's meter on the vth and vtl pads drains them in power-down and they recharge through about 1 MOhm of bias string. In a test frame tst rises one period after sh1 falls and sh2 falls 30 us after the step, so the test integration is 40 us. tst stays high through read-out. While the test pin stays high after its test frame, the sequencer holds pd = 0, rst = 1 and tst = 0, so the bias stays on and a tester can measure vth − vtl on the two pads at DC.
+
+## Ports of the channel
+
+| Port | Direction | Description |
+|---|---|---|
+| inA, inB | input | detector terminals, the inverting inputs of the two CTIAs |
+| ibias | input | 1 uA reference current, opened in power-down |
+| pd_l, rst_l, sh1_l, sh2_l, tst_l | input | sequencer controls on VDDL |
+| outRA, outSA, outRB, outSB | output | follower outputs, reset and signal samples of sides A and B, for a 5 pF load |
+| vth, vtl | output | test-step levels, brought to pads |
+| vdda, vddl, vssa | supply | 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic supply, ground |
+
+## Using the project
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Icarus Verilog, ngspice with d_cosim, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the last line is `SIGNOFF OPEN`.
+
+Set up the Python packages with:
+
+```
+python3 -m pip install -r requirements.txt
+```
+
+The test command is:
+
+```
+make test
+```
+
+It runs the extractors' tests with pytest. `bash .ci/run` installs what is missing, builds everything from source, runs the test command, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the xschem leaves into `build/xschem/` and compiles the sequencer into `build/rtl/` |
+| `make typ` | runs the frame bench at tt and prints the CDS output against 66 mV |
+| `make testmode CORNER=ss_0C` | runs the test frame and prints the gain per volt of step against 2·Ctest/Cf |
+| `make wake CORNER=ff_70C` | runs the wake bench and prints the settling time |
+| `make sim BENCH=noise CORNER=tt` | runs any bench of `signoff/shipro.toml` at one corner |
+| `make block BENCH=cds_sample_dc CORNER=ss_0C` | runs a block bench of `benches/blocks/` outside signoff |
+| `make signoff` | runs `signoff run` on every configuration |
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/`. They share `benches/harness.spice`, which holds the detector model, the 1 uA reference as a PMOS mirror on its own bench supply, and 5 pF loads. The sequencer runs in Icarus through d_cosim, and its outputs reach the level shifters through sg13g2 buffers on VDDL. The measurements in `shipro/extract.py` turn the printed samples and spectra into figures.
+
+| Bench | Figure | CPU time of one run (tt) |
+|---|---|---|
+| frame | signal_mv | 25 s |
+| dark | dark_mv | 25 s |
+| cmrr | cmrr_db | 75 s |
+| testmode | gain_err_pct, zero_mv | 30 s |
+| wake | wake_us | 20 s |
+| power | active_uw, pd_na | 25 s |
+| noise | noise_e | 5 s |
+| stability | pm_deg | 5 s |
+
+A whole `signoff run` took about 52 CPU minutes, 7 minutes on 8 cores.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf schematics: ota, bias, cds_sample, test_drive, lvl_shift |
+| `spice/` | ctia_core and channel subcircuits, and the sequencer's d_cosim wrapper |
+| `rtl/` | the sequencer |
+| `benches/` | channel benches, the harness, and block benches in `benches/blocks/` |
+| `shipro/` | the measurement code |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | the datasheet, the design review table and the design failures |

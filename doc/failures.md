@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. They are in the order in which they were met.
+
+## OTA
+
+**Input pair lost 0.4 V of headroom.** With the input pair's bulk on VDDA, the source sat 1.05 V below the bulk and the threshold rose, so the tail node reached 2.25 V and the pair left saturation. The pair and its cascodes now share one well tied to the tail.
+
+**Mirror load in triode.** A 2u/8u mirror device needed 0.35 V of drain voltage, while the NMOS cascode left it 0.28 V. The mirror is now 4u/6u, with a saturation voltage under 0.25 V.
+
+**Open-loop gain 79 dB.** The NMOS cascodes at L = 1 um limited the output resistance. They are now 20u/2u, which keeps the bias network's W/L of 10 and gives 85 dB.
+
+## Bias
+
+**A mirrored 1 uA through a resistor string cannot hold vref.** rhigh moves by a factor of 1.33 at ss_0C and 0.68 at ff_70C, and rppd by 9.5%, so I times R leaves the 1.0 to 1.2 V window. Each string is now a divider from VDDA with 0.25 uA injected at its top tap, so the supply share and the resistor share cancel across corners.
+
+**One PMOS diode for vbp and vbsf coupled the two lines.** Through 160 kOhm to each line the isolation was only 7 dB at low frequency. Two diodes at 0.5 uA each give more than 100 dB.
+
+## CDS sample
+
+**The follower offset missed 0.35 mV at 165 um2.** The kit's threshold mismatch for sg13_hv_pmos is 4.5 mV um, so the follower alone reached the limit. The follower is now 56u/4u (224 um2) and the load is 25 units of 4u/4u, for 0.33 mV in 1000 samples.
+
+**Mismatch runs did not repeat.** `set rndseed` did not make the kit's agauss repeatable, and 300 samples spread from 0.31 to 0.37 mV. The block estimate uses 1000 samples, and the rows use the seeds of signoff.
+
+## Sequencer and its wrapper
+
+**The sequencer never started.** When the bench released rst_n before the first clock edge, d_cosim had not yet passed Icarus's reset values, and every output stayed at zero for good. The benches release rst_n at 7 us, after the clock edge at 5 us.
+
+**The operating point started outside power-down.** d_cosim sets its outputs to zero before Icarus runs. Digital gates in the wrapper force the controls while rst_n is low (see the next entries for the state they force).
+
+**A 2 ms demo took 52 CPU seconds.** ngspice's default maximum step was 10 ns. A 1 us step gives 2,600 points, and the bridges still set breakpoints at every edge.
+
+## Channel
+
+**Netlists had no devices.** The machine sets PDK to another kit, and xschem's start-up file then found no sg13g2 symbols, wrote `IS MISSING` lines and still produced a file. The Makefile now sets PDK itself, and the netlist rule fails on any missing symbol.
+
+**Sampling the reset level kicked 0.4 V onto Cf.** sh1 rose on the same clock edge as rst fell, so a discharged 1 pF hold capacitor pulled the CTIA output while the reset switch was still opening, and the charge stayed on Cf. Both hold capacitors now track the CTIA output through idle, wake and reset, so the hold capacitors are already at the reset level when reset opens.
+
+**Both outputs drifted up by 11 pA of common leakage.** The operating point in power-down failed, ngspice fell back to a transient operating point, and that left a gmin conductance of 1 pS on every node for the rest of the run. At 1.1 V this drew about 1 pA from each device terminal on the inputs. The configuration sets gmin to 1 fS, and the benches start in a state whose operating point converges (next entry).
+
+**The operating point of a power-down does not converge.** The bias network's held nodes have no DC path in power-down, by design. The wrapper holds pd low and rst, sh1 and sh2 high while the bench holds rst_n low, so the solver starts from a biased channel in reset. pd rises when rst_n is released, 7 us into the run.
+
+**Icarus reported a time reversal.** ngspice rejected an analog step that ended on a clock edge after Icarus had already advanced to it. The benches limit the analog step to 0.5 us.
+
+**Timestep too small on level-shifter edges.** Newton failed on some control edges: the pd edge that ends the test hold at tt, and sh and rst edges at ff_70C in a few mismatch samples, each with the trouble on a level-shifter node. Gear integration was the common factor. The configuration now uses the default trapezoidal rule with a relative tolerance of 3e-4 and an absolute current tolerance of 100 pA, and the latch nodes carry their estimated 5 fF of wiring. The typical frame output moved by 0.02%.
+
+**A measure hid its own node.** A measure named `outra` made a vector that `v(outra)` then found in place of the node, so the later frame's reads failed. The measures are now named `held_ra` and so on.
+
+**A noise estimate of 503 e.** .noise at the CTIA outputs with the hold capacitors switched off integrated the OTA's white noise up to about 10 MHz. The estimate is now read on the signal hold capacitors while they track, where the 1 pF load sets the bandwidth, as it does at the sampling instant, giving 160 e at tt and 70 C.
+
+**Test gain 2.4% low at ss_0C.** A tester's meter (10 MOhm and 20 pF) on the vth and vtl pads drained them in power-down, and they recharged through about 1 MOhm of bias string while the test frame ran, so the plates kept moving between the two samples. A test frame now wakes for 15 periods, and the 3 sigma error at ss_0C went from -2.4% to -0.7%.
+
+**Newton failed on the wake bench's pd edge with the trapezoidal rule.** The bias network's pd inverter and the bench reference node were reported, and neither more Newton iterations, a bench capacitance on the reference nor a looser tolerance helped. The wake deck sets Gear integration for itself, which passes at every corner, while the other benches keep the trapezoidal rule.
