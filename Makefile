@@ -13,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl test typ testmode wake sim block signoff clean
+.PHONY: all netlists rtl test typ testmode wake sim block signoff plots clean
 
 all: netlists rtl
 
@@ -105,6 +105,9 @@ signoff: all
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
+
+plots:
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/make_plots.py build/signoff/shipro/spec
 
 clean:
 	rm -rf build

@@ -20,22 +20,22 @@ The CDS differential output is (outSA − outRA) − (outSB − outRB). A detect
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff run signoff/shipro.toml` on 2026-12-22, at the corner named. The corners are tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C). The datasheet in `doc/datasheet.md` gives every figure with its run.
+Every figure below comes from the schematic (no layout is drawn yet), from `signoff run signoff/shipro.toml` on 2026-12-22, at the corner named. Because the core is not yet drawn, none of these rows is met on an extraction, which the specification asks for. The corners are tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C). The datasheet in `doc/datasheet.md` gives every figure with its run.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
-| CDS output, 2 pA for 1.65 ms (typical) | 62.7 to 69.3 mV | 66.0 mV | tt | met |
-| CDS output, every corner | 56.1 to 75.9 mV | 60.2 to 73.1 mV | all | met |
-| Test-mode gain error, 3 sigma of 10 mismatch samples | ±2% | see `signoff/pending` | all | open |
-| Dark output at 70 C | at most 40 mV | see the datasheet | all at 70 C | see `signoff/pending` |
-| Common-mode rejection, 8 mismatch samples | at least 30 dB | see the datasheet | all | see `signoff/pending` |
+| CDS output, 2 pA for 1.65 ms (typical) | 62.7 to 69.3 mV | 66.05 mV | tt | met |
+| CDS output, every corner | 56.1 to 75.9 mV | 60.2 to 73.2 mV | all | met |
+| Test-mode gain error, mean ± 3 sigma of 10 mismatch samples | ±2% | −0.72% to +0.76% | all | met |
+| Dark output at 70 C, no mismatch | at most 40 mV | 0.009 mV | all at 70 C | met |
+| Common-mode rejection, 8 mismatch samples | at least 30 dB | 54.7 dB | all | met |
 | Input-referred noise at 70 C (estimate from .noise) | at most 250 e | 160 e | tt | met |
-| Wake-up to 1 mV of the reset level | at most 20 us | 15.2 to 15.8 us | all | met |
+| Wake-up to 1 mV of the reset level | at most 20 us | 15.1 to 15.6 us | all | met |
 | Active power | at most 150 uW | 51.3 uW | tt | met |
 | Power-down current at 70 C | at most 200 nA | 35 nA | ff_70C | met |
 | Smallest CTIA phase margin | at least 60 deg | 63.4 deg | ff_70C | met |
 | Noise stretch | at most 150 e | 160 e | tt | missed (stretch) |
-| Wake-up stretch | at most 8 us | 15.8 us | ss_0C | missed (stretch) |
+| Wake-up stretch | at most 8 us | 15.6 us | ss_0C | missed (stretch) |
 
 The model, the logic bench, the reset test, the flow and the drawn core are not built yet, and their rows stand in `signoff/pending`.
 
@@ -95,23 +95,24 @@ It runs the extractors' tests with pytest. `bash .ci/run` installs what is missi
 | `make sim BENCH=noise CORNER=tt` | runs any bench of `signoff/shipro.toml` at one corner |
 | `make block BENCH=cds_sample_dc CORNER=ss_0C` | runs a block bench of `benches/blocks/` outside signoff |
 | `make signoff` | runs `signoff run` on every configuration |
+| `make plots` | redraws the datasheet plots from the last `signoff run` |
 
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`. They share `benches/harness.spice`, which holds the detector model, the 1 uA reference as a PMOS mirror on its own bench supply, and 5 pF loads. The sequencer runs in Icarus through d_cosim, and its outputs reach the level shifters through sg13g2 buffers on VDDL. The measurements in `shipro/extract.py` turn the printed samples and spectra into figures.
 
-| Bench | Figure | CPU time of one run (tt) |
-|---|---|---|
-| frame | signal_mv | 25 s |
-| dark | dark_mv | 25 s |
-| cmrr | cmrr_db | 75 s |
-| testmode | gain_err_pct, zero_mv | 30 s |
-| wake | wake_us | 20 s |
-| power | active_uw, pd_na | 25 s |
-| noise | noise_e | 5 s |
-| stability | pm_deg | 5 s |
+| Bench | Figure | Runs in a signoff | CPU time of one run (tt) |
+|---|---|---|---|
+| frame | signal_mv | 3 | 18 s |
+| dark | dark_mv | 3 | 19 s |
+| cmrr | cmrr_db | 24 | 59 s |
+| testmode | gain_err_pct, zero_mv | 30 | 28 s |
+| wake | wake_us | 3 | 12 s |
+| power | active_uw, pd_na | 3 | 14 s |
+| noise | noise_e | 1 | 4 s |
+| stability | pm_deg | 3 | 9 s |
 
-A whole `signoff run` took about 52 CPU minutes, 7 minutes on 8 cores.
+A whole `signoff run` took 51 CPU minutes, 6.7 minutes on 8 cores.
 
 ## Files
 
