@@ -83,18 +83,24 @@ def cmrr_db(dark, differential, common):
     return 20.0 * math.log10(abs(wanted) / abs(unwanted))
 
 
+def _curve(x, y, what, least=4):
+    """Two matching finite arrays, or an error naming what they were meant to be."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < least:
+        raise ExtractError(f"{what} needs matching arrays of at least {least} points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ExtractError(f"{what} holds non-finite values")
+    return x, y
+
+
 def settling_time(time, value, release, end, band=1e-3, final_window=20e-6):
     """Time from release until value stays within band of its final level.
 
     The final level is the mean over the last final_window before end. The result is an
     error when the value is still outside the band inside that window.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 4:
-        raise ExtractError("waveform needs matching time and value arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ExtractError("waveform holds non-finite values")
+    time, value = _curve(time, value, "waveform")
     if not time[0] <= release < end - final_window <= time[-1]:
         raise ExtractError("release and end do not fit the waveform")
     inside = (time >= release) & (time <= end)
@@ -131,12 +137,7 @@ def cds_noise_variance(freq, density, t_int, flat_cycles=50, points_per_cycle=40
     4 sin^2(pi f t_int). Below flat_cycles/t_int it is applied on a fine linear grid; above,
     its mean of 2 is used, because the log grid cannot follow its ripple there.
     """
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 4:
-        raise ExtractError("noise spectrum needs matching frequency and density arrays")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise ExtractError("noise spectrum holds non-finite values")
+    freq, density = _curve(freq, density, "noise spectrum")
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
         raise ExtractError("noise frequencies must rise from above zero")
     if t_int <= 0:
@@ -165,12 +166,7 @@ def cds_noise_variance(freq, density, t_int, flat_cycles=50, points_per_cycle=40
 
 def band_variance(freq, density):
     """Variance of a noise density over its whole grid (a sample read once)."""
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
-        raise ExtractError("noise spectrum needs matching frequency and density arrays")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise ExtractError("noise spectrum holds non-finite values")
+    freq, density = _curve(freq, density, "noise spectrum", least=2)
     return float(np.trapezoid(density ** 2, freq))
 
 
@@ -206,6 +202,14 @@ def read_spectrum(path):
     if data.shape[1] < 2 or data.shape[0] < 4:
         raise ExtractError(f"spectrum {path} has too few rows or columns")
     return data[:, 0], data[:, 1]
+
+
+def slowest(settles):
+    """Name and value of the longest settling time."""
+    if not settles:
+        raise ExtractError("no settling times")
+    name = max(settles, key=settles.get)
+    return name, settles[name]
 
 
 def smallest_margin(figures, modes=("reset", "sample", "hold")):
@@ -267,12 +271,14 @@ def _wake(run_dir, releases):
         raise ExtractError(f"cannot read wake waveform: {error}") from error
     if data.shape[1] != 4:
         raise ExtractError("wake waveform needs time, outA, time, outB columns")
-    worst = 0.0
+    settles = {}
     for number, (release, end) in enumerate(releases, start=1):
         for side, column in (("a", 1), ("b", 3)):
-            settle = settling_time(data[:, 0], data[:, column], release, end)
-            print(f"wake{number}_{side}_us = {1e6 * settle:.3f}")
-            worst = max(worst, settle)
+            settles[f"wake{number}_{side}"] = settling_time(data[:, 0], data[:, column], release, end)
+    for name, settle in settles.items():
+        print(f"{name}_us = {1e6 * settle:.3f}")
+    name, worst = slowest(settles)
+    print(f"slowest: {name}")
     print(f"wake_us = {1e6 * worst:.3f}")
 
 

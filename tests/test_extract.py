@@ -197,3 +197,16 @@ def test_smallest_margin_in_any_order(order):
 def test_smallest_margin_missing_state_fails():
     with pytest.raises(extract.ExtractError):
         extract.smallest_margin({"pm_reset": 70.0, "pm_sample": 65.0})
+
+
+@pytest.mark.parametrize("order", [(15.6e-6, 9.4e-6), (9.4e-6, 15.6e-6)])
+def test_slowest_wake_in_either_order(order):
+    settles = dict(zip(["wake1_a", "wake2_a"], order))
+    name, value = extract.slowest(settles)
+    assert value == 15.6e-6
+    assert settles[name] == 15.6e-6
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(extract.ExtractError):
+        extract.slowest({})
