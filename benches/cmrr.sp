@@ -1,17 +1,13 @@
 SHIPRO common-mode bench, dark, differential and common-mode frames
 
 .include benches/harness.spice
-* sequencer
-* Release reset after the first clock edge at 5 us: d_cosim holds its outputs at zero until
-* Icarus has seen an event, and an earlier release left the sequencer idle for good.
-vrstn rstn_a 0 pwl(0 0 7u 0 7.01u {vddl})
+.include benches/sequencer_bench.spice
+
+* frame and test requests
 vframe frame_a 0 pwl(0 0 20u 0 20.01u {vddl} 40u {vddl} 40.01u 0
 + 1.9m 0 1.90001m {vddl} 1.92m {vddl} 1.92001m 0
 + 3.8m 0 3.80001m {vddl} 3.82m {vddl} 3.82001m 0)
 vtest test_a 0 0
-xseq frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l busy_l valid_l vddl 0 sequencer_drive
-.include spice/sequencer_drive.spice
-.include build/rtl/sequencer_cosim.spice
 
 * 2 pA differential in the second frame, 2 pA into both inputs in the third
 idet inA inB pwl(0 0 1.85m 0 1.8501m 2p 3.75m 2p 3.7501m 0)

@@ -1,15 +1,11 @@
 SHIPRO test-mode bench, one test frame and one frame with no step
 
 .include benches/harness.spice
-* sequencer
-* Release reset after the first clock edge at 5 us: d_cosim holds its outputs at zero until
-* Icarus has seen an event, and an earlier release left the sequencer idle for good.
-vrstn rstn_a 0 pwl(0 0 7u 0 7.01u {vddl})
+.include benches/sequencer_bench.spice
+
+* frame and test requests
 vframe frame_a 0 pwl(0 0 550u 0 550.01u {vddl} 570u {vddl} 570.01u 0)
 vtest test_a 0 pwl(0 0 20u 0 20.01u {vddl} 500u {vddl} 500.01u 0)
-xseq frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l busy_l valid_l vddl 0 sequencer_drive
-.include spice/sequencer_drive.spice
-.include build/rtl/sequencer_cosim.spice
 
 * tester inputs on the test-level pads
 rmeterH vth 0 10meg
