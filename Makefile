@@ -13,9 +13,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl test typ testmode wake sim block signoff plots clean
+.PHONY: all netlists rtl core layout test typ testmode wake sim block signoff plots clean
 
-all: netlists rtl
+all: netlists rtl core layout
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,27 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; cat build/xschem/$*.log; exit 1; }
 	@! grep 'IS MISSING' $@ || { echo "xschem found no symbol for the devices above in $*"; exit 1; }
+
+# The drawn core's schematic brings its OTA along, since the OTA is not a listed cell.
+core: build/core/ctia_core.spice
+
+build/core/ctia_core.spice: build/xschem/ota.spice spice/ctia_core.spice
+	@mkdir -p build/core
+	@echo "core schematic"
+	@{ echo "* Dual CTIA core with its OTA, written by make from xschem/ota.sch and spice/ctia_core.spice"; \
+	  cat build/xschem/ota.spice spice/ctia_core.spice; } > $@
+
+# Magic draws the core from its script in a folder of its own.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ctia_core.gds
+
+build/layout/ctia_core.gds: layout/ctia_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	@echo "draw ctia_core"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ctia_core.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; echo "magic failed, see build/layout/magic.log"; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no ctia_core.gds"; exit 1; }
 
 rtl: build/rtl/sequencer.vvp build/rtl/sequencer_cosim.spice
 
@@ -79,9 +100,13 @@ MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
 corner_tt := tt typ 27 3.3 1.2
 corner_ss_0C := ss wcs 0 3.0 1.08
 corner_ff_70C := ff bcs 70 3.6 1.32
+corner_ss_0C_hi := ss wcs 0 3.6 1.08
+corner_ff_70C_lo := ff bcs 70 3.0 1.08
+corner_ss_bcs := ss bcs 0 3.0 1.08
+corner_ff_wcs := ff wcs 70 3.6 1.32
 corner_words = $(word $(1),$(corner_$(CORNER)))
 
-block: all
+block: netlists rtl
 	@test -n "$(corner_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
 	@test -f benches/blocks/$(BENCH).sp || { echo "no block bench $(BENCH)"; exit 1; }
 	@mkdir -p build/blocks/$(BENCH)/$(CORNER)

@@ -1,5 +1,6 @@
 SHIPRO common-mode bench, dark, differential and common-mode frames
 
+.include benches/supply.spice
 .include benches/harness.spice
 .include benches/sequencer_bench.spice
 

@@ -5,3 +5,4 @@ xbufRst rst_l rst_s vddl 0 sg13g2_buf_1
 xbufSh1 sh1_l sh1_s vddl 0 sg13g2_buf_1
 xbufSh2 sh2_l sh2_s vddl 0 sg13g2_buf_1
 xbufTst tst_l tst_s vddl 0 sg13g2_buf_1
+xbufArm arm_l arm_s vddl 0 sg13g2_buf_1

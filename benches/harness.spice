@@ -1,7 +1,6 @@
 * SHIPRO bench harness
 
-* supplies
-vdda vdda 0 {vdd}
+* logic supply; each bench brings VDDA
 vddl vddl 0 {vddl}
 
 * 1 uA reference, a PMOS mirror on its own bench supply equal to VDDA
@@ -18,7 +17,7 @@ rdet inA inB 180g
 * channel under test
 .include spice/ctia_core.spice
 .include spice/channel.spice
-xchan inA inB ibias pd_l rst_l sh1_l sh2_l tst_l outRA outSA outRB outSB vth vtl vdda vddl 0 channel
+xchan inA inB ibias pd_l rst_l sh1_l sh2_l tst_l arm_l outRA outSA outRB outSB vth vtl vdda vddl 0 channel
 
 * next stage: 5 pF on each follower output
 cloadRA outRA 0 5p

@@ -1,5 +1,6 @@
 SHIPRO noise bench, .noise while integrating
 
+.include benches/supply.spice
 .include benches/harness.spice
 .include benches/direct_drive.spice
 
@@ -11,6 +12,7 @@ vrst rst_s 0 0
 vsh1 sh1_s 0 0
 vsh2 sh2_s 0 {vddl}
 vtst tst_s 0 0
+varm arm_s 0 0
 
 * Give the open integrators and hold nodes an operating point through noiseless conductances.
 * At 1 pS the corner sits near 1.6 Hz, far below the 1/T of the CDS transfer. It works only

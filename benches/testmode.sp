@@ -1,5 +1,6 @@
 SHIPRO test-mode bench, one test frame and one frame with no step
 
+.include benches/supply.spice
 .include benches/harness.spice
 .include benches/sequencer_bench.spice
 

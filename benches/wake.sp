@@ -1,5 +1,6 @@
 SHIPRO wake bench, power-down release held in reset
 
+.include benches/supply.spice
 .include benches/harness.spice
 .include benches/direct_drive.spice
 
@@ -7,24 +8,14 @@ SHIPRO wake bench, power-down release held in reset
 * leaked state. A second release follows 100 us of power-down from the active state.
 vpd pd_s 0 pwl(0 0 5u 0 5.01u {vddl} 50u {vddl} 50.01u 0 150u 0 150.01u {vddl} 250u {vddl} 250.01u 0)
 
-* Emulate seconds of power-down: bench switches pull each held node to the rail that its
-* junctions leak to, from 10 us to 30 us, and are open otherwise.
+.include benches/leak.spice
 vleak leak 0 pwl(0 0 10u 0 10.01u 1 30u 1 30.01u 0)
-.model leak_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
-sleakP xchan.xbias.hold_p vdda leak 0 leak_switch
-sleakS xchan.xbias.hold_s vdda leak 0 leak_switch
-sleakR xchan.vref 0 leak 0 leak_switch
-sleakC xchan.vbcp 0 leak 0 leak_switch
-sleakN xchan.vbcn 0 leak 0 leak_switch
-sleakH vth 0 leak 0 leak_switch
-sleakL vtl 0 leak 0 leak_switch
-sleakA xchan.outa 0 leak 0 leak_switch
-sleakB xchan.outb 0 leak 0 leak_switch
 vrst rst_s 0 {vddl}
 * hold capacitors tracking, as the sequencer keeps them while Cf is shorted
 vsh1 sh1_s 0 {vddl}
 vsh2 sh2_s 0 {vddl}
 vtst tst_s 0 0
+varm arm_s 0 0
 
 * Gear integration here: with the trapezoidal rule Newton fails on the pd edge of the
 * second release (a failure note in doc/failures.md).
@@ -33,7 +24,24 @@ vtst tst_s 0 0
 .control
 set num_threads=1
 save v(xchan.outa) v(xchan.outb)
+* bias and follower nodes, for their excursions beyond the rails
+save v(vdda) v(xchan.xbias.pdb) v(xchan.xbias.ref_drain) v(xchan.xbias.sink_p) v(xchan.xbias.gate_p) v(xchan.xbias.hold_p)
+save v(xchan.xbias.sink_s) v(xchan.xbias.gate_s) v(xchan.xbias.hold_s) v(xchan.xbias.ref_top) v(xchan.xbias.ref_tap) v(xchan.xbias.cascode_tap)
+save v(xchan.xbias.ref_inject) v(xchan.xbias.test_top) v(xchan.xbias.high_tap) v(xchan.xbias.low_tap) v(xchan.xbias.test_inject) v(xchan.vbp)
+save v(xchan.vbcp) v(xchan.vbcn) v(xchan.vbsf) v(xchan.vref) v(vth) v(vtl)
+save v(ina) v(inb)
+save v(xchan.xcdsra.cas) v(xchan.xcdsra.hold)
+save v(xchan.xcdsra.mid) v(outra)
+save v(xchan.xcdssa.cas) v(xchan.xcdssa.hold)
+save v(xchan.xcdssa.mid) v(outsa)
+save v(xchan.xcdsrb.cas) v(xchan.xcdsrb.hold)
+save v(xchan.xcdsrb.mid) v(outrb)
+save v(xchan.xcdssb.cas) v(xchan.xcdssb.hold)
+save v(xchan.xcdssb.mid) v(outsb)
 tran 0.1u 400u 0 0.2u
 wrdata wake.txt v(xchan.outa) v(xchan.outb)
+set wr_vecnames
+set wr_singlescale
+wrdata rails.txt v(vdda) v(xchan.xbias.pdb) v(xchan.xbias.ref_drain) v(xchan.xbias.sink_p) v(xchan.xbias.gate_p) v(xchan.xbias.hold_p) v(xchan.xbias.sink_s) v(xchan.xbias.gate_s) v(xchan.xbias.hold_s) v(xchan.xbias.ref_top) v(xchan.xbias.ref_tap) v(xchan.xbias.cascode_tap) v(xchan.xbias.ref_inject) v(xchan.xbias.test_top) v(xchan.xbias.high_tap) v(xchan.xbias.low_tap) v(xchan.xbias.test_inject) v(xchan.vbp) v(xchan.vbcp) v(xchan.vbcn) v(xchan.vbsf) v(xchan.vref) v(vth) v(vtl) v(ina) v(inb) v(xchan.xcdsra.cas) v(xchan.xcdsra.hold) v(xchan.xcdsra.mid) v(outra) v(xchan.xcdssa.cas) v(xchan.xcdssa.hold) v(xchan.xcdssa.mid) v(outsa) v(xchan.xcdsrb.cas) v(xchan.xcdsrb.hold) v(xchan.xcdsrb.mid) v(outrb) v(xchan.xcdssb.cas) v(xchan.xcdssb.hold) v(xchan.xcdssb.mid) v(outsb)
 .endc
 .end

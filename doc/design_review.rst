@@ -4,7 +4,10 @@ Design review
 The plan of the channel was reviewed before design work by reviewers who saw only the
 requirements and the plan. Each finding below keeps its failing case, its severity, the fix
 that is now in the design, and the test or run that covers it. A second reading of the plan
-added R14 to R16, and the first simulation of the channel added R17. Where the covering run
+added R14 to R16, and the first simulation of the channel added R17. A review of the channel
+on the schematic added R18 to R23, and a reading of the changed plan (test drive, CDS
+sample cell, bias and OTA changes below) by a reviewer who saw only the requirements and
+that plan added R24 to R27. Where the covering run
 is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -141,3 +144,91 @@ is not built yet, the row says so, and the item stands in ``signoff/pending``.
        unchanged.
      - ``frame`` bench (reset levels near 1.1 V plus the follower shift), and the
        sequencer demo deck.
+   * - R18
+     - A 50 mV, 0.1 us VDDA step at 1 ms of a 2 pA frame moved the output from 66.05 mV to
+       63.09 mV at tt. The idle plates sat on vth and vtl, two different fractions of VDDA,
+       so each side took a different charge through Ctest.
+     - serious
+     - A sixth control, ``arm``, puts plate A on vth only from the wake of a test frame
+       until its step. In every other phase both plates sit on vtl, so a supply move is
+       common to both sides. The test step keeps its opposite sign (plate A falls from vth
+       as plate B rises to it).
+     - ``supply_step`` bench and its project row (at most 0.3 mV at every corner). At tt
+       the change is 0.005 mV.
+   * - R19
+     - The frame and dark benches released after 45 us of power-down, so the sh2 hold,
+       vref and the test levels still held their charge.
+     - minor
+     - Both benches pull every held node to its leakage rail from 10 us to 30 us
+       (``benches/leak.spice``), request the first frame at 40 us and a second one after
+       70 us of power-down. Both outputs are printed under ``signal_mv`` and ``dark_mv``.
+     - ``signal``, ``signal_tt`` and ``dark`` rows (66.19 mV and 65.90 mV at tt).
+   * - R20
+     - vref and both OTA inputs sat at -0.32 V for 38 us after power-down entry, and the
+       follower load stacks rose 0.43 V above VDDA.
+     - minor
+     - A 0.25 pF MIM on vref takes the hold switch's kick. The follower load is one
+       20u/20u PMOS, and a small PMOS holds its drain at VDDA in power-down, so no stack
+       node floats.
+     - ``wake`` bench, which prints the largest excursion of 41 bias and follower nodes
+       held for over 10 ns, outside the bench's own leak window, and the project row
+       ``rail_excursion`` (at most 100 mV). At tt it is 13.8 mV above VDDA and 6.2 mV
+       below ground.
+   * - R21
+     - The smallest phase margin was 63.4 deg (ff_70C, reset), with little headroom for
+       the drawn core's extra capacitance.
+     - minor
+     - A 0.5 pF MIM at each OTA output (load compensation inside the OTA cell).
+     - ``stability`` bench. On the schematic the smallest margin is 89.6 deg (ff_70C,
+       reset).
+   * - R22
+     - The stability bench rebuilt Cf, Ctest and the switches by hand, so it could never
+       see the drawn core.
+     - serious
+     - The bench instances ``ctia_core`` and drives its vref port through a series AC
+       source. The input follows G = L/(1 + L) whatever the feedback network is, so the
+       loop gain of each state (reset, sample, hold) is G/(1 - G). This is the
+       common-mode loop, because both OTAs are driven alike. The differential loop can't be
+       reached at the ports of the drawn core and is not measured (R26).
+     - ``loop_pm`` row, on the extracted core once its layout key is set.
+   * - R23
+     - The power-down current was averaged 200 to 250 us into the run, just after
+       power-down began.
+     - minor
+     - The bench also leaks every held node from 160 us to 180 us and averages the
+       current from 200 us to 250 us. It prints both and the larger as ``pd_na``.
+     - ``pd_current`` row (40.6 nA at ff_70C on the schematic).
+   * - R24
+     - In the hold state (test pin still high after its test frame) both holds of each
+       side track the CTIA in reset, so the outputs no longer show the test result, and a
+       frame request is not served.
+     - minor
+     - No change. The result is valid only while ``valid`` is high, and the hold exists
+       so that a tester reads vth and vtl at DC. The README states both, and that frame
+       requests wait until the test pin falls. The test level is synchronised by two
+       flip-flops before the sequencer uses it.
+     - README frame section. The sequencer's self-checking bench is not built yet and is
+       listed in ``signoff/pending``.
+   * - R25
+     - The vref capacitor might lengthen the wake-up from the leaked state.
+     - checked, no fault
+     - No change. The wake bench's first release is from the leaked state, and with the
+       capacitor it is 16.5 us at ss_0C.
+     - ``wake`` row, both releases.
+   * - R26
+     - The port-level loop gain reads high: it sees only the common-mode loop. On the
+       schematic at tt a Tian probe on side A (side B closed) gave 86.0, 96.1 and 86.2 deg
+       (reset, sample, hold), while the port-level figure gave 91.0, 97.8 and 92.5 deg.
+     - minor
+     - Listed plainly. The port-level figure is at least 89.6 deg at every corner on the
+       schematic, so a reading up to 6 deg high still leaves over 20 deg above the 60 deg
+       limit.
+     - ``loop_pm`` row. The differential loop of the extracted core is not measured.
+   * - R27
+     - The supply-step row runs without mismatch, where only asymmetry can move it.
+     - minor
+     - No change. With both plates on vtl the side-to-side terms are the Ctest/Cf
+       mismatch (0.3% sigma) times the 9 mV move of vtl, and the follower gain mismatch
+       (0.1%) times the 16 mV common move of the outputs, together about 0.02 mV at 3
+       sigma against 0.3 mV.
+     - ``supply_step`` row.

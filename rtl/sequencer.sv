@@ -12,6 +12,7 @@ module sequencer (
     output logic sh1,
     output logic sh2,
     output logic tst,
+    output logic arm,
     output logic busy,
     output logic valid
 );
@@ -157,7 +158,10 @@ module sequencer (
     // switches never see a decoding glitch. Both hold capacitors track the
     // CTIA output while Cf is shorted (idle, hold and wake), so no discharged
     // hold capacitor is connected as reset opens, which would kick its charge
-    // onto Cf.
+    // onto Cf. arm moves plate A to vth from the wake of a test frame, before
+    // its reset sample, and falls on the edge where tst rises, so both plates
+    // sit on vtl in every other phase and a supply move reaches both sides
+    // alike.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             pd    <= 1'b1;
@@ -165,6 +169,7 @@ module sequencer (
             sh1   <= 1'b1;
             sh2   <= 1'b1;
             tst   <= 1'b0;
+            arm   <= 1'b0;
             busy  <= 1'b0;
             valid <= 1'b0;
         end else begin
@@ -175,6 +180,8 @@ module sequencer (
             sh2   <= (phase_next == IDLE) || (phase_next == HOLD) || (phase_next == SAMPLE_SIGNAL);
             tst   <= test_frame_next && ((phase_next == STEP) || (phase_next == SAMPLE_SIGNAL)
                                          || (phase_next == READ_OUT));
+            arm   <= test_frame_next && ((phase_next == WAKE) || (phase_next == SAMPLE_RESET)
+                                         || (phase_next == INTEGRATE));
             busy  <= (phase_next != IDLE) && (phase_next != HOLD);
             valid <= (phase_next == READ_OUT) && (count_next != READ_OUT_LAST);
         end

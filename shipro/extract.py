@@ -130,6 +130,24 @@ def test_gain(cds_volts, vth, vtl):
     return gain, 100.0 * (gain / IDEAL_TEST_GAIN - 1.0)
 
 
+def core_test_gain(figures):
+    """Differential gain of the core per volt of opposite plate steps, and its error in percent.
+
+    figures holds out_a, out_b, plate_a and plate_b, each with _before and _after. The step is
+    half of plate B's rise less plate A's, so each plate moving by 0.5 V gives 0.5 V.
+    """
+    names = [f"{node}_{when}" for node in ("out_a", "out_b", "plate_a", "plate_b")
+             for when in ("before", "after")]
+    values = require(figures, names)
+    delta = {node: values[f"{node}_after"] - values[f"{node}_before"]
+             for node in ("out_a", "out_b", "plate_a", "plate_b")}
+    step = 0.5 * (delta["plate_b"] - delta["plate_a"])
+    if step <= 0:
+        raise ExtractError(f"plate step {step:.4g} V is not positive (plate B must rise, plate A fall)")
+    gain = (delta["out_a"] - delta["out_b"]) / step
+    return step, gain, 100.0 * (gain / IDEAL_TEST_GAIN - 1.0)
+
+
 def cds_noise_variance(freq, density, t_int, flat_cycles=50, points_per_cycle=40):
     """Variance of a CDS sample pair taken t_int apart, from a one-sided noise density.
 
@@ -204,6 +222,40 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
+def rail_excursion(time, value, low, high, edge=10e-9, skip=None):
+    """Largest excursion beyond the rails that lasts at least one edge time, in volts.
+
+    The excursion is how far value lies above high or below low. Instants inside skip
+    (a start and end time) count as none.
+    """
+    time, value = _curve(time, value, "node waveform")
+    if np.any(np.diff(time) <= 0):
+        raise ExtractError("node waveform time is not increasing")
+    if time[-1] - time[0] < edge:
+        raise ExtractError("node waveform is shorter than one edge")
+    beyond = np.maximum(np.maximum(value - high, low - value), 0.0)
+    if skip is not None:
+        beyond[(time >= skip[0]) & (time <= skip[1])] = 0.0
+    # Resample at a tenth of the edge, so a window of 11 points spans one edge.
+    grid = np.arange(time[0], time[-1], edge / 10)
+    resampled = np.interp(grid, time, beyond)
+    held = np.lib.stride_tricks.sliding_window_view(resampled, 11).min(axis=1)
+    return float(held.max())
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ExtractError(f"cannot read table {path}: {error}") from error
+    if len(names) < 2 or data.shape[1] != len(names) or data.shape[0] < 4:
+        raise ExtractError(f"table {path} has no header matching its columns")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
 def slowest(settles):
     """Name and value of the longest settling time."""
     if not settles:
@@ -228,13 +280,38 @@ def _log_figures(path):
 
 
 def _frame(log_path):
-    volts = cds_output(_log_figures(log_path))
-    print(f"signal_mv = {1e3 * volts:.4f}")
+    figures = _log_figures(log_path)
+    for frame, suffix in (("first", ""), ("second", "_2")):
+        volts = cds_output(figures, suffix)
+        print(f"{frame} frame:")
+        print(f"signal_mv = {1e3 * volts:.4f}")
 
 
 def _dark(log_path):
-    volts = cds_output(_log_figures(log_path))
-    print(f"dark_mv = {abs(1e3 * volts):.4f}")
+    figures = _log_figures(log_path)
+    for frame, suffix in (("first", ""), ("second", "_2")):
+        volts = cds_output(figures, suffix)
+        print(f"{frame} frame:")
+        print(f"dark_mv = {abs(1e3 * volts):.4f}")
+
+
+def _core_gain(log_path):
+    step, gain, error = core_test_gain(_log_figures(log_path))
+    print(f"step_mv = {1e3 * step:.4f}")
+    print(f"gain_vv = {gain:.6f}")
+    print(f"gain_err_pct = {error:.4f}")
+
+
+def _supply_step(log_path, step_from, step_to):
+    figures = _log_figures(log_path)
+    reference = cds_output(figures, "_ref")
+    stepped = cds_output(figures, "_step")
+    times = require(figures, ["t_sh1_step", "t_sh2_step"])
+    if not times["t_sh1_step"] < step_from < step_to < times["t_sh2_step"]:
+        raise ExtractError("the supply step does not fall inside the stepped frame's integration")
+    print(f"reference_mv = {1e3 * reference:.4f}")
+    print(f"stepped_mv = {1e3 * stepped:.4f}")
+    print(f"supply_step_mv = {abs(1e3 * (stepped - reference)):.4f}")
 
 
 def _cmrr(log_path):
@@ -282,6 +359,28 @@ def _wake(run_dir, releases):
     print(f"wake_us = {1e6 * worst:.3f}")
 
 
+def _rails(path, skip_from, skip_to):
+    table = read_table(path)
+    for name in ("time", "v(vdda)"):
+        if name not in table:
+            raise ExtractError(f"table {path} has no {name}")
+    time = table.pop("time")
+    vdda = table.pop("v(vdda)")
+    high = float(np.min(vdda))
+    if not table:
+        raise ExtractError(f"table {path} holds no node")
+    above = {name: rail_excursion(time, values, -np.inf, high, skip=(skip_from, skip_to))
+             for name, values in table.items()}
+    below = {name: rail_excursion(time, values, 0.0, np.inf, skip=(skip_from, skip_to))
+             for name, values in table.items()}
+    top = max(above, key=above.get)
+    bottom = max(below, key=below.get)
+    print(f"nodes: {len(table)}, worst above VDDA {top}, worst below ground {bottom}")
+    print(f"above_rail_mv = {1e3 * above[top]:.2f}")
+    print(f"below_rail_mv = {1e3 * below[bottom]:.2f}")
+    print(f"rail_excursion_mv = {1e3 * max(above[top], below[bottom]):.2f}")
+
+
 def _noise(run_dir, temp_c, t_int):
     ctia = read_spectrum(f"{run_dir}/noise_ctia.txt")
     follower = read_spectrum(f"{run_dir}/noise_follower.txt")
@@ -293,8 +392,8 @@ def _noise(run_dir, temp_c, t_int):
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python -m shipro.extract frame|dark|cmrr|testmode|stability LOG | noise DIR TEMP_C T_INT"
-                         " | wake DIR RELEASE END [RELEASE END ...]")
+        raise SystemExit("usage: python -m shipro.extract frame|dark|cmrr|testmode|stability|core_gain LOG | noise DIR TEMP_C T_INT"
+                         " | supply_step LOG STEP_FROM STEP_TO | wake DIR RELEASE END [RELEASE END ...] | rails TABLE SKIP_FROM SKIP_TO")
     kind = argv[0]
     if kind == "frame":
         _frame(argv[1])
@@ -309,6 +408,12 @@ def main(argv):
     elif kind == "wake" and len(argv) >= 4 and len(argv) % 2 == 0:
         times = [float(value) for value in argv[2:]]
         _wake(argv[1], list(zip(times[::2], times[1::2])))
+    elif kind == "core_gain":
+        _core_gain(argv[1])
+    elif kind == "supply_step" and len(argv) == 4:
+        _supply_step(argv[1], float(argv[2]), float(argv[3]))
+    elif kind == "rails" and len(argv) == 4:
+        _rails(argv[1], float(argv[2]), float(argv[3]))
     elif kind == "noise" and len(argv) == 4:
         _noise(argv[1], float(argv[2]), float(argv[3]))
     else:

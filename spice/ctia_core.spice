@@ -46,12 +46,4 @@ xcd4 vssa vssa cap_cmim w=2.835u l=2.835u m=1
 xswA inA rst outA vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 xswB inB rst outB vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 
-* estimated wire loads
-xwiA inA vssa cparasitic c=8f
-xwiB inB vssa cparasitic c=8f
-xwoA outA vssa cparasitic c=6f
-xwoB outB vssa cparasitic c=6f
-xwpA plA vssa cparasitic c=4f
-xwpB plB vssa cparasitic c=4f
-
 .ends ctia_core

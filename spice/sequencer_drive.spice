@@ -1,6 +1,6 @@
 * Sequencer drive
 
-.subckt sequencer_drive frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l busy_l valid_l vddl vssa
+.subckt sequencer_drive frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l arm_l busy_l valid_l vddl vssa
 
 * Generate the bench clock
 * The control input of d_osc is grounded, which fixes it at 100 kHz. The
@@ -15,7 +15,7 @@ abridge [frame_a test_a rstn_a] [frame test rst_n] sequencer_sense
 
 * Run the RTL in Icarus
 * The model sequencer_rtl is written by the build into build/rtl/sequencer_cosim.spice
-aseq [clk rst_n frame test] [pd rst sh1 sh2 tst busy valid] sequencer_rtl
+aseq [clk rst_n frame test] [pd rst sh1 sh2 tst arm busy valid] sequencer_rtl
 
 * Start the bench in reset
 * d_cosim starts every output at zero before Icarus has run. While the bench
@@ -31,7 +31,7 @@ aforce_sh2 [sh2 ~rst_n] sh2_held sequencer_force
 .model sequencer_force d_or rise_delay=1e-12 fall_delay=1e-12
 
 * Drive to the logic level
-adrive [pd_held rst_held sh1_held sh2_held tst busy valid] [pd_d rst_d sh1_d sh2_d tst_d busy_d valid_d] sequencer_level
+adrive [pd_held rst_held sh1_held sh2_held tst arm busy valid] [pd_d rst_d sh1_d sh2_d tst_d arm_d busy_d valid_d] sequencer_level
 .model sequencer_level dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n
 
 * Buffer every output through a kit cell
@@ -40,6 +40,7 @@ xbuf_rst rst_l rst_d vddl vssa sg13g2_buf_1
 xbuf_sh1 sh1_l sh1_d vddl vssa sg13g2_buf_1
 xbuf_sh2 sh2_l sh2_d vddl vssa sg13g2_buf_1
 xbuf_tst tst_l tst_d vddl vssa sg13g2_buf_1
+xbuf_arm arm_l arm_d vddl vssa sg13g2_buf_1
 xbuf_busy busy_l busy_d vddl vssa sg13g2_buf_1
 xbuf_valid valid_l valid_d vddl vssa sg13g2_buf_1
 

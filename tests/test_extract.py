@@ -210,3 +210,139 @@ def test_slowest_wake_in_either_order(order):
 def test_slowest_of_nothing_fails():
     with pytest.raises(extract.ExtractError):
         extract.slowest({})
+
+
+# Core test gain
+
+CORE_FIGURES = {
+    "out_a_before": 1.10, "out_a_after": 1.35,
+    "out_b_before": 1.10, "out_b_after": 0.85,
+    "plate_a_before": 1.00, "plate_a_after": 0.50,
+    "plate_b_before": 0.50, "plate_b_after": 1.00,
+}
+
+
+def test_core_gain_known_answer():
+    step, gain, error = extract.core_test_gain(CORE_FIGURES)
+    assert step == pytest.approx(0.5)
+    assert gain == pytest.approx(1.0)
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_core_gain_catches_half_gain():
+    figures = dict(CORE_FIGURES, out_a_after=1.225, out_b_after=0.975)
+    _, gain, error = extract.core_test_gain(figures)
+    assert gain == pytest.approx(0.5)
+    assert error == pytest.approx(-50.0)
+
+
+def test_core_gain_swapped_plates_fail():
+    figures = dict(CORE_FIGURES)
+    figures["plate_a_before"], figures["plate_a_after"] = 0.50, 1.00
+    figures["plate_b_before"], figures["plate_b_after"] = 1.00, 0.50
+    with pytest.raises(extract.ExtractError):
+        extract.core_test_gain(figures)
+
+
+def test_core_gain_missing_input_fails():
+    figures = dict(CORE_FIGURES)
+    del figures["out_b_after"]
+    with pytest.raises(extract.ExtractError):
+        extract.core_test_gain(figures)
+
+
+# Excursions beyond the rails
+
+def _pulse(width, height, step=1e-9, length=1e-6):
+    time = np.arange(0.0, length, step)
+    value = np.where((time >= 0.3e-6) & (time < 0.3e-6 + width), height, 1.0)
+    return time, value
+
+
+def test_rail_excursion_counts_a_held_excursion():
+    time, value = _pulse(50e-9, 3.5)
+    assert extract.rail_excursion(time, value, 0.0, 3.3) == pytest.approx(0.2, abs=1e-6)
+    time, value = _pulse(50e-9, -0.3)
+    assert extract.rail_excursion(time, value, 0.0, 3.3) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_rail_excursion_ignores_an_edge_spike():
+    time, value = _pulse(3e-9, -0.33)
+    assert extract.rail_excursion(time, value, 0.0, 3.3) < 0.05
+
+
+def test_rail_excursion_skips_its_window():
+    time, value = _pulse(50e-9, 3.8)
+    assert extract.rail_excursion(time, value, 0.0, 3.3, skip=(0.2e-6, 0.4e-6)) == 0.0
+
+
+def test_rail_excursion_rejects_bad_time():
+    time, value = _pulse(50e-9, 3.5)
+    with pytest.raises(extract.ExtractError):
+        extract.rail_excursion(time[::-1], value, 0.0, 3.3)
+    with pytest.raises(extract.ExtractError):
+        extract.rail_excursion(time, value[:-1], 0.0, 3.3)
+
+
+def test_rails_table_reports_worst_node_in_both_orders(tmp_path, capsys):
+    time = np.linspace(0, 1e-6, 1001)
+    low = np.where((time > 0.5e-6) & (time < 0.6e-6), -0.15, 0.5)
+    high = np.where((time > 0.5e-6) & (time < 0.6e-6), 3.35, 1.0)
+    for first, second in ((low, high), (high, low)):
+        table = np.column_stack([time, np.full_like(time, 3.3), first, second])
+        path = tmp_path / "rails.txt"
+        np.savetxt(path, table, header="time v(vdda) v(n1) v(n2)", comments="")
+        extract.main(["rails", str(path), "0", "0"])
+        figures = extract.read_figures(capsys.readouterr().out)
+        assert figures["rail_excursion_mv"] == pytest.approx(150.0, abs=0.5)
+        assert figures["above_rail_mv"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_rails_table_without_header_fails(tmp_path):
+    path = tmp_path / "rails.txt"
+    np.savetxt(path, np.zeros((10, 3)))
+    with pytest.raises(extract.ExtractError):
+        extract.main(["rails", str(path), "0", "0"])
+
+
+# Supply step
+
+STEP_LOG = FRAME_LOG.replace("t_sh1 ", "t_sh1_ref ").replace("t_sh2 ", "t_sh2_ref ").replace(
+    "held_ra ", "held_ra_ref ").replace("held_sa ", "held_sa_ref ").replace(
+    "held_rb ", "held_rb_ref ").replace("held_sb ", "held_sb_ref ")
+
+
+def test_supply_step_known_answer(tmp_path, capsys):
+    stepped = STEP_LOG.replace("_ref", "_step").replace("2.038000e+00", "2.039000e+00")
+    log = tmp_path / "run.log"
+    log.write_text(STEP_LOG + stepped)
+    extract.main(["supply_step", str(log), "1e-3", "1.001e-3"])
+    figures = extract.read_figures(capsys.readouterr().out)
+    assert figures["supply_step_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_supply_step_outside_integration_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(STEP_LOG + STEP_LOG.replace("_ref", "_step"))
+    with pytest.raises(extract.ExtractError):
+        extract.main(["supply_step", str(log), "2e-3", "2.001e-3"])
+
+
+def test_frame_prints_both_frames(tmp_path, capsys):
+    second = FRAME_LOG
+    for name in ("t_sh1", "t_sh2", "held_ra", "held_sa", "held_rb", "held_sb"):
+        second = second.replace(f"{name} ", f"{name}_2 ")
+    second = second.replace("2.038000e+00", "2.037000e+00")
+    log = tmp_path / "run.log"
+    log.write_text(FRAME_LOG + second)
+    extract.main(["frame", str(log)])
+    values = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
+              if line.startswith("signal_mv")]
+    assert values == pytest.approx([66.0, 65.0], abs=1e-3)
+
+
+def test_frame_missing_second_frame_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(FRAME_LOG)
+    with pytest.raises(extract.ExtractError):
+        extract.main(["frame", str(log)])

@@ -219,6 +219,10 @@ C {lab_pin.sym} 3580 660 0 1 {name=l128 lab=pdb}
 C {lab_pin.sym} 3620 690 0 0 {name=l129 lab=vtl}
 C {lab_pin.sym} 3620 660 0 0 {name=l130 lab=vssa}
 T {hold switch} 3640 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 440 0 0 {name=Cr model=cap_cmim w=12.8u l=12.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 410 0 0 {name=l140 lab=vref}
+C {lab_pin.sym} 4000 470 0 0 {name=l141 lab=vssa}
+T {0.25 pF, takes the hold switch kick at power-down entry} 4040 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=Ct model=cap_cmim w=12.8u l=12.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l131 lab=vth}
 C {lab_pin.sym} 4000 30 0 0 {name=l132 lab=vssa}

@@ -84,15 +84,7 @@ C {lab_pin.sym} 380 800 0 0 {name=l46 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 420 830 0 0 {name=l47 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 420 800 0 0 {name=l48 sig_type=std_logic lab=vssa}
 T {matched to M7} 440 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CC model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l49 sig_type=std_logic lab=out}
 C {lab_pin.sym} 800 230 0 0 {name=l50 sig_type=std_logic lab=vssa}
-T {output route to Cf and the CDS} 840 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 170 0 0 {name=l51 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 900 230 0 0 {name=l52 sig_type=std_logic lab=vssa}
-T {mirror gate route} 940 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 0 {name=l53 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1000 230 0 0 {name=l54 sig_type=std_logic lab=vssa}
-T {tail node} 1040 155 0 0 0.2 0.2 {}
+T {0.5 pF load compensation, keeps 65 deg with the drawn output and cascode nodes} 840 155 0 0 0.2 0.2 {}

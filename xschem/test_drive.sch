@@ -4,6 +4,8 @@ K {}
 V {}
 S {}
 E {}
+C {ipin.sym} -400 -480 0 0 {name=p8 lab=arm}
+C {ipin.sym} -400 -440 0 0 {name=p9 lab=armb}
 C {ipin.sym} -400 -400 0 0 {name=p0 lab=tst}
 C {ipin.sym} -400 -360 0 0 {name=p1 lab=tstb}
 C {ipin.sym} -400 -320 0 0 {name=p2 lab=vth}
@@ -14,25 +16,25 @@ C {iopin.sym} -400 -160 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MA1N w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l1 sig_type=std_logic lab=plA}
-C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=tstb}
+C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=arm}
 C {lab_pin.sym} 20 230 0 0 {name=l3 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 20 200 0 0 {name=l4 sig_type=std_logic lab=vssa}
-T {transmission gate, settles 60 fF in nanoseconds} 40 155 0 0 0.2 0.2 {}
+T {plate A on vth only while armed, so idle plates share vtl; transmission gate, settles 60 fF in nanoseconds} 40 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MA1P w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l5 sig_type=std_logic lab=plA}
-C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=tst}
+C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=armb}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vdda}
 T {PMOS half carries vth near 1.1 V} 40 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MA2N w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l9 sig_type=std_logic lab=plA}
-C {lab_pin.sym} 280 200 0 0 {name=l10 sig_type=std_logic lab=tst}
+C {lab_pin.sym} 280 200 0 0 {name=l10 sig_type=std_logic lab=armb}
 C {lab_pin.sym} 320 230 0 0 {name=l11 sig_type=std_logic lab=vtl}
 C {lab_pin.sym} 320 200 0 0 {name=l12 sig_type=std_logic lab=vssa}
 T {NMOS half carries vtl near 0.6 V} 340 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MA2P w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l13 sig_type=std_logic lab=plA}
-C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=tstb}
+C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=arm}
 C {lab_pin.sym} 320 -30 0 0 {name=l15 sig_type=std_logic lab=vtl}
 C {lab_pin.sym} 320 0 0 0 {name=l16 sig_type=std_logic lab=vdda}
 T {completes the gate} 340 -45 0 0 0.2 0.2 {}
@@ -41,7 +43,7 @@ C {lab_pin.sym} 620 170 0 0 {name=l17 sig_type=std_logic lab=plB}
 C {lab_pin.sym} 580 200 0 0 {name=l18 sig_type=std_logic lab=tstb}
 C {lab_pin.sym} 620 230 0 0 {name=l19 sig_type=std_logic lab=vtl}
 C {lab_pin.sym} 620 200 0 0 {name=l20 sig_type=std_logic lab=vssa}
-T {same gate as plate A, so both steps match in time} 640 155 0 0 0.2 0.2 {}
+T {tst rises on the clock edge where arm falls, so both steps coincide} 640 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MB1P w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l21 sig_type=std_logic lab=plB}
 C {lab_pin.sym} 580 0 0 0 {name=l22 sig_type=std_logic lab=tst}

@@ -13,10 +13,9 @@ vbias vbias 0 {vdd}
 ibias vbsf 0 1u
 xdiode vbsf vbsf vbias vbias sg13_hv_pmos w=4u l=4u ng=1 m=1
 
-* Power-down pulls vbsf to VDDA from 40 us, as the bias block does.
-spd vbias vbsf pdctl 0 pdswitch
-vpdctl pdctl 0 dc 0 pwl(0 0 40u 0 40.01u 1)
-.model pdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12
+* Power-down pulls vbsf to VDDA from 40 us through the bias block's own pull-up size.
+vpdb pdb 0 dc {vdd} pwl(0 {vdd} 40u {vdd} 40.01u 0)
+xpullup vbsf pdb vbias vbias sg13_hv_pmos w=1u l=1u ng=1 m=1
 
 * input source behind 50 kOhm (rhigh, 1 um x 35.2 um)
 vsrc src 0 dc 0.8 pwl(0 0.8 9u 0.8 9.01u 1.1 19u 1.1 19.01u 1.4 29u 1.4 29.01u 1.1)
@@ -26,7 +25,7 @@ xrsrc src in 0 rhigh w=1u l=35.2u m=1 b=0
 vsh sh 0 dc {vdd} pulse({vdd} 0 8u 10n 10n 2.49u 10u)
 vshb shb 0 dc 0 pulse(0 {vdd} 8u 10n 10n 2.49u 10u)
 
-xdut in out sh shb vbsf vdda 0 cds_sample
+xdut in out sh shb vbsf pdb 0 vdda 0 cds_sample
 cload out 0 5p
 
 .control

@@ -15,7 +15,7 @@ vrstn rstn_a 0 pwl(0 0 5u 0 5.001u {vddl})
 vframe frame_a 0 pwl(0 0 20u 0 20.001u {vddl} 50u {vddl} 50.001u 0)
 vtest test_a 0 pwl(0 0 500u 0 500.001u {vddl} 500.2u {vddl} 500.201u 0)
 
-xseq frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l busy_l valid_l vddl vssa sequencer_drive
+xseq frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l arm_l busy_l valid_l vddl vssa sequencer_drive
 
 * Load each output like a level shifter input
 cpd pd_l 0 20f
@@ -23,14 +23,15 @@ crst rst_l 0 20f
 csh1 sh1_l 0 20f
 csh2 sh2_l 0 20f
 ctst tst_l 0 20f
+carm arm_l 0 20f
 cbusy busy_l 0 20f
 cvalid valid_l 0 20f
 
 .control
 set num_threads=1
-echo running one frame and one test frame for 2 ms
+echo running one frame and one test frame for 2.1 ms
 save v(vddl) v(pd_l) v(sh1_l) v(sh2_l) v(tst_l) vl#branch
-tran 1u 2m
+tran 1u 2.1m
 
 * Find the edges at half of VDDL
 * sh2 also falls as a frame wakes from idle. The test frame follows the normal one with no
@@ -44,7 +45,8 @@ meas tran test_sh2_fall when v(sh2_l)=$&half fall=3
 meas tran idle_start when v(pd_l)=$&half rise=last
 
 * Average the supply current once idle
-meas tran idle_current avg vl#branch from=1.95m to=2m
+* The test frame reads out until 2.015 ms, so the idle window starts after it.
+meas tran idle_current avg vl#branch from=2.05m to=2.1m
 
 * Print the figures
 let sh1_fall_us = sh1_fall * 1e6

@@ -1,0 +1,3 @@
+* Steady analog supply
+
+vdda vdda 0 {vdd}

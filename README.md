@@ -5,9 +5,9 @@ SHIPRO is a readout channel for one duty-cycled, uncooled pyroelectric (PVDF) el
 ```
             VDDL domain                 |  VDDA domain
                                         |
- clk ──► sequencer ─ pd,rst,sh1,sh2,tst ─► lvl_shift x5 ─┬─► bias ──► vbp vbcp vbcn vbsf vref vth vtl
+ clk ──► sequencer ─ pd,rst,sh1,sh2,tst,arm ─► lvl_shift x6 ┬─► bias ──► vbp vbcp vbcn vbsf vref vth vtl
  frame ─►  (rtl)   ─ busy, valid        |                ├─► rst ──────────────┐
- test ──►                               |                ├─► tst ─► test_drive ─► plA plB
+ test ──►                               |                ├─► tst, arm ─► test_drive ─► plA plB
                                         |                └─► sh1 sh2 ─────────────────────┐
                          ┌──────────────── ctia_core ─────────────────────────┐         │
   detector      inA ─────┤ Ctest_A ─ inA ─┬─ Cf_A ─┬─ ota A ── outA ──────────┼─► cds_sample RA, SA ─► outRA outSA
@@ -43,19 +43,23 @@ The model, the logic bench, the reset test, the flow and the drawn core are not 
 
 One clock period is 10 us. The integration time runs from the falling edge of sh1 to the falling edge of sh2, exactly 165 periods (1.65 ms). Both hold capacitors track the CTIA outputs whenever Cf is shorted, so no discharged hold capacitor is connected as reset opens.
 
-| Phase | Periods | pd | rst | sh1 | sh2 | tst | busy | valid |
-|---|---|---|---|---|---|---|---|---|
-| power-down | until a frame or test request | 1 | 1 | 1 | 1 | 0 | 0 | 0 |
-| wake | 2 | 0 | 1 | 1 | 0 | 0 | 1 | 0 |
-| reset | 1 | 0 | 1 | 1 | 0 | 0 | 1 | 0 |
-| sample reset level | 1 | 0 | 0 | 1 | 0 | 0 | 1 | 0 |
-| integrate | 164 | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
-| sample signal level | 1 | 0 | 0 | 0 | 1 | 0 | 1 | 0 |
-| read out | 4 | 0 | 0 | 0 | 0 | 0 | 1 | 0, then 1 for the last 3 |
+| Phase | Periods | pd | rst | sh1 | sh2 | tst | arm | busy | valid |
+|---|---|---|---|---|---|---|---|---|---|
+| power-down | until a frame or test request | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
+| wake | 2 (14 in a test frame) | 0 | 1 | 1 | 0 | 0 | test frame | 1 | 0 |
+| reset | 1 | 0 | 1 | 1 | 0 | 0 | test frame | 1 | 0 |
+| sample reset level | 1 | 0 | 0 | 1 | 0 | 0 | test frame | 1 | 0 |
+| integrate | 164 (1 in a test frame) | 0 | 0 | 0 | 0 | 0 | test frame | 1 | 0 |
+| step (test frame only) | 2 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 |
+| sample signal level | 1 | 0 | 0 | 0 | 1 | test frame | 0 | 1 | 0 |
+| read out | 4 | 0 | 0 | 0 | 0 | test frame | 0 | 1 | 0, then 1 for the last 3 |
+| hold (test pin high after its test frame) | while test is high | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
 
 Sample all four outputs while valid is high. The followers are off in power-down, so a reading taken after valid falls is not valid.
 
-A rising edge on test sets a flag that needs no clock, so a pulse shorter than a period is not lost. A test frame wakes for 15 periods in place of 3, because a tester's meter on the vth and vtl pads drains them in power-down and they recharge through about 1 MOhm of bias string. In a test frame tst rises one period after sh1 falls and sh2 falls 30 us after the step, so the test integration is 40 us. tst stays high through read-out. While the test pin stays high after its test frame, the sequencer holds pd = 0, rst = 1 and tst = 0, so the bias stays on and a tester can measure vth − vtl on the two pads at DC.
+The test plates follow arm and tst. Plate A is on vth while arm is high and plate B while tst is high, and both sit on vtl otherwise. In a normal frame both plates stay on vtl, so a move of VDDA reaches both sides alike and cancels in the difference. In a test frame plate A moves to vth as the frame wakes, while reset is still closed, and arm falls on the clock edge where tst rises, so plate A falls from vth as plate B rises to it.
+
+A rising edge on test sets a flag that needs no clock, so a pulse shorter than a period is not lost. A test frame wakes for 15 periods in place of 3, because a tester's meter on the vth and vtl pads drains them in power-down and they recharge through about 1 MOhm of bias string. In a test frame tst rises one period after sh1 falls and sh2 falls 30 us after the step, so the test integration is 40 us. tst stays high through read-out. While the test pin stays high after its test frame, the sequencer holds pd = 0, rst = 1 and tst = 0, so the bias stays on and a tester can measure vth − vtl on the two pads at DC. In that hold the outputs track the reset level, and a frame request waits until the test pin falls, so read the test result while valid is high.
 
 ## Ports of the channel
 
@@ -63,7 +67,7 @@ A rising edge on test sets a flag that needs no clock, so a pulse shorter than a
 |---|---|---|
 | inA, inB | input | detector terminals, the inverting inputs of the two CTIAs |
 | ibias | input | 1 uA reference current, opened in power-down |
-| pd_l, rst_l, sh1_l, sh2_l, tst_l | input | sequencer controls on VDDL |
+| pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l | input | sequencer controls on VDDL |
 | outRA, outSA, outRB, outSB | output | follower outputs, reset and signal samples of sides A and B, for a 5 pF load |
 | vth, vtl | output | test-step levels, brought to pads |
 | vdda, vddl, vssa | supply | 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic supply, ground |

@@ -22,6 +22,10 @@ Each entry gives what failed, its cause and the fix. They are in the order in wh
 
 **Mismatch runs did not repeat.** `set rndseed` did not make the kit's agauss repeatable, and 300 samples spread from 0.31 to 0.37 mV. The block estimate uses 1000 samples, and the rows use the seeds of signoff.
 
+**A slower vbsf pull-up left the load stack 0.22 V above VDDA.** The first repair of the stack nodes that rose above VDDA at power-down entry slowed the pull-up of vbsf (0.3u/20u), so that the channel charge could drain while the loads turned off. The nodes still rose, because the last few hundred millivolts of the gate edge couple into floating nodes once the current has stopped. The load is now one 20u/20u PMOS, and a 0.5u/0.5u PMOS on pdb holds its drain at VDDA in power-down.
+
+**The hold resistor lengthened the wake-up by 1.9 us.** With 0.8 MOhm between the sampling switch and the hold, the follower's rising output (1 uA into 5 pF) kicks the tracking hold through its gate-source capacitance, and that charge returned to the CTIA output with a 1 us tail. The wake-up at tt went from 15.4 us to 17.3 us. An NMOS on rst now shorts the resistor while Cf is shorted, and the wake-up at ss_0C is 16.5 us.
+
 ## Sequencer and its wrapper
 
 **The sequencer never started.** When the bench released rst_n before the first clock edge, d_cosim had not yet passed Icarus's reset values, and every output stayed at zero for good. The benches release rst_n at 7 us, after the clock edge at 5 us.
