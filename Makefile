@@ -94,8 +94,8 @@ wake: all
 	  print(f'wake-up to within 1 mV of the reset level: {v:.2f} us (limit 20 us) at $(CORNER)')"
 
 # Block benches, outside signoff
-# Each corner's process, resistor and capacitor models, temperature and supplies, as the
-# locked corners give them.
+# Each corner's process, resistor and capacitor models, temperature and supplies. The first
+# three are the signoff corners, the rest the crossings of the specification's ranges.
 MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
 corner_tt := tt typ 27 3.3 1.2
 corner_ss_0C := ss wcs 0 3.0 1.08

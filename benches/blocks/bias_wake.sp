@@ -93,7 +93,8 @@ Xlc cref cvbp cvbcp cvbcn cvbsf cvref cvth cvtl low high bench_supply load_suppl
 
 * Add a 1 TOhm shunt on every node so that the operating point with floating held nodes converges.
 * Without it ngspice falls back to a transient operating point and drops the .ic of copy c.
-.options method=gear reltol=1e-4 rshunt=1e12
+* At ff with wcs passives the default 100 Newton iterations fall back the same way, so allow 500.
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .control
 set num_threads=1
 save v(avref) v(avbcp) v(avbcn) v(avth) v(avtl) v(avbp) v(avbsf)

@@ -55,6 +55,11 @@ echo "offset_mv = $&offset_mv"
 echo "peak_gain_db = $&peak_gain_db"
 echo "swing_low_v = $&swing_low_v"
 echo "swing_high_v = $&swing_high_v"
+* gain at the top of a test frame, 0.3 V above vref
+let top_level = $vref_level + 0.3
+let gain_db_curve = db(gain)
+meas dc gain_top_db find gain_db_curve when v(out)=$&top_level
+echo "gain_top_db = $&gain_top_db"
 
 * hold the output at vref and take the supply current
 echo "ota_dc: operating point with the output at vref"

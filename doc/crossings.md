@@ -1,18 +1,121 @@
 # Crossing runs
 
-The specification's ranges allow combinations that no signoff corner holds. Each block's shortest bench is to run once at those crossings, outside CI, with the result recorded here. Only the level shifter's crossing has been run so far, so the item `crossings` stands in `signoff/pending`.
+The signoff corners move the MOS models, the resistors and capacitors, the temperature and both supplies together. The specification's ranges (VDDA 3.0 to 3.6 V, VDDL 1.08 to 1.32 V, 0 to 70 C) also allow combinations that no signoff corner holds. Each block's shortest testbench in `benches/blocks/` was run once at tt and at the four crossings below, outside CI, on the schematic (the netlists that `make netlists` writes from `xschem/`). Every run was made on 2026-12-23.
 
-## Level shifter at ss, 0 C, VDDA 3.6 V, VDDL 1.08 V
+| Corner | MOS | Resistors and capacitors | Temperature | VDDA | VDDL |
+|---|---|---|---|---|---|
+| tt | tt | typ | 27 C | 3.3 V | 1.2 V |
+| ss_0C_hi | ss | wcs | 0 C | 3.6 V | 1.08 V |
+| ff_70C_lo | ff | bcs | 70 C | 3.0 V | 1.08 V |
+| ss_bcs | ss | bcs | 0 C | 3.0 V | 1.08 V |
+| ff_wcs | ff | wcs | 70 C | 3.6 V | 1.32 V |
 
-The latch fights hardest here: the pull-down sees the least gate drive and the cross-coupled PMOS the most. The run is `make block BENCH=lvl_shift_cross CORNER=ss_0C`, on the schematic, on 2026-12-22.
+You run one testbench at one corner with:
 
-| Figure | Result | Need |
-|---|---|---|
-| pull-down current over the fully-on latch PMOS, both with 1.8 V on the drain | 6.8 | at least 2 |
-| delay of a rising input to out, 20 fF load | 1.3 ns | within the 10 us period |
-| delay of a falling input to out, 20 fF load | 4.5 ns | within the 10 us period |
-| static current from VDDA | 0.02 pA | no static current |
+```
+make block BENCH=ota_dc CORNER=ff_70C_lo
+```
 
-## Not run yet
+The deck, its `corner.spice` and `run.log` are kept in `build/blocks/ota_dc/ff_70C_lo/`, and every figure is printed as `name = value`. The sequencer testbench needs `make rtl`, which `make block` runs first.
 
-The slow and cold and the fast and hot at low supply crossings of the OTA, bias, CDS and test-drive benches, and the passives against the transistors.
+## Bias
+
+Run with `make block BENCH=bias_wake CORNER=X` on 2026-12-23.
+
+| Figure | tt | ss_0C_hi | ff_70C_lo | ss_bcs | ff_wcs | Channel need |
+|---|---|---|---|---|---|---|
+| vref (V) | 1.094 | 1.250 | 0.939 | 0.967 | 1.204 | 1.0 to 1.2 V (bias design window) |
+| vth − vtl (V) | 0.498 | 0.569 | 0.428 | 0.440 | 0.548 | 0.5 V nominal, measured at the pads |
+| current of one vbp unit (uA) | 0.986 | 0.985 | 0.989 | 0.981 | 0.993 | 1 uA |
+| current of one vbsf unit (uA) | 0.986 | 0.984 | 0.989 | 0.980 | 0.993 | 1 uA |
+| block current, reference included (uA) | 3.68 | 3.45 | 4.12 | 3.86 | 3.64 | about 4 uA |
+| power-down current (nA) | 0.26 | 0.28 | 0.26 | 0.23 | 0.33 | 20 nA |
+| wake to 1 mV after 210 us of power-down (us) | 4.68 | 4.49 | 3.56 | 3.95 | 4.88 | at most 20 us, stretch 8 us |
+| wake to 1 mV from the leaked state (us) | 6.77 | 6.74 | 5.11 | 5.66 | 7.18 | at most 20 us, stretch 8 us |
+| vth dip when both plates step (mV) | 89.5 | 100.6 | 80.1 | 74.2 | 109.6 | recovered within one 10 us period |
+| vth and vtl error 10 us after the step (mV) | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | below 1 mV |
+
+The bias block wakes within 7.2 us everywhere, and its worst case is the leaked wake at ff_wcs. vref leaves the 1.0 to 1.2 V window at every crossing, from 0.939 V at ff_70C_lo to 1.250 V at ss_0C_hi. The divider takes a share of VDDA and the injected current a share of the resistor corner, and these shares cancel only when VDDA and the resistors move together, as at the signoff corners. The same testbench gives 1.093 V at ss_0C and 1.096 V at ff_70C (`make block BENCH=bias_wake CORNER=ss_0C` and `CORNER=ff_70C`). The test step follows vref, from 0.428 V to 0.569 V. No row depends on the window itself. The test gain is taken per volt of the step measured on the pads, and the OTA section below gives the gain at the output levels that these vref values lead to.
+
+Note that at ff_wcs the operating point needs more than the default 100 Newton iterations. The testbench allows 500, because with fewer ngspice falls back to a transient operating point and the leaked copy does not start from 0 V.
+
+## OTA
+
+Run with `make block BENCH=ota_dc CORNER=X` on 2026-12-23. The OTA is biased from the bias block and loaded by one 1 pF hold capacitor and 20 fF of wiring, besides its own 0.5 pF. Its inverting input is offset from vref until the output sits at vref, and the loop gain of a follower is taken as this open-loop gain.
+
+| Figure | tt | ss_0C_hi | ff_70C_lo | ss_bcs | ff_wcs | Channel need |
+|---|---|---|---|---|---|---|
+| vref at the input (V) | 1.094 | 1.250 | 0.939 | 0.967 | 1.204 | |
+| DC gain with the output at vref (dB) | 88.3 | 91.4 | 83.0 | 87.3 | 87.6 | at least 80 dB |
+| peak DC gain (dB) | 88.3 | 91.4 | 83.3 | 87.3 | 88.1 | |
+| low end of the swing within 6 dB of the peak (V) | 0.542 | 0.562 | 0.540 | 0.520 | 0.570 | at most vref − 0.35 V |
+| vref − 0.35 V | 0.744 | 0.900 | 0.589 | 0.617 | 0.854 | |
+| high end of the swing within 6 dB of the peak (V) | 1.475 | 1.725 | **1.195** | 1.447 | **1.451** | vref + 0.35 V (below) |
+| vref + 0.35 V | 1.444 | 1.600 | 1.289 | 1.317 | 1.554 | |
+| gain 0.3 V above vref, the top of a test frame (dB) | 85.9 | 90.6 | 73.9 | 86.3 | 77.1 | at least 70 dB |
+| unity-gain frequency as a follower (MHz) | 2.02 | 1.94 | 2.03 | 2.31 | 1.72 | above 0.35 MHz |
+| phase margin as a follower (deg) | 84.2 | 84.7 | 83.7 | 83.6 | 84.7 | at least 60 deg |
+| supply current (uA) | 3.94 | 3.94 | 3.96 | 3.92 | 3.97 | 4 uA tail |
+
+The unity-gain need is the one that lets a 0.25 V step settle to 1 mV within one 10 us period at the CTIA feedback factor of about 0.28. The swing need is the 0.25 V test output per side plus 0.1 V of signal and dark.
+
+The 6 dB window of the swing is narrow at the two fast and hot runs. Its high end is 1.195 V at ff_70C_lo against vref + 0.35 V = 1.289 V, and 1.451 V at ff_wcs against 1.554 V, and the signoff corner ff_70C gives 1.346 V against 1.446 V (`make block BENCH=ota_dc CORNER=ff_70C`). What the channel needs there is gain, not the window. At the top of a test frame, 0.3 V above vref, the gain is still 73.9 dB at ff_70C_lo and 77.1 dB at ff_wcs (76.0 dB at ff_70C). With the CTIA feedback factor of about 0.3 that is a loop gain above 1,400, so the test step loses under 0.07%, against the 2% row. The window is therefore recorded and not mended. Gain, bandwidth, margin and current hold at every crossing.
+
+## CDS sample
+
+Run with `make block BENCH=cds_sample_dc CORNER=X` on 2026-12-23. The input is fed through 50 kOhm of rhigh, the output is loaded by 5 pF, and the follower is biased from a 1 uA diode.
+
+| Figure | tt | ss_0C_hi | ff_70C_lo | ss_bcs | ff_wcs | Channel need |
+|---|---|---|---|---|---|---|
+| follower gain at 1.1 V | 0.99988 | 0.99989 | 0.99986 | 0.99989 | 0.99986 | at least 0.999 |
+| top of the input range with gain ≥ 0.999 (V) | 2.34 | 2.49 | 2.12 | 1.97 | 2.49 | above vref + 0.35 V (1.60 V at ss_0C_hi) |
+| bottom of the input range (V) | 0 | 0 | 0 | 0 | 0 | below vref − 0.35 V |
+| pedestal at 1.1 V (mV) | −0.247 | −0.243 | −0.212 | −0.243 | −0.293 | common to both samples, removed by CDS |
+| pedestal spread from 0.8 to 1.4 V (uV) | 7 | 55 | 44 | 26 | 42 | small against the 0.25 V test output |
+| output settling to 1 mV, 0.3 V rise (us) | 3.60 | 6.18 | 2.60 | 2.66 | 4.90 | within one 10 us period |
+| output settling to 1 mV, 0.3 V fall (us) | 4.35 | 6.38 | 2.46 | 2.92 | 5.57 | within one 10 us period |
+| supply current (uA) | 0.934 | 0.932 | 0.941 | 0.932 | 0.941 | 1 uA |
+| power-down current (nA) | 0.006 | 0.005 | 0.049 | 0.006 | 0.065 | small against 200 nA for the channel |
+
+The bottom of the range is the start of the sweep, so the range reaches below 0 V. The spread is the largest minus the smallest of the three printed pedestals. The worst case is ss_0C_hi, where the output settles in 6.4 us, which still leaves 3.6 us of the period.
+
+## Test drive
+
+Run with `make block BENCH=test_drive_step CORNER=X` on 2026-12-23. arm and tst come from sg13g2_buf_1 cells on VDDL through two level shifters, vth and vtl come from the bias block, and each plate drives four 12.5 fF units to a 1.1 V source that stands for the virtual ground, plus 5 fF of route. arm falls and tst rises on the same edge at 20 us.
+
+| Figure | tt | ss_0C_hi | ff_70C_lo | ss_bcs | ff_wcs | Channel need |
+|---|---|---|---|---|---|---|
+| step of plate A (V) | −0.498 | −0.569 | −0.428 | −0.440 | −0.548 | −(vth − vtl) |
+| step of plate B (V) | 0.498 | 0.569 | 0.428 | 0.440 | 0.548 | vth − vtl |
+| vth − vtl 30 us after the step (V) | 0.498 | 0.569 | 0.428 | 0.440 | 0.548 | |
+| plate A settling to 0.1% (us) | 2.15 | 3.07 | 1.35 | 1.58 | 2.62 | within one 10 us clock period |
+| plate B settling to 0.1% (us) | 2.33 | 3.34 | 1.47 | 1.72 | 2.85 | within one 10 us clock period |
+| static current (pA) | 0.13 | < 0.001 | 6.1 | < 0.001 | 15.5 | leakage only |
+
+Both plate steps equal vth − vtl to the printed digits at every crossing. The worst case is ss_0C_hi, where plate B settles in 3.3 us, well ahead of the sh2 fall 30 us after the step.
+
+## Level shifter
+
+Run with `make block BENCH=lvl_shift_cross CORNER=X` on 2026-12-23. The latch fights hardest with slow models, cold, VDDA high and VDDL low, which is ss_0C_hi. The strength figure compares one pull-down NMOS with VDDL on its gate against one fully-on latch PMOS, each with VDDA/2 on its drain. The delays are taken at VDDA/2 on out, with 20 fF on each output.
+
+| Figure | tt | ss_0C_hi | ff_70C_lo | ss_bcs | ff_wcs | Channel need |
+|---|---|---|---|---|---|---|
+| pull-down over latch current | 15.2 | 6.79 | 15.7 | 9.68 | 20.5 | at least 2 |
+| delay of a rising input (ns) | 1.08 | 1.32 | 1.10 | 1.28 | 0.97 | within the 10 us period |
+| delay of a falling input (ns) | 4.28 | 4.50 | 4.67 | 4.59 | 4.00 | within the 10 us period |
+| static current from VDDA (pA) | 1.2 | 0.017 | 69 | 0.13 | 100 | leakage only |
+
+The worst case is ss_0C_hi, with a strength ratio of 6.79, more than three times the need. The leakage at 70 C is 100 pA at most for one shifter.
+
+## Sequencer drive
+
+Run with `make block BENCH=sequencer_drive CORNER=X` on 2026-12-23. The testbench runs one frame and the test frame that follows it, with the outputs buffered by sg13g2_buf_1 cells and loaded by 20 fF each.
+
+| Figure | tt | ss_0C_hi | ff_70C_lo | ss_bcs | ff_wcs | Channel need |
+|---|---|---|---|---|---|---|
+| integration, sh1 fall to sh2 fall (us) | 1650.000 | 1650.000 | 1650.000 | 1650.000 | 1650.000 | exactly 1650 us |
+| tst rise to sh2 fall in the test frame (us) | 30.000 | 30.000 | 30.000 | 30.000 | 30.000 | 30 us |
+| test integration, sh1 fall to sh2 fall (us) | 40.000 | 40.000 | 40.000 | 40.000 | 40.000 | 40 us |
+| idle VDDL current of the eight buffers (nA) | 0.69 | 0.037 | 21.7 | 0.037 | 26.7 | small against 200 nA in power-down |
+
+The timing comes from the RTL and moves only by the buffer delays, which are below the printed resolution. The worst case is the idle current at ff_wcs, 26.7 nA.
