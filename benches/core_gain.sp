@@ -32,11 +32,12 @@ xcore inA inB outA outB vref rst plA plB vbp vbcp vbcn vdda 0 ctia_core
 cdet inA inB 90f
 rdet inA inB 180g
 
-* next stage as in the channel: reset holds track until 30 us, signal holds from 40 us
+* next stage as in the channel: both holds track in reset, the reset holds until 30 us, and
+* the signal holds again from 40 us to 50 us
 vsh1 sh1 0 pwl(0 {vdd} 30u {vdd} 30.02u 0)
 vsh1b sh1b 0 pwl(0 0 30u 0 30.02u {vdd})
-vsh2 sh2 0 pwl(0 0 40u 0 40.02u {vdd})
-vsh2b sh2b 0 pwl(0 {vdd} 40u {vdd} 40.02u 0)
+vsh2 sh2 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd} 50u {vdd} 50.02u 0)
+vsh2b sh2b 0 pwl(0 0 20u 0 20.02u {vdd} 40u {vdd} 40.02u 0 50u 0 50.02u {vdd})
 vpdb pdb 0 {vdd}
 xcdsRA outA outRA sh1 sh1b vbsf pdb rst vdda 0 cds_sample
 xcdsSA outA outSA sh2 sh2b vbsf pdb rst vdda 0 cds_sample
@@ -53,14 +54,15 @@ cloadSB outSB 0 5p
 set num_threads=1
 save v(outA) v(outB) v(plA) v(plB)
 echo "core_gain: reset release and plate step"
-tran 20n 50u 0 20n
-meas tran out_a_before find v(outA) at=30u
-meas tran out_b_before find v(outB) at=30u
-meas tran plate_a_before find v(plA) at=30u
-meas tran plate_b_before find v(plB) at=30u
-meas tran out_a_after find v(outA) at=45u
-meas tran out_b_after find v(outB) at=45u
-meas tran plate_a_after find v(plA) at=45u
-meas tran plate_b_after find v(plB) at=45u
+* Read the outputs just before each hold opens, as the channel samples them.
+tran 20n 52u 0 20n
+meas tran out_a_before find v(outA) at=29.99u
+meas tran out_b_before find v(outB) at=29.99u
+meas tran plate_a_before find v(plA) at=29.99u
+meas tran plate_b_before find v(plB) at=29.99u
+meas tran out_a_after find v(outA) at=49.99u
+meas tran out_b_after find v(outB) at=49.99u
+meas tran plate_a_after find v(plA) at=49.99u
+meas tran plate_b_after find v(plB) at=49.99u
 .endc
 .end

@@ -85,15 +85,17 @@ is not built yet, the row says so, and the item stands in ``signoff/pending``.
        extraction but never checked for DRC or LVS.
      - serious
      - The core gets its own configuration of kind analog, ``signoff/ctia_core.toml``.
-     - Not built yet: the core is still a schematic, and the layout and its
-       configuration are listed in ``signoff/pending``.
+     - ``signoff run signoff/ctia_core.toml`` (DRC, LVS, extraction and the
+       ``core_test_gain`` row on the extracted core).
    * - R11
      - The dark current over the 40 us test window and the plate-to-input stray were
        missing from the test-gain budget, which then passed 2%.
      - serious
      - Both are in the budget, the follower gain is raised to 0.999, the dummy ring is
-       tied to a fixed net, and the plate routes are to be shielded.
-     - ``testmode`` bench on the extracted core with mismatch (extraction not built yet).
+       tied to a fixed net, and vssa TopMetal1 columns lie between the plate routes and the
+       inputs. The extraction gives 1.4 fF from plA to inA and none to inB.
+     - ``testmode`` bench on the extracted core with mismatch, and the ``core_test_gain``
+       row.
    * - R12
      - The detector sits between the inputs, so its capacitance counts twice in the
        differential noise gain (about 450 fF, not 360 fF), and the dual readout gains

@@ -35,11 +35,61 @@ xctB2 plB inB cap_cmim w=2.835u l=2.835u m=1
 xctB3 plB inB cap_cmim w=2.835u l=2.835u m=1
 xctB4 plB inB cap_cmim w=2.835u l=2.835u m=1
 
-* dummy ring units on a fixed net
+* dummy units on a fixed net, the ring and the columns between the active ones
 xcd1 vssa vssa cap_cmim w=2.835u l=2.835u m=1
 xcd2 vssa vssa cap_cmim w=2.835u l=2.835u m=1
 xcd3 vssa vssa cap_cmim w=2.835u l=2.835u m=1
 xcd4 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd5 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd6 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd7 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd8 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd9 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd10 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd11 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd12 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd13 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd14 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd15 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd16 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd17 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd18 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd19 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd20 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd21 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd22 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd23 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd24 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd25 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd26 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd27 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd28 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd29 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd30 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd31 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd32 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd33 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd34 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd35 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd36 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd37 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd38 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd39 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd40 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd41 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd42 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd43 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd44 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd45 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd46 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd47 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd48 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd49 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd50 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd51 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd52 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd53 vssa vssa cap_cmim w=2.835u l=2.835u m=1
+xcd54 vssa vssa cap_cmim w=2.835u l=2.835u m=1
 
 * reset switches across Cf
 * Minimum width keeps the released charge near 1 fC, which CDS removes with the reset level.

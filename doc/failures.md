@@ -55,3 +55,10 @@ Each entry gives what failed, its cause and the fix. They are in the order in wh
 **Test gain 2.4% low at ss_0C.** A tester's meter (10 MOhm and 20 pF) on the vth and vtl pads drained them in power-down, and they recharged through about 1 MOhm of bias string while the test frame ran, so the plates kept moving between the two samples. A test frame now wakes for 15 periods, and the 3 sigma error at ss_0C went from -2.4% to -0.7%.
 
 **Newton failed on the wake bench's pd edge with the trapezoidal rule.** The bias network's pd inverter and the bench reference node were reported, and neither more Newton iterations, a bench capacitance on the reference nor a looser tolerance helped. The wake deck sets Gear integration for itself, which passes at every corner, while the other benches keep the trapezoidal rule.
+
+## Drawn core
+
+**The core's test gain read 1.7% high at ff_70C.** The first core_gain bench read the outputs 5 us after the signal holds began to track, while their charge was still returning through the hold resistor, and it started those holds from a floating level. The bench now lets both holds track in reset, as the sequencer does, and reads the outputs just before each hold opens. The error at ff_70C is −0.52% in the first sample.
+
+**One mismatch sample of the cmrr bench stopped with "timestep too small".** At ff_70C a level shifter's latch node failed to converge on the sh2 edge, with trapezoidal and with Gear integration alike. The current tolerance was 100 pA, far above the picoampere currents of the inputs and held nodes. Both configurations now set abstol to 1 pA, and the sample runs.
+
