@@ -77,12 +77,14 @@ sim: all
 
 typ: all
 	@signoff sim signoff/shipro.toml frame --corner tt | tee build/typ.log
-	@$(PYTHON) -c "import re,sys; t=open('build/typ.log').read(); m=re.search(r'signal_mv=([-0-9.eE+]+)',t); \
-	  v=float(m.group(1)) if m else sys.exit('no signal_mv in the frame run'); \
-	  print(f'CDS differential output {v:.2f} mV against 2It/Cf = 66.00 mV ({100*(v/66-1):+.2f}%)')"
+	@$(PYTHON) -c "import re,sys; t=open('build/signoff/shipro.sim.frame/spec/frame/tt/post.log').read(); \
+	  v=[float(x) for x in re.findall(r'^signal_mv = ([-0-9.eE+]+)', t, re.M)]; \
+	  len(v) == 2 or sys.exit('no two signal_mv values in the frame run'); \
+	  [print(f'CDS differential output, {n} frame: {x:.2f} mV against 2It/Cf = 66.00 mV ({100*(x/66-1):+.2f}%)') \
+	   for n, x in zip(('first', 'second'), v)]"
 
 testmode: all
-	@signoff sim signoff/shipro.toml testmode --corner $(CORNER) | tee build/testmode.log
+	@signoff sim signoff/shipro.toml testmode --corner $(CORNER) --samples 0 | tee build/testmode.log
 	@$(PYTHON) -c "import re,sys; t=open('build/testmode.log').read(); m=re.search(r'gain_vv=([-0-9.eE+]+)',t); \
 	  v=float(m.group(1)) if m else sys.exit('no gain_vv in the testmode run'); \
 	  print(f'test-mode gain {v:.4f} V/V per volt of step against 2*Ctest/Cf = 1.0000 V/V ({100*(v-1):+.2f}%) at $(CORNER)')"
@@ -131,8 +133,11 @@ signoff: all
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
+PYTHON_EXE ?= python3
+
 plots:
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/make_plots.py build/signoff/shipro/spec
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/ctia_core.gds doc/plots/ctia_core_layout.png
 
 clean:
 	rm -rf build

@@ -15,6 +15,10 @@ idet inA inB pwl(0 0 1.85m 0 1.8501m 2p 3.75m 2p 3.7501m 0)
 icmA 0 inA pwl(0 0 3.75m 0 3.7501m 2p)
 icmB 0 inB pwl(0 0 3.75m 0 3.7501m 2p)
 
+* Gear integration: with the trapezoidal rule the sh2 level shifter's edge stopped
+* mismatch samples with "timestep too small" (doc/failures.md).
+.option method=gear
+
 .control
 set num_threads=1
 * sh2 also falls as each frame wakes, so its signal sample is every second fall.
@@ -41,5 +45,26 @@ meas tran held_ra_cm find v(outra) at=$&t_valid_cm
 meas tran held_sa_cm find v(outsa) at=$&t_valid_cm
 meas tran held_rb_cm find v(outrb) at=$&t_valid_cm
 meas tran held_sb_cm find v(outsb) at=$&t_valid_cm
+* Take each side's signal sample less its reset sample in one measure, and print the
+* held levels again to 12 digits. meas rounds to 7 digits, which on a 1.7 V level can
+* hide a common-mode residue under a microvolt.
+let side_a = v(outsa) - v(outra)
+let side_b = v(outsb) - v(outrb)
+meas tran side_a_dark find side_a at=$&t_valid_dark
+meas tran side_b_dark find side_b at=$&t_valid_dark
+let held_sa_dark = held_ra_dark + side_a_dark
+let held_sb_dark = held_rb_dark + side_b_dark
+meas tran side_a_diff find side_a at=$&t_valid_diff
+meas tran side_b_diff find side_b at=$&t_valid_diff
+let held_sa_diff = held_ra_diff + side_a_diff
+let held_sb_diff = held_rb_diff + side_b_diff
+meas tran side_a_cm find side_a at=$&t_valid_cm
+meas tran side_b_cm find side_b at=$&t_valid_cm
+let held_sa_cm = held_ra_cm + side_a_cm
+let held_sb_cm = held_rb_cm + side_b_cm
+set numdgt=12
+print held_ra_dark held_sa_dark held_rb_dark held_sb_dark
+print held_ra_diff held_sa_diff held_rb_diff held_sb_diff
+print held_ra_cm held_sa_cm held_rb_cm held_sb_cm
 .endc
 .end

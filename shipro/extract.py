@@ -279,20 +279,20 @@ def _log_figures(path):
     return read_figures(text)
 
 
-def _frame(log_path):
+def _two_frames(log_path, name, magnitude=False):
     figures = _log_figures(log_path)
     for frame, suffix in (("first", ""), ("second", "_2")):
-        volts = cds_output(figures, suffix)
+        millivolts = 1e3 * cds_output(figures, suffix)
         print(f"{frame} frame:")
-        print(f"signal_mv = {1e3 * volts:.4f}")
+        print(f"{name} = {abs(millivolts) if magnitude else millivolts:.4f}")
+
+
+def _frame(log_path):
+    _two_frames(log_path, "signal_mv")
 
 
 def _dark(log_path):
-    figures = _log_figures(log_path)
-    for frame, suffix in (("first", ""), ("second", "_2")):
-        volts = cds_output(figures, suffix)
-        print(f"{frame} frame:")
-        print(f"dark_mv = {abs(1e3 * volts):.4f}")
+    _two_frames(log_path, "dark_mv", magnitude=True)
 
 
 def _core_gain(log_path):

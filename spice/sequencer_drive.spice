@@ -32,7 +32,7 @@ aforce_sh2 [sh2 ~rst_n] sh2_held sequencer_force
 
 * Drive to the logic level
 adrive [pd_held rst_held sh1_held sh2_held tst arm busy valid] [pd_d rst_d sh1_d sh2_d tst_d arm_d busy_d valid_d] sequencer_level
-.model sequencer_level dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n
+.model sequencer_level dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=5n t_fall=5n
 
 * Buffer every output through a kit cell
 xbuf_pd pd_l pd_d vddl vssa sg13g2_buf_1

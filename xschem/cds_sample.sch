@@ -15,24 +15,24 @@ C {ipin.sym} -360 -280 0 0 {name=p9 lab=rst}
 C {iopin.sym} -360 -250 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -360 -220 0 0 {name=p7 lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 0 0 0 {name=MSN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -30 0 1 {name=l1 sig_type=std_logic lab=in}
-C {lab_pin.sym} -180 30 0 1 {name=l2 sig_type=std_logic lab=mid}
+C {lab_pin.sym} -180 -30 0 1 {name=l1 sig_type=std_logic lab=mid}
+C {lab_pin.sym} -180 30 0 1 {name=l2 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -220 0 0 0 {name=l3 sig_type=std_logic lab=sh}
 C {lab_pin.sym} -180 0 0 1 {name=l4 sig_type=std_logic lab=vssa}
 T {minimum size: pedestal under 1.1 mV, about 0.6 mV/V of level} -110 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 160 0 0 {name=MSP l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 190 0 1 {name=l5 sig_type=std_logic lab=mid}
-C {lab_pin.sym} -180 130 0 1 {name=l6 sig_type=std_logic lab=in}
+C {lab_pin.sym} -180 190 0 1 {name=l5 sig_type=std_logic lab=hold}
+C {lab_pin.sym} -180 130 0 1 {name=l6 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -220 160 0 0 {name=l7 sig_type=std_logic lab=shb}
 C {lab_pin.sym} -180 160 0 1 {name=l8 sig_type=std_logic lab=vdda}
 T {same size as MSN so the gate feedthrough cancels} -110 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 240 0 0 {name=RH w=0.5u l=250u model=rhigh body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 210 0 0 {name=l190 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 0 270 0 0 {name=l191 sig_type=std_logic lab=hold}
-T {0.8 M with the hold, a 0.13 MHz pole against wideband OTA noise, settled within the sample period} 40 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 210 0 0 {name=l190 sig_type=std_logic lab=in}
+C {lab_pin.sym} 0 270 0 0 {name=l191 sig_type=std_logic lab=mid}
+T {0.8 M ahead of the switch: with the hold a 0.2 MHz pole against wideband OTA noise, settled within the sample period. The switch sits next to the hold, so no small node floats between them} 40 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 240 0 0 {name=MB l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 210 0 1 {name=l192 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 220 270 0 1 {name=l193 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 220 210 0 1 {name=l192 sig_type=std_logic lab=in}
+C {lab_pin.sym} 220 270 0 1 {name=l193 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 180 240 0 0 {name=l194 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 220 240 0 1 {name=l195 sig_type=std_logic lab=vssa}
 T {shorts RH while Cf is shorted, so the follower's wake kick on the hold leaves no RC tail at the CTIA output} 240 280 0 0 0.2 0.2 {}

@@ -74,7 +74,7 @@ A rising edge on test sets a flag that needs no clock, so a pulse shorter than a
 
 ## Using the project
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Icarus Verilog, ngspice with d_cosim, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the last line is `SIGNOFF OPEN`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Icarus Verilog, ngspice with d_cosim, Magic, Netgen and KLayout, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the last line is `SIGNOFF OPEN`.
 
 Set up the Python packages with:
 
@@ -92,14 +92,14 @@ It runs the extractors' tests with pytest. `bash .ci/run` installs what is missi
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaves into `build/xschem/` and compiles the sequencer into `build/rtl/` |
+| `make` | netlists the xschem leaves into `build/xschem/`, writes the core's schematic with its OTA into `build/core/`, draws the core into `build/layout/ctia_core.gds` and compiles the sequencer into `build/rtl/` |
 | `make typ` | runs the frame bench at tt and prints the CDS output against 66 mV |
 | `make testmode CORNER=ss_0C` | runs the test frame and prints the gain per volt of step against 2·Ctest/Cf |
 | `make wake CORNER=ff_70C` | runs the wake bench and prints the settling time |
 | `make sim BENCH=noise CORNER=tt` | runs any bench of `signoff/shipro.toml` at one corner |
 | `make block BENCH=cds_sample_dc CORNER=ss_0C` | runs a block bench of `benches/blocks/` outside signoff |
 | `make signoff` | runs `signoff run` on every configuration |
-| `make plots` | redraws the datasheet plots from the last `signoff run` |
+| `make plots` | redraws the datasheet plots from the last `signoff run`, and the layout picture from the built GDS |
 
 ## Benches
 
@@ -124,8 +124,9 @@ A whole `signoff run` took 51 CPU minutes, 6.7 minutes on 8 cores.
 |---|---|
 | `xschem/` | leaf schematics: ota, bias, cds_sample, test_drive, lvl_shift |
 | `spice/` | ctia_core and channel subcircuits, and the sequencer's d_cosim wrapper |
+| `layout/` | the Magic script that draws ctia_core |
 | `rtl/` | the sequencer |
 | `benches/` | channel benches, the harness, and block benches in `benches/blocks/` |
 | `shipro/` | the measurement code |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the channel's configuration (`shipro.toml`), the drawn core's (`ctia_core.toml`), the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table and the design failures |

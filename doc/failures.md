@@ -60,5 +60,17 @@ Each entry gives what failed, its cause and the fix. They are in the order in wh
 
 **The core's test gain read 1.7% high at ff_70C.** The first core_gain bench read the outputs 5 us after the signal holds began to track, while their charge was still returning through the hold resistor, and it started those holds from a floating level. The bench now lets both holds track in reset, as the sequencer does, and reads the outputs just before each hold opens. The error at ff_70C is −0.52% in the first sample.
 
-**One mismatch sample of the cmrr bench stopped with "timestep too small".** At ff_70C a level shifter's latch node failed to converge on the sh2 edge, with trapezoidal and with Gear integration alike. The current tolerance was 100 pA, far above the picoampere currents of the inputs and held nodes. Both configurations now set abstol to 1 pA, and the sample runs.
+**A common-mode frame read exactly the dark output.** In one mismatch sample at tt the common-mode and dark frames agreed to the 7 digits that meas prints, so the rejection ratio was undefined. The cmrr bench now measures each side's signal sample less its reset sample in one measure, which keeps nanovolts, and prints the held levels to 12 digits.
 
+**Mismatch samples stopped on the control edges.** After the hold resistor went in (between the switch and the hold at first), a few of the 24 cmrr and 30 testmode runs stopped on a control edge with "timestep too small", or ngspice rejected a step across a clock edge that Icarus had already passed, and the Icarus shim reported a time reversal. Both void a run. These fixes were tried in turn:
+
+| Change | Effect |
+|---|---|
+| resistor moved ahead of the sampling switch, so no femtofarad node floats between them when it opens | kept: the switch now opens onto the 1 pF hold |
+| 2 pF of pad and board capacitance on the ibias pin of the harness | removed: charged to VDDA in power-down, the pad dumped its charge into the bias at wake, and a bias node spiked above VDDA |
+| Gear integration in every channel bench with the sequencer | kept |
+| 5 ns edges from the wrapper's bridges into the kit buffers | kept |
+| abstol lowered from 100 pA to 1 pA | removed: more runs stopped, on the bench mirror and on the sh2 edge |
+| every sequencer output delayed 100 ns past its clock edge | removed: no time reversal, but runs stopped on the delayed edges |
+
+With the kept changes every run of `signoff run signoff/shipro.toml` completes at every corner and sample. No single cause was isolated, so a new stop on an edge should be read against this table first.
