@@ -155,8 +155,8 @@ is not built yet, the row says so, and the item stands in ``signoff/pending``.
        until its step. In every other phase both plates sit on vtl, so a supply move is
        common to both sides. The test step keeps its opposite sign (plate A falls from vth
        as plate B rises to it).
-     - ``supply_step`` bench and its project row (at most 0.3 mV at every corner). At tt
-       the change is 0.005 mV.
+     - ``supply_step`` bench and its project row (at most 0.3 mV at every corner). With the
+       extracted core the change is 0.001 to 0.003 mV.
    * - R19
      - The frame and dark benches released after 45 us of power-down, so the sh2 hold,
        vref and the test levels still held their charge.
@@ -164,7 +164,8 @@ is not built yet, the row says so, and the item stands in ``signoff/pending``.
      - Both benches pull every held node to its leakage rail from 10 us to 30 us
        (``benches/leak.spice``), request the first frame at 40 us and a second one after
        70 us of power-down. Both outputs are printed under ``signal_mv`` and ``dark_mv``.
-     - ``signal``, ``signal_tt`` and ``dark`` rows (66.19 mV and 65.90 mV at tt).
+     - ``signal``, ``signal_tt`` and ``dark`` rows (63.86 mV and 63.70 mV at tt with the
+       extracted core).
    * - R20
      - vref and both OTA inputs sat at -0.32 V for 38 us after power-down entry, and the
        follower load stacks rose 0.43 V above VDDA.
@@ -174,15 +175,15 @@ is not built yet, the row says so, and the item stands in ``signoff/pending``.
        node floats.
      - ``wake`` bench, which prints the largest excursion of 41 bias and follower nodes
        held for over 10 ns, outside the bench's own leak window, and the project row
-       ``rail_excursion`` (at most 100 mV). At tt it is 13.8 mV above VDDA and 6.2 mV
-       below ground.
+       ``rail_excursion`` (at most 100 mV). With the extracted core it is 13.6 to 16.7 mV,
+       on the follower cascode node.
    * - R21
      - The smallest phase margin was 63.4 deg (ff_70C, reset), with little headroom for
        the drawn core's extra capacitance.
      - minor
      - A 0.5 pF MIM at each OTA output (load compensation inside the OTA cell).
-     - ``stability`` bench. On the schematic the smallest margin is 89.6 deg (ff_70C,
-       reset).
+     - ``stability`` bench. The smallest margin is 89.6 deg on the schematic and 87.7 deg
+       with the extracted core (ff_70C, reset).
    * - R22
      - The stability bench rebuilt Cf, Ctest and the switches by hand, so it could never
        see the drawn core.
@@ -199,7 +200,7 @@ is not built yet, the row says so, and the item stands in ``signoff/pending``.
      - minor
      - The bench also leaks every held node from 160 us to 180 us and averages the
        current from 200 us to 250 us. It prints both and the larger as ``pd_na``.
-     - ``pd_current`` row (40.6 nA at ff_70C on the schematic).
+     - ``pd_current`` row (40.4 nA at ff_70C with the extracted core).
    * - R24
      - In the hold state (test pin still high after its test frame) both holds of each
        side track the CTIA in reset, so the outputs no longer show the test result, and a
@@ -215,16 +216,16 @@ is not built yet, the row says so, and the item stands in ``signoff/pending``.
      - The vref capacitor might lengthen the wake-up from the leaked state.
      - checked, no fault
      - No change. The wake bench's first release is from the leaked state, and with the
-       capacitor it is 16.5 us at ss_0C.
+       capacitor it is 16.4 us at ss_0C with the extracted core.
      - ``wake`` row, both releases.
    * - R26
      - The port-level loop gain reads high: it sees only the common-mode loop. On the
        schematic at tt a Tian probe on side A (side B closed) gave 86.0, 96.1 and 86.2 deg
        (reset, sample, hold), while the port-level figure gave 91.0, 97.8 and 92.5 deg.
      - minor
-     - Listed plainly. The port-level figure is at least 89.6 deg at every corner on the
-       schematic, so a reading up to 6 deg high still leaves over 20 deg above the 60 deg
-       limit.
+     - Listed plainly. The port-level figure is at least 87.7 deg at every corner with the
+       extracted core, so a reading up to 6 deg high still leaves over 20 deg above the
+       60 deg limit.
      - ``loop_pm`` row. The differential loop of the extracted core is not measured.
    * - R27
      - The supply-step row runs without mismatch, where only asymmetry can move it.

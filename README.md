@@ -20,24 +20,27 @@ The CDS differential output is (outSA − outRA) − (outSB − outRB). A detect
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff run signoff/shipro.toml` on 2026-12-22, at the corner named. Because the core is not yet drawn, none of these rows is met on an extraction, which the specification asks for. The corners are tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C). The datasheet in `doc/datasheet.md` gives every figure with its run.
+The dual CTIA core is drawn (`layout/ctia_core.tcl`), and every channel bench simulates Magic's extraction of it, with the other blocks on their schematics with junction areas and estimated wire loads. The figures below come from `signoff run signoff/shipro.toml` and `signoff run signoff/ctia_core.toml` on 2026-12-23, at the corner named: tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C). The datasheet in `doc/datasheet.md` gives every figure with its run.
 
-| Row | Limit | Result | Corner | Status |
-|---|---|---|---|---|
-| CDS output, 2 pA for 1.65 ms (typical) | 62.7 to 69.3 mV | 66.05 mV | tt | met |
-| CDS output, every corner | 56.1 to 75.9 mV | 60.2 to 73.2 mV | all | met |
-| Test-mode gain error, mean ± 3 sigma of 10 mismatch samples | ±2% | −0.72% to +0.76% | all | met |
-| Dark output at 70 C, no mismatch | at most 40 mV | 0.009 mV | all at 70 C | met |
-| Common-mode rejection, 8 mismatch samples | at least 30 dB | 54.7 dB | all | met |
-| Input-referred noise at 70 C (estimate from .noise) | at most 250 e | 160 e | tt | met |
-| Wake-up to 1 mV of the reset level | at most 20 us | 15.1 to 15.6 us | all | met |
-| Active power | at most 150 uW | 51.3 uW | tt | met |
-| Power-down current at 70 C | at most 200 nA | 35 nA | ff_70C | met |
-| Smallest CTIA phase margin | at least 60 deg | 63.4 deg | ff_70C | met |
-| Noise stretch | at most 150 e | 160 e | tt | missed (stretch) |
-| Wake-up stretch | at most 8 us | 15.6 us | ss_0C | missed (stretch) |
+| Row | Limit | Result | Corner | Source | Status |
+|---|---|---|---|---|---|
+| CDS output, 2 pA for 1.65 ms (typical), both frames | 62.7 to 69.3 mV | 63.70 and 63.86 mV | tt | extracted core | met |
+| CDS output, every corner, both frames | 56.1 to 75.9 mV | 58.7 to 70.3 mV | all | extracted core | met |
+| Test-mode gain error, mean ± 3 sigma of 10 mismatch samples | ±2% | −0.73% to +0.07% | all | extracted core | met |
+| Dark output at 70 C, no mismatch, both frames | at most 40 mV | 0.052 mV | all at 70 C | extracted core | met |
+| Common-mode rejection, 8 mismatch samples | at least 30 dB | 42.2 dB | ss_0C | extracted core | met |
+| Input-referred noise at 70 C (estimate from .noise) | at most 250 e | 119.7 e | tt | extracted core | met |
+| Wake-up to 1 mV of the reset level | at most 20 us | 15.5 to 16.4 us | all | extracted core | met |
+| Active power | at most 150 uW | 50.3 uW | tt | extracted core | met |
+| Power-down current at 70 C, larger of early and leaked | at most 200 nA | 40.4 nA | ff_70C | extracted core | met |
+| Smallest CTIA phase margin (common-mode loop, port-level AC) | at least 60 deg | 87.7 deg | ff_70C | extracted core | met |
+| Test-mode gain error of the core alone (`core_test_gain`), mean ± 3 sigma of 10 samples | ±2% | −0.90% to +0.23% | all | extracted core | met |
+| Supply step, 50 mV on VDDA in mid-integration (project row) | at most 0.3 mV | 0.003 mV | all | extracted core | met |
+| Bias and follower nodes beyond the rails for over 10 ns (project row) | at most 100 mV | 16.7 mV | all | extracted core | met |
+| Noise stretch | at most 150 e | 119.7 e | tt | extracted core | met (stretch) |
+| Wake-up stretch | at most 8 us | 16.4 us | ss_0C | extracted core | missed (stretch) |
 
-The model, the logic bench, the reset test, the flow and the drawn core are not built yet, and their rows stand in `signoff/pending`.
+The drawn core passes the kit's KLayout DRC with no error and matches its schematic in LVS (106 devices, 13 ports). It is 79.2 um by 74.1 um (5,900 um2). The model, the logic bench, the reset test, the flow and the planted faults are not built yet, and their rows stand in `signoff/pending`.
 
 ## Frame
 
@@ -105,18 +108,20 @@ It runs the extractors' tests with pytest. `bash .ci/run` installs what is missi
 
 Each bench is a plain ngspice deck in `benches/`. They share `benches/harness.spice`, which holds the detector model, the 1 uA reference as a PMOS mirror on its own bench supply, and 5 pF loads. The sequencer runs in Icarus through d_cosim, and its outputs reach the level shifters through sg13g2 buffers on VDDL. The measurements in `shipro/extract.py` turn the printed samples and spectra into figures.
 
-| Bench | Figure | Runs in a signoff | CPU time of one run (tt) |
-|---|---|---|---|
-| frame | signal_mv | 3 | 18 s |
-| dark | dark_mv | 3 | 19 s |
-| cmrr | cmrr_db | 24 | 59 s |
-| testmode | gain_err_pct, zero_mv | 30 | 28 s |
-| wake | wake_us | 3 | 12 s |
-| power | active_uw, pd_na | 3 | 14 s |
-| noise | noise_e | 1 | 4 s |
-| stability | pm_deg | 3 | 9 s |
+| Bench | Configuration | Figure | Runs in a signoff | CPU time of one run (tt) |
+|---|---|---|---|---|
+| frame | shipro | signal_mv (two frames) | 3 | 32 s |
+| dark | shipro | dark_mv (two frames) | 3 | 35 s |
+| cmrr | shipro | cmrr_db | 24 | 42 s |
+| testmode | shipro | gain_err_pct, zero_mv | 30 | 23 s |
+| wake | shipro | wake_us, rail_excursion_mv | 3 | 11 s |
+| power | shipro | active_uw, pd_na | 3 | 13 s |
+| noise | shipro | noise_e | 1 | 4 s |
+| stability | shipro | pm_deg | 3 | 4 s |
+| supply_step | shipro | supply_step_mv | 3 | 40 s |
+| core_gain | ctia_core | gain_err_pct | 30 | 6 s |
 
-A whole `signoff run` took 51 CPU minutes, 6.7 minutes on 8 cores.
+The CPU times are user and system time of `signoff sim CONFIG BENCH --corner tt --samples 0`, on 2026-12-23. A whole `signoff run signoff/shipro.toml` took 36 CPU minutes, 5.1 minutes on 8 cores, and `signoff run signoff/ctia_core.toml` (DRC, LVS, extraction and core_gain) took under 3 CPU minutes. The frame, dark and wake benches start from a leaked power-down, in which bench switches pull every held node to the rail that its junctions leak to (`benches/leak.spice`).
 
 ## Files
 

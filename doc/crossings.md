@@ -70,14 +70,14 @@ Run with `make block BENCH=cds_sample_dc CORNER=X` on 2026-12-23. The input is f
 | follower gain at 1.1 V | 0.99988 | 0.99989 | 0.99986 | 0.99989 | 0.99986 | at least 0.999 |
 | top of the input range with gain ≥ 0.999 (V) | 2.34 | 2.49 | 2.12 | 1.97 | 2.49 | above vref + 0.35 V (1.60 V at ss_0C_hi) |
 | bottom of the input range (V) | 0 | 0 | 0 | 0 | 0 | below vref − 0.35 V |
-| pedestal at 1.1 V (mV) | −0.247 | −0.243 | −0.212 | −0.243 | −0.293 | common to both samples, removed by CDS |
-| pedestal spread from 0.8 to 1.4 V (uV) | 7 | 55 | 44 | 26 | 42 | small against the 0.25 V test output |
+| pedestal at 1.1 V (mV) | −0.725 | −0.675 | −0.631 | −0.541 | −0.827 | common to both samples, removed by CDS |
+| pedestal spread from 0.8 to 1.4 V (uV) | 337 | 341 | 537 | 409 | 363 | small against the 0.25 V test output |
 | output settling to 1 mV, 0.3 V rise (us) | 3.60 | 6.18 | 2.60 | 2.66 | 4.90 | within one 10 us period |
 | output settling to 1 mV, 0.3 V fall (us) | 4.35 | 6.38 | 2.46 | 2.92 | 5.57 | within one 10 us period |
 | supply current (uA) | 0.934 | 0.932 | 0.941 | 0.932 | 0.941 | 1 uA |
 | power-down current (nA) | 0.006 | 0.005 | 0.049 | 0.006 | 0.065 | small against 200 nA for the channel |
 
-The bottom of the range is the start of the sweep, so the range reaches below 0 V. The spread is the largest minus the smallest of the three printed pedestals. The worst case is ss_0C_hi, where the output settles in 6.4 us, which still leaves 3.6 us of the period.
+These figures are from the cell with its hold resistor ahead of the sampling switch, rerun after that change. The switch now opens straight onto the hold, so its pedestal is larger and moves with level by up to 0.9 mV/V, which on a 0.25 V test output per side is under 0.1% of test gain. The bottom of the range is the start of the sweep, so the range reaches below 0 V. The spread is the largest minus the smallest of the three printed pedestals. The worst case is ss_0C_hi, where the output settles in 6.4 us, which still leaves 3.6 us of the period.
 
 ## Test drive
 
