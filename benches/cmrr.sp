@@ -15,10 +15,6 @@ idet inA inB pwl(0 0 1.85m 0 1.8501m 2p 3.75m 2p 3.7501m 0)
 icmA 0 inA pwl(0 0 3.75m 0 3.7501m 2p)
 icmB 0 inB pwl(0 0 3.75m 0 3.7501m 2p)
 
-* Gear integration: with the trapezoidal rule the sh2 level shifter's edge stopped
-* mismatch samples with "timestep too small" (doc/failures.md).
-.option method=gear
-
 .control
 set num_threads=1
 * sh2 also falls as each frame wakes, so its signal sample is every second fall.

@@ -11,10 +11,6 @@ vleak leak 0 pwl(0 0 10u 0 10.01u 1 30u 1 30.01u 0)
 vframe frame_a 0 pwl(0 0 40u 0 40.01u {vddl} 60u {vddl} 60.01u 0 1.85m 0 1.85001m {vddl} 1.87m {vddl} 1.87001m 0)
 vtest test_a 0 0
 
-* Gear integration: with the trapezoidal rule the sh2 level shifter's edge stopped
-* mismatch samples with "timestep too small" (doc/failures.md).
-.option method=gear
-
 .control
 set num_threads=1
 * sh2 also falls as each frame wakes, so its signal sample is every second fall.

@@ -14,10 +14,6 @@ vtest test_a 0 0
 * detector signal, out of inA and into inB
 idet inA inB 2p
 
-* Gear integration: with the trapezoidal rule the sh2 level shifter's edge stopped
-* mismatch samples with "timestep too small" (doc/failures.md).
-.option method=gear
-
 .control
 set num_threads=1
 * sh2 also falls as each frame wakes, so its signal sample is every second fall.

@@ -12,10 +12,6 @@ vleak leak 0 pwl(0 0 160u 0 160.01u 1 180u 1 180.01u 0)
 vframe frame_a 0 pwl(0 0 250u 0 250.01u {vddl} 270u {vddl} 270.01u 0)
 vtest test_a 0 0
 
-* Gear integration: with the trapezoidal rule the sh2 level shifter's edge stopped
-* mismatch samples with "timestep too small" (doc/failures.md).
-.option method=gear
-
 .control
 set num_threads=1
 save i(vdda) i(vddl) i(vibias) v(vdda) v(vddl)

@@ -14,10 +14,6 @@ cmeterH vth 0 20p
 rmeterL vtl 0 10meg
 cmeterL vtl 0 20p
 
-* Gear integration: with the trapezoidal rule the sh2 level shifter's edge stopped
-* mismatch samples with "timestep too small" (doc/failures.md).
-.option method=gear
-
 .control
 set num_threads=1
 * sh2 also falls as each frame wakes, so its signal sample is every second fall.
