@@ -37,17 +37,20 @@ build/core/ctia_core.spice: build/xschem/ota.spice spice/ctia_core.spice
 	@{ echo "* Dual CTIA core with its OTA, written by make from xschem/ota.sch and spice/ctia_core.spice"; \
 	  cat build/xschem/ota.spice spice/ctia_core.spice; } > $@
 
-# Magic draws the core from its script in a folder of its own.
+# Magic draws each block from its script in a folder of its own, since the device cells that the
+# generators write are named per script and would clash in one folder.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-layout: build/layout/ctia_core.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/ctia_core.gds: layout/ctia_core.tcl
-	@rm -rf build/layout && mkdir -p build/layout
-	@echo "draw ctia_core"
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ctia_core.tcl </dev/null >magic.log 2>&1 \
-	  || { tail -20 magic.log; echo "magic failed, see build/layout/magic.log"; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no ctia_core.gds"; exit 1; }
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	@echo "draw $*"
+	@cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; echo "magic failed, see build/layout/$*/magic.log"; exit 1; }
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "magic wrote no $*.gds"; exit 1; }
+	@mv build/layout/$*/$*.gds $@
 
 rtl: build/rtl/sequencer.vvp build/rtl/sequencer_cosim.spice
 
@@ -119,15 +122,15 @@ block: netlists rtl
 	@test -f benches/blocks/$(BENCH).sp || { echo "no block bench $(BENCH)"; exit 1; }
 	@mkdir -p build/blocks/$(BENCH)/$(CORNER)
 	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/blocks/$(BENCH)/$(CORNER)/
-	@cp benches/blocks/$(BENCH).sp build/blocks/$(BENCH)/$(CORNER)/
-	@{ echo "* corner $(CORNER), written by make"; \
+	@{ head -1 benches/blocks/$(BENCH).sp; echo "* corner $(CORNER), written by make"; \
 	  for lib in cornerMOSlv.lib:mos_$(call corner_words,1) cornerMOShv.lib:mos_$(call corner_words,1) \
 	    cornerRES.lib:res_$(call corner_words,2) cornerCAP.lib:cap_$(call corner_words,2) \
 	    cornerDIO.lib:dio_$(call corner_words,1); do \
 	    echo ".lib $(MODELS)/$${lib%%:*} $${lib##*:}"; done; \
 	  echo ".temp $(call corner_words,3)"; \
 	  echo ".param vdd=$(call corner_words,4) vddl=$(call corner_words,5)"; \
-	} > build/blocks/$(BENCH)/$(CORNER)/corner.spice
+	  tail -n +2 benches/blocks/$(BENCH).sp; \
+	} > build/blocks/$(BENCH)/$(CORNER)/$(BENCH).sp
 	@echo "block bench $(BENCH) at $(CORNER)"
 	@cd build/blocks/$(BENCH)/$(CORNER) && ROOT=$(CURDIR) ngspice -b $(BENCH).sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log; \
@@ -143,7 +146,7 @@ PYTHON_EXE ?= python3
 
 plots:
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/make_plots.py build/signoff/shipro/spec
-	$(PYTHON_EXE) doc/plots/layout.py build/layout/ctia_core.gds doc/plots/ctia_core_layout.png
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) doc/plots/layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build

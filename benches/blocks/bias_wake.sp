@@ -1,5 +1,4 @@
 bias block wake and power-down bench
-.include corner.spice
 .include $ROOT/build/xschem/bias.spice
 
 * load the bias lines as the channel does, and feed the reference

@@ -1,6 +1,4 @@
 cds_sample block bench: follower gain, input range, pedestal, settling and supply current
-* make block BENCH=cds_sample_dc CORNER=tt writes corner.spice beside a copy of this deck.
-.include corner.spice
 .include $ROOT/build/xschem/cds_sample.spice
 
 .options reltol=1e-4 method=gear

@@ -1,7 +1,6 @@
 SHIPRO level shifter at a crossing of the supply ranges
 
 * The latch fights hardest with slow models, cold, VDDA high and VDDL low (make block CORNER=ss_0C_hi).
-.include corner.spice
 .include $ROOT/build/xschem/lvl_shift.spice
 
 vdda vdda 0 {vdd}

@@ -1,6 +1,5 @@
 SHIPRO OTA around its operating point
 
-.include corner.spice
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/ota.spice
 

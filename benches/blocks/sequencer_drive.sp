@@ -1,7 +1,6 @@
 Sequencer drive demo
 
 * Include the kit header, cells, sequencer model and wrapper
-.include corner.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/rtl/sequencer_cosim.spice
 .include $ROOT/spice/sequencer_drive.spice

@@ -1,6 +1,5 @@
 SHIPRO test drive plate step
 
-.include corner.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/lvl_shift.spice
