@@ -64,14 +64,6 @@ C {lab_pin.sym} 420 -130 0 1 {name=l116 sig_type=std_logic lab=cas}
 C {lab_pin.sym} 380 -100 0 0 {name=l117 sig_type=std_logic lab=vbsf}
 C {lab_pin.sym} 420 -100 0 1 {name=l118 sig_type=std_logic lab=cas}
 T {wide on vbsf: weak inversion leaves the array about 0.3 V of Vsd} 490 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 60 340 0 0 {name=CWH model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 60 310 0 1 {name=l119 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 60 370 0 1 {name=l120 sig_type=std_logic lab=vssa}
-T {hold wiring} 130 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 340 0 0 {name=CWO model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 310 0 1 {name=l121 sig_type=std_logic lab=out}
-C {lab_pin.sym} 400 370 0 1 {name=l122 sig_type=std_logic lab=vssa}
-T {out wiring} 470 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MPH l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l201 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 820 230 0 1 {name=l202 sig_type=std_logic lab=hold}
