@@ -41,7 +41,7 @@ proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {via $level $x $y}
 }
 
-# Tap a guard ring on M1 and M2 and take it sideways on M2 to a via up to M3.
+# Tap a guard ring on M1 and M2, and take it on M2 to a via up to M3.
 # The pads are narrow across the 0.16 um ring line to keep clear of the device inside.
 proc ringtap {x y dir {dx 0} {dy 0}} {
     if {$dir eq "v"} {set w 0.3; set h 0.4} else {set w 0.4; set h 0.3}
