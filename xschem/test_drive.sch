@@ -62,11 +62,3 @@ C {lab_pin.sym} 880 0 0 0 {name=l30 sig_type=std_logic lab=tstb}
 C {lab_pin.sym} 920 -30 0 0 {name=l31 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 920 0 0 0 {name=l32 sig_type=std_logic lab=vdda}
 T {same as MA1P} 940 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l33 sig_type=std_logic lab=plA}
-C {lab_pin.sym} 1200 30 0 0 {name=l34 sig_type=std_logic lab=vssa}
-T {plate route to the core} 1240 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l35 sig_type=std_logic lab=plB}
-C {lab_pin.sym} 1300 30 0 0 {name=l36 sig_type=std_logic lab=vssa}
-T {plate route to the core} 1340 -45 0 0 0.2 0.2 {}
