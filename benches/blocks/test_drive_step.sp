@@ -63,6 +63,12 @@ echo "plate_a_step_v = $&plate_a_step_v"
 echo "plate_b_step_v = $&plate_b_step_v"
 echo "pad_step_v = $&pad_step_v"
 
+* larger departure of a plate step from the pad step
+let error_a = abs(plate_a_before - plate_a_final - pad_step_v)
+let error_b = abs(plate_b_final - plate_b_before - pad_step_v)
+let step_error_pct = 100*max(error_a, error_b)/abs(pad_step_v)
+echo "step_error_pct = $&step_error_pct"
+
 * last exit from a 0.1% band around each final level
 let after = time gt 20u
 let band = 1e-3*abs(pad_step_v)
