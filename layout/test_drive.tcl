@@ -99,6 +99,12 @@ foreach side {A B} {
         rect m2 [expr {$x - 0.115}] [expr {$yN + 0.575}] [expr {$x + 0.115}] [expr {$yP - 1.075}]
     }
 
+    # Stretch the unused outer gate pads over the rings to the Metal2 minimum area (M2.d)
+    foreach {x nmos pmos} $columns {
+        rect m2 [expr {$x - 0.115}] [expr {$yN - 1.275}] [expr {$x + 0.115}] [expr {$yN - 0.575}]
+        rect m2 [expr {$x - 0.115}] [expr {$yP + 1.075}] [expr {$x + 0.115}] [expr {$yP + 1.775}]
+    }
+
     # Drop a Metal4 stub from each diffusion strip to its bus, one stub for a strip on the plate in both rows
     foreach {x nmos pmos} $columns {
         foreach offset [list -$strip $strip] index {0 1} {

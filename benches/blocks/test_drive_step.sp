@@ -64,8 +64,22 @@ echo "plate_b_step_v = $&plate_b_step_v"
 echo "pad_step_v = $&pad_step_v"
 
 * larger departure of a plate step from the pad step
-let error_a = abs(plate_a_before - plate_a_final - pad_step_v)
-let error_b = abs(plate_b_final - plate_b_before - pad_step_v)
+* Each level is measured against the rounded pad levels, because meas keeps only seven digits.
+let high_a = v(plA) - vth_final
+let low_a = v(plA) - vtl_final
+let high_b = v(plB) - vth_final
+let low_b = v(plB) - vtl_final
+let high_pad = v(vth) - vth_final
+let low_pad = v(vtl) - vtl_final
+meas tran high_a_before avg high_a from=18u to=20u
+meas tran low_a_final avg low_a from=49u to=50u
+meas tran low_b_before avg low_b from=18u to=20u
+meas tran high_b_final avg high_b from=49u to=50u
+meas tran high_pad_final avg high_pad from=49u to=50u
+meas tran low_pad_final avg low_pad from=49u to=50u
+let pad_error = high_pad_final - low_pad_final
+let error_a = abs(high_a_before - low_a_final - pad_error)
+let error_b = abs(high_b_final - low_b_before - pad_error)
 let step_error_pct = 100*max(error_a, error_b)/abs(pad_step_v)
 echo "step_error_pct = $&step_error_pct"
 
