@@ -2,12 +2,12 @@ bias block wake and power-down bench
 .include $ROOT/build/xschem/bias.spice
 
 * load the bias lines as the channel does, and feed the reference
-.subckt bias_loads ibias vbp vbcp vbcn vbsf vref vth vtl tst tstb bench_supply load_supply
+.subckt bias_loads ibias vbp vbcp vbcn vbsf vref vth vtl tst tstb pdb bench_supply load_supply
 Iref ref_gate 0 1u
 XMref ref_gate ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 XMout ibias ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 
-* hang two OTA tails on vbp
+* hang the tails of two OTAs on vbp, four 4u/4u units each
 Vtail tail_drain 0 1.8
 Vunit_p tail_drain unit_p 0
 XMtail1 unit_p vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
@@ -19,33 +19,44 @@ XMtail6 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 XMtail7 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 XMtail8 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 
-* hang four follower loads on vbsf
+* hang the loads of four sample cells on vbsf, each a 14u/14u source under a 40u/1u cascode
+* The cascode sources are pulled to the supply in power-down, as in the sample cell.
 Vfollow follow_drain 0 2.0
 Vunit_s follow_drain unit_s 0
-XMfollow1 unit_s vbsf load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
-XMfollow2 follow_drain vbsf load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
-XMfollow3 follow_drain vbsf load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
-XMfollow4 follow_drain vbsf load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMfollow1 cas1 vbsf load_supply load_supply sg13_hv_pmos w=14u l=14u ng=1 m=1
+XMfollow2 cas2 vbsf load_supply load_supply sg13_hv_pmos w=14u l=14u ng=1 m=1
+XMfollow3 cas3 vbsf load_supply load_supply sg13_hv_pmos w=14u l=14u ng=1 m=1
+XMfollow4 cas4 vbsf load_supply load_supply sg13_hv_pmos w=14u l=14u ng=1 m=1
+XMcasf1 unit_s vbsf cas1 cas1 sg13_hv_pmos w=40u l=1u ng=1 m=1
+XMcasf2 follow_drain vbsf cas2 cas2 sg13_hv_pmos w=40u l=1u ng=1 m=1
+XMcasf3 follow_drain vbsf cas3 cas3 sg13_hv_pmos w=40u l=1u ng=1 m=1
+XMcasf4 follow_drain vbsf cas4 cas4 sg13_hv_pmos w=40u l=1u ng=1 m=1
+XMkill1 cas1 pdb load_supply load_supply sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMkill2 cas2 pdb load_supply load_supply sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMkill3 cas3 pdb load_supply load_supply sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMkill4 cas4 pdb load_supply load_supply sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 
-* hang input pair and cascode gates on vref and vbcp
+* hang the OTA inputs on vref and the PMOS cascodes on vbcp, with their bulks on the tail
 Vchannel channel 0 2.2
-XMpair1 channel vref channel load_supply sg13_hv_pmos w=20u l=2u ng=1 m=1
-XMpair2 channel vref channel load_supply sg13_hv_pmos w=20u l=2u ng=1 m=1
-XMcasp1 channel vbcp channel load_supply sg13_hv_pmos w=20u l=2u ng=1 m=1
-XMcasp2 channel vbcp channel load_supply sg13_hv_pmos w=20u l=2u ng=1 m=1
+XMpair1 channel vref channel channel sg13_hv_pmos w=10u l=2u ng=1 m=1
+XMpair2 channel vref channel channel sg13_hv_pmos w=10u l=2u ng=1 m=1
+XMcasp1 channel vbcp channel channel sg13_hv_pmos w=20u l=1u ng=2 m=1
+XMcasp2 channel vbcp channel channel sg13_hv_pmos w=20u l=1u ng=2 m=1
+XMcasp3 channel vbcp channel channel sg13_hv_pmos w=20u l=1u ng=2 m=1
+XMcasp4 channel vbcp channel channel sg13_hv_pmos w=20u l=1u ng=2 m=1
 
-* bias four NMOS cascodes from vbcn at 2 uA each
+* bias the four NMOS cascodes of two OTAs from vbcn at 2 uA each, over their 4u/6u mirror
 Vcasn casn_drain 0 1.5
 Isink load_supply sink_gate 2u
-XMsink sink_gate sink_gate 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
-XMcasn1 casn_drain vbcn casn1 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
-XMcasn2 casn_drain vbcn casn2 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
-XMcasn3 casn_drain vbcn casn3 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
-XMcasn4 casn_drain vbcn casn4 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
-XMsink1 casn1 sink_gate 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
-XMsink2 casn2 sink_gate 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
-XMsink3 casn3 sink_gate 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
-XMsink4 casn4 sink_gate 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+XMsink sink_gate sink_gate 0 0 sg13_hv_nmos w=4u l=6u ng=1 m=1
+XMcasn1 casn_drain vbcn casn1 0 sg13_hv_nmos w=20u l=2u ng=2 m=1
+XMcasn2 casn_drain vbcn casn2 0 sg13_hv_nmos w=20u l=2u ng=2 m=1
+XMcasn3 casn_drain vbcn casn3 0 sg13_hv_nmos w=20u l=2u ng=2 m=1
+XMcasn4 casn_drain vbcn casn4 0 sg13_hv_nmos w=20u l=2u ng=2 m=1
+XMsink1 casn1 sink_gate 0 0 sg13_hv_nmos w=4u l=6u ng=1 m=1
+XMsink2 casn2 sink_gate 0 0 sg13_hv_nmos w=4u l=6u ng=1 m=1
+XMsink3 casn3 sink_gate 0 0 sg13_hv_nmos w=4u l=6u ng=1 m=1
+XMsink4 casn4 sink_gate 0 0 sg13_hv_nmos w=4u l=6u ng=1 m=1
 
 * switch two 60 fF test plates between vth and vtl
 Vinput input 0 1.1
@@ -72,22 +83,24 @@ Vtstb tstb 0 pwl(0 {vdd} 220u {vdd} 220.01u 0)
 * wake copy a at 220 us after 210 us of power-down
 Vdda adda 0 {vdd}
 Vpda apd 0 pwl(0 0 10u 0 10.01u {vdd} 220u {vdd} 220.01u 0)
+Vpdba apdb 0 pwl(0 {vdd} 10u {vdd} 10.01u 0 220u 0 220.01u {vdd})
 Vina aref aibias 0
 Xa aibias apd avbp avbcp avbcn avbsf avref avth avtl adda 0 bias
-Xla aref avbp avbcp avbcn avbsf avref avth avtl low high bench_supply load_supply bias_loads
+Xla aref avbp avbcp avbcn avbsf avref avth avtl low high apdb bench_supply load_supply bias_loads
 
 * wake copy b at 10 us from the power-down operating point, held nodes at 0 V
 Vddb bdda 0 {vdd}
 Vpdb bpd 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
+Vpdbb bpdb 0 pwl(0 0 10u 0 10.01u {vdd})
 Vinb bref bibias 0
 Xb bibias bpd bvbp bvbcp bvbcn bvbsf bvref bvth bvtl bdda 0 bias
-Xlb bref bvbp bvbcp bvbcn bvbsf bvref bvth bvtl tst tstb bench_supply load_supply bias_loads
+Xlb bref bvbp bvbcp bvbcn bvbsf bvref bvth bvtl tst tstb bpdb bench_supply load_supply bias_loads
 
 * wake copy c at 10 us with held nodes at the rail their junctions leak to
 Vddc cdda 0 {vdd}
 Vinc cref cibias 0
 Xc cibias bpd cvbp cvbcp cvbcn cvbsf cvref cvth cvtl cdda 0 bias
-Xlc cref cvbp cvbcp cvbcn cvbsf cvref cvth cvtl low high bench_supply load_supply bias_loads
+Xlc cref cvbp cvbcp cvbcn cvbsf cvref cvth cvtl low high bpdb bench_supply load_supply bias_loads
 .ic v(cvref)=0 v(cvbcp)=0 v(cvth)=0 v(cvtl)=0 v(cvbcn)=0 v(xc.hold_p)={vdd} v(xc.hold_s)={vdd}
 
 * Add a 1 TOhm shunt on every node so that the operating point with floating held nodes converges.

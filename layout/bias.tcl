@@ -1,0 +1,467 @@
+# Bias network layout
+
+drc off
+puts "bias: start"
+load bias
+box 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Paint the cut last, since a pad painted over a via would replace it.
+# TopVia1 (via5) gets the pads that TM1 needs for its width rule.
+proc via {level x y} {
+    set lower m$level
+    set upper m[expr {$level + 1}]
+    switch $level {
+        1 {square m1 $x $y 0.4; square m2 $x $y 0.4; square via1 $x $y 0.26}
+        5 {square m5 $x $y 0.62; square m6 $x $y 1.64; square via5 $x $y 0.62}
+        default {square $lower $x $y 0.4; square $upper $x $y 0.4; square via$level $x $y 0.26}
+    }
+}
+
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {via $level $x $y}
+}
+
+# Place a kit device by its centre; the generator puts the lower left of its boundary at the box.
+proc device {name cx cy hw hh gen args} {
+    load bias
+    set x [expr {$cx - $hw}]
+    set y [expr {$cy - $hh}]
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::$gen $name {*}$args
+    load bias
+}
+
+# Keep every M4 column apart from the others, and stop on a clash rather than short two nets.
+set columns {}
+proc column {net x y1 y2} {
+    global columns
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    foreach {other ox oy1 oy2} $columns {
+        if {$other ne $net && abs($ox - $x) < 0.6 && $y1 < $oy2 + 0.5 && $oy1 < $y2 + 0.5} {
+            error "column $net at $x clashes with $other at $ox"
+        }
+    }
+    lappend columns $net $x $y1 $y2
+    vwire m4 $x $y1 $y2 0.3
+}
+
+# Find the free column nearest to x within lo and hi
+proc freecolumn {net x y1 y2 lo hi} {
+    global columns
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    for {set step 0} {$step < 400} {incr step} {
+        foreach sign {1 -1} {
+            set c [expr {$x + $sign * $step * 0.05}]
+            if {$c < $lo || $c > $hi} continue
+            set free 1
+            foreach {other ox oy1 oy2} $columns {
+                if {$other ne $net && abs($ox - $c) < 0.75 && $y1 < $oy2 + 0.5 && $oy1 < $y2 + 0.5} {set free 0; break}
+            }
+            if {$free} {return $c}
+        }
+    }
+    error "no free column for $net near $x"
+}
+
+# Set the channel buses between the PMOS and NMOS rows, one M3 track per net
+# Nets of the NMOS row lie low, nets of both rows in the middle and nets of the PMOS row high,
+# so that columns from the two rows rarely meet.
+set nets {vssa ibias ref_drain sink_p sink_s vbcn ref_tap cascode_tap vref vbcp high_tap low_tap vth vtl
+          pdb pd gate_p gate_s ref_inject test_inject
+          vdda hold_p hold_s vbp vbsf ref_top test_top}
+set channelBottom 43.0
+set pitch 0.7
+set y $channelBottom
+foreach net $nets {
+    set bus($net) $y
+    set busLo($net) 1e9
+    set busHi($net) -1e9
+    set y [expr {$y + $pitch}]
+}
+set channelTop [expr {$y - $pitch}]
+
+# Drop a terminal at x y onto its bus with a via stack from the given metal and an M4 column
+proc drop {net x y from} {
+    global bus busLo busHi
+    if {$from < 4} {stack $x $y $from 4}
+    column $net $x $y $bus($net)
+    via 3 $x $bus($net)
+    if {$x < $busLo($net)} {set busLo($net) $x}
+    if {$x > $busHi($net)} {set busHi($net) $x}
+}
+
+# Take a gate from its strip, moving it clear of the source and drain on a short gate
+proc gate {net cx gy dir l} {
+    if {$l >= 1} {
+        drop $net $cx $gy 2
+        return
+    }
+    set h [expr {$l / 2.0 - 0.11}]
+    set y [expr {$gy + $dir * 0.9}]
+    rect m2 [expr {$cx - $h}] $gy [expr {$cx + $h}] $y
+    rect m2 [expr {$cx - $h}] [expr {$y - 0.15}] [expr {$cx + 0.35}] [expr {$y + 0.15}]
+    drop $net [expr {$cx + 0.35}] $y 2
+}
+
+puts "bias: NMOS row"
+
+# Stack the 1u/20u mirror units with a dummy at each end, the diode halves outside the two outputs
+set stackX 16.0
+set stackY0 24.2
+set stackPitch 3.2
+set units {dummy vssa M0a ref_drain M1 sink_p M2 sink_s M0b ref_drain dummy vssa}
+set escape {ref_drain 1.2 sink_p 2.1 sink_s 3.0}
+set k 0
+foreach {name drain} $units {
+    set y [expr {$stackY0 + $k * $stackPitch}]
+    set cellName [expr {$name eq "dummy" ? "Dn$k" : $name}]
+    device $cellName $stackX $y 10.7 1.09 sg13_hv_nmos w 1 l 20 nf 1 guard 1 conn_gates 1
+    set dx [expr {$stackX - 10.19}]
+    set sx [expr {$stackX + 10.19}]
+    # Tie the source to the ring
+    rect m1 [expr {$sx - 0.15}] [expr {$y - 0.3}] [expr {$stackX + 10.78}] [expr {$y + 0.3}]
+    if {$name eq "dummy"} {
+        rect m1 [expr {$stackX - 10.78}] [expr {$y - 0.3}] [expr {$dx + 0.15}] [expr {$y + 0.3}]
+        rect m1 [expr {$stackX + 2.0}] [expr {$y + 0.6}] [expr {$stackX + 2.4}] [expr {$y + 1.1}]
+    } else {
+        set ex [dict get $escape $drain]
+        via 2 $dx $y
+        hwire m3 $ex $dx $y
+        via 3 $ex $y
+        column $drain $ex $y [expr {$y + 0.3}]
+        via 2 $stackX [expr {$y + 0.72}]
+    }
+    incr k
+}
+set stackTop [expr {$stackY0 + 5 * $stackPitch}]
+foreach x [list [expr {$stackX - 10.7}] [expr {$stackX + 10.7}]] {
+    rect m1 [expr {$x - 0.08}] $stackY0 [expr {$x + 0.08}] $stackTop
+}
+vwire m3 $stackX [expr {$stackY0 + $stackPitch + 0.72}] [expr {$stackY0 + 4 * $stackPitch + 0.72}]
+drop vbcn $stackX [expr {$stackY0 + 4 * $stackPitch + 0.72}] 3
+foreach {drain ex} $escape {
+    set top 0
+    set k 0
+    foreach {name net} $units {
+        if {$net eq $drain} {set top [expr {$stackY0 + $k * $stackPitch}]}
+        incr k
+    }
+    set bottom $top
+    set k 0
+    foreach {name net} $units {
+        if {$net eq $drain} {set bottom [expr {min($bottom, $stackY0 + $k * $stackPitch)}]}
+        incr k
+    }
+    column $drain $ex $bottom $top
+    drop $drain $ex $top 4
+}
+
+# Place the NMOS switches in a line level with the top unit
+set switchesN {
+    Minvn 0.5 pdb pd vssa
+    Min 1 ibias pdb ref_drain
+    Mdn 1 ref_drain pdb vbcn
+    Ms1 1 gate_p pdb sink_p
+    Ms2 1 gate_s pdb sink_s
+    Msr 1 ref_inject pdb ref_tap
+    Mhr 1 ref_tap pdb vref
+    Mhc 1 cascode_tap pdb vbcp
+    Mst 1 test_inject pdb high_tap
+    Mht 1 high_tap pdb vth
+    Mhl 1 low_tap pdb vtl
+}
+set rowY $stackTop
+set x [expr {$stackX + 10.7}]
+set previous $x
+set first 1
+foreach {name l drain gate source} $switchesN {
+    set hw [expr {$l / 2.0 + 0.7}]
+    set cx [expr {$x + 1.0 + $hw}]
+    device $name $cx $rowY $hw 1.09 sg13_hv_nmos w 1 l $l nf 1 guard 1
+    set dx [expr {$cx - $l / 2.0 - 0.19}]
+    set sx [expr {$cx + $l / 2.0 + 0.19}]
+    # Bridge the rings and tap the first gap to vssa
+    rect m1 [expr {$x - 0.08}] [expr {$rowY - 0.3}] [expr {$cx - $hw + 0.08}] [expr {$rowY + 0.3}]
+    if {$first} {
+        set gap [expr {($x + $cx - $hw) / 2.0}]
+        set first 0
+    }
+    drop $drain $dx $rowY 2
+    gate $gate $cx [expr {$rowY + 0.72}] 1 $l
+    if {$source eq "vssa"} {
+        rect m1 [expr {$sx - 0.15}] [expr {$rowY - 0.3}] [expr {$cx + $hw + 0.08}] [expr {$rowY + 0.3}]
+    } else {
+        drop $source $sx $rowY 2
+    }
+    set x [expr {$cx + $hw}]
+}
+set rowBRight $x
+stack $gap $rowY 1 2
+drop vssa $gap $rowY 2
+
+puts "bias: PMOS row"
+
+# Place the PMOS row above the channel: the hold_p mirror as dummy, Mir, Mp0, Mit, dummy
+set rowAY [expr {$channelTop + 3.2}]
+set devicesP {
+    Minvp 2 0.5 pdb pd vdda
+    Mdp 1 1 gate_p pd hold_p
+    Mhp 1 1 vbp pd hold_p
+    Mup 1 1 vbp pdb vdda
+    Dp0 2 8 vdda vdda vdda
+    Mir 2 8 ref_inject hold_p vdda
+    Mp0 2 4 gate_p hold_p vdda
+    Mit 2 8 test_inject hold_p vdda
+    Dp1 2 8 vdda vdda vdda
+    Mp1 2 4 gate_s hold_s vdda
+    Mds 1 1 gate_s pd hold_s
+    Mhs 1 1 vbsf pd hold_s
+    Mus 1 1 vbsf pdb vdda
+    Mtr 1 1 ref_top pd vdda
+    Mtt 1 1 test_top pd vdda
+}
+set x 1.5
+set first 1
+foreach {name w l drain gate source} $devicesP {
+    set hw [expr {$l / 2.0 + 0.7}]
+    set hh [expr {$w / 2.0 + 0.59}]
+    set cx [expr {$x + 1.0 + $hw}]
+    device $name $cx $rowAY $hw $hh sg13_hv_pmos w $w l $l nf 1 guard 1
+    set dx [expr {$cx - $l / 2.0 - 0.19}]
+    set sx [expr {$cx + $l / 2.0 + 0.19}]
+    set gy [expr {$rowAY - $w / 2.0 - 0.22}]
+    if {!$first} {
+        rect m1 [expr {$x - 0.08}] [expr {$rowAY - 0.3}] [expr {$cx - $hw + 0.08}] [expr {$rowAY + 0.3}]
+    }
+    if {$name eq "Dp0"} {set tapX [expr {$x + 0.5}]}
+    if {$drain eq "vdda"} {
+        rect m1 [expr {$cx - $hw - 0.08}] [expr {$rowAY - 0.3}] [expr {$dx + 0.15}] [expr {$rowAY + 0.3}]
+    } else {
+        drop $drain $dx $rowAY 2
+    }
+    if {$gate eq "vdda"} {
+        rect m1 [expr {$cx + 2.0}] [expr {$gy - 0.1}] [expr {$cx + 2.4}] [expr {$rowAY - $hh}]
+    } else {
+        gate $gate $cx $gy -1 $l
+    }
+    if {$source eq "vdda"} {
+        rect m1 [expr {$sx - 0.15}] [expr {$rowAY - 0.3}] [expr {$cx + $hw + 0.08}] [expr {$rowAY + 0.3}]
+    } else {
+        drop $source $sx $rowAY 2
+    }
+    set x [expr {$cx + $hw}]
+    set first 0
+}
+set rowARight $x
+# Tap the ring chain to vdda in the gap before the mirror
+stack $tapX $rowAY 1 2
+drop vdda $tapX $rowAY 2
+
+puts "bias: ladders"
+
+# Fold the ladders into unit segments of rhigh, test ladder first
+# The test units of Rt1, Rt2 and Rt3 are spread so that all three centroids sit at the array centre.
+set testUnit 36.8
+set order {}
+for {set p 0} {$p < 42} {incr p} {lappend order A}
+set k 0
+foreach p {1 5 9 13 17 20 24 28 32 36 40} {
+    lset order $p [expr {$k % 2 == 0 ? "C" : "B"}]
+    incr k
+}
+set segments {}
+foreach r $order {
+    switch $r {
+        A {lappend segments Rt1 $testUnit}
+        B {lappend segments Rt2 $testUnit}
+        C {lappend segments Rt3 $testUnit}
+    }
+}
+for {set i 0} {$i < 31} {incr i} {lappend segments Rr1 37.032}
+for {set i 0} {$i < 2} {incr i} {lappend segments Rr2 27.5}
+for {set i 0} {$i < 10} {incr i} {lappend segments Rr3 34.9}
+set ends {Rt1 {test_top high_tap} Rt2 {high_tap low_tap} Rt3 {low_tap vssa}
+          Rr1 {ref_top ref_tap} Rr2 {ref_tap cascode_tap} Rr3 {cascode_tap vssa}}
+
+set resPitch 1.0
+set resX0 2.0
+set resBottomTracks 7
+set resY [expr {$rowAY + 3.0 + ($resBottomTracks + 1) * 0.7 + 18.9}]
+set headTop [expr {$resY + 18.64}]
+set headBottom [expr {$resY - 18.64}]
+set p 0
+foreach {name length} $segments {
+    set x [expr {$resX0 + $p * $resPitch}]
+    set hh [expr {$length / 2.0 + 0.43}]
+    device R$p $x $resY 0.25 $hh rhigh w 0.5 l $length guard 0 bar 0
+    lappend unitsOf($name) $p
+    set half($p) [expr {$length / 2.0 + 0.28}]
+    incr p
+}
+set resRight [expr {$resX0 + ($p - 1) * $resPitch}]
+
+# Join each resistor's units in series, bottom and top in turn, on its own track
+# Each end of a resistor gets a track of its own that runs to its net's column.
+set trackTop {Rt1 0 Rt2 1 Rt3 2 Rr1 0 Rr2 1 Rr3 2}
+set terminal 3
+proc head {p side} {
+    global resY half
+    if {$side eq "top"} {return [expr {$resY + $half($p)}]}
+    return [expr {$resY - $half($p)}]
+}
+proc track {side index} {
+    global headTop headBottom
+    if {$side eq "top"} {return [expr {$headTop + 0.9 + $index * 0.7}]}
+    return [expr {$headBottom - 0.9 - $index * 0.7}]
+}
+proc link {x1 y1 x2 y2 side index} {
+    set t [track $side $index]
+    foreach {x y} [list $x1 $y1 $x2 $y2] {
+        vwire m2 $x $y $t 0.3
+        via 2 $x $t
+    }
+    hwire m3 $x1 $x2 $t 0.3
+}
+set endPoints {}
+foreach name {Rt1 Rt2 Rt3 Rr1 Rr2 Rr3} {
+    set list $unitsOf($name)
+    set index [dict get $trackTop $name]
+    set side bottom
+    for {set i 0} {$i < [llength $list] - 1} {incr i} {
+        set a [lindex $list $i]
+        set b [lindex $list [expr {$i + 1}]]
+        set xa [expr {$resX0 + $a * $resPitch}]
+        set xb [expr {$resX0 + $b * $resPitch}]
+        link $xa [head $a $side] $xb [head $b $side] $side $index
+        set side [expr {$side eq "top" ? "bottom" : "top"}]
+    }
+    set a [lindex $list 0]
+    set b [lindex $list end]
+    lappend endPoints [lindex [dict get $ends $name] 0] $a top
+    lappend endPoints [lindex [dict get $ends $name] 1] $b $side
+}
+
+# Take each end to its net on the track below the ladder, through a column beside the ladders
+set lowIndex 3
+set highIndex 3
+set rowATop [expr {$rowAY + 2.4}]
+set ladderColumnX [expr {$rowARight + 1.2}]
+foreach {net p side} $endPoints {
+    set x [expr {$resX0 + $p * $resPitch}]
+    if {$side eq "top"} {
+        set t [track top $highIndex]
+        incr highIndex
+    } else {
+        set t [track bottom $lowIndex]
+        incr lowIndex
+    }
+    vwire m2 $x [head $p $side] $t 0.3
+    via 2 $x $t
+    set cx [freecolumn $net $ladderColumnX $t $bus($net) $ladderColumnX 200]
+    hwire m3 $x $cx $t 0.3
+    via 3 $cx $t
+    column $net $cx $t $bus($net)
+    via 3 $cx $bus($net)
+    if {$cx < $busLo($net)} {set busLo($net) $cx}
+    if {$cx > $busHi($net)} {set busHi($net) $cx}
+}
+
+puts "bias: capacitors"
+
+# Place the held capacitors below the NMOS row, each with its top plate tab and bottom plate tab
+set caps {Cn 18 vbcn vssa Cp 12.8 hold_p vdda Cs 12.8 hold_s vdda Cr 12.8 vref vssa Ct 12.8 vth vssa Cl 12.8 vtl vssa}
+set capTop 19.6
+set tabY [expr {$capTop + 1.5}]
+set x 1.0
+foreach {name size top bottom} $caps {
+    set h [expr {$size / 2.0 + 0.6}]
+    set cx [expr {$x + $h}]
+    set cy [expr {$capTop - $h}]
+    device $name $cx $cy $h $h cap_cmim w $size l $size
+    set tx [freecolumn $top [expr {$cx - 2.5}] $tabY $bus($top) [expr {$cx - $h + 1.0}] [expr {$cx + $h - 1.0}]]
+    rect m6 [expr {$tx - 0.85}] [expr {$cy}] [expr {$tx + 0.85}] [expr {$tabY + 0.82}]
+    via 5 $tx $tabY
+    via 4 $tx $tabY
+    column $top $tx $tabY $bus($top)
+    via 3 $tx $bus($top)
+    if {$tx < $busLo($top)} {set busLo($top) $tx}
+    if {$tx > $busHi($top)} {set busHi($top) $tx}
+    set bx [freecolumn $bottom [expr {$cx + 3.0}] $tabY $bus($bottom) [expr {$tx + 2.2}] [expr {$cx + $h - 0.4}]]
+    rect m5 [expr {$bx - 0.31}] [expr {$capTop - 0.5}] [expr {$bx + 0.31}] [expr {$tabY + 0.31}]
+    via 4 $bx $tabY
+    column $bottom $bx $tabY $bus($bottom)
+    via 3 $bx $bus($bottom)
+    if {$bx < $busLo($bottom)} {set busLo($bottom) $bx}
+    if {$bx > $busHi($bottom)} {set busHi($bottom) $bx}
+    set x [expr {$cx + $h + 1.2}]
+}
+
+puts "bias: buses and labels"
+
+# Label a port on metal, numbered in the schematic order
+set order {ibias pd vbp vbcp vbcn vbsf vref vth vtl vdda vssa}
+proc pin {net layer x y} {
+    global order
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $net c $layer
+    select area label
+    port make [expr {[lsearch $order $net] + 1}]
+    select clear
+}
+
+# Draw each bus across its columns and label the ports at their left ends
+foreach net $nets {
+    set lo $busLo($net)
+    set hi $busHi($net)
+    if {$net in $order} {set lo 0.5}
+    if {$lo > $hi} {error "bus $net has no terminal"}
+    set width [expr {$net in {vdda vssa} ? 0.4 : 0.3}]
+    hwire m3 [expr {$lo - 0.2}] [expr {$hi + 0.2}] $bus($net) $width
+    if {$net in $order} {pin $net m3 0.6 $bus($net)}
+}
+
+puts "bias: write"
+select top cell
+puts "bias: bounding box [box values]"
+writeall force
+gds write bias
+
+# Add pSD, nSD and EXTBlock over the ladder array, which Magic leaves out of an rhigh's GDS.
+puts "bias: rhigh implant layers"
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+set marks {
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+x1, y1, x2, y2 = (round(float(v) * 1000) for v in sys.argv[2:6])
+for layer in (14, 7, 111):
+    top.shapes(layout.layer(layer, 0)).insert(db.Box(x1, y1, x2, y2))
+layout.write(sys.argv[1])
+}
+exec $python -c $marks bias.gds [expr {$resX0 - 0.45}] [expr {$resY - 19.15}] \
+    [expr {$resRight + 0.45}] [expr {$resY + 19.15}]
+puts "bias: done"
+quit -noprompt
