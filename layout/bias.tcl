@@ -113,15 +113,18 @@ proc drop {net x y from} {
 }
 
 # Take a gate from its strip, moving it clear of the source and drain on a short gate
-proc gate {net cx gy dir l} {
+proc gate {net cx cy gy dir l} {
     if {$l >= 1} {
         drop $net $cx $gy 2
         return
     }
     set h [expr {$l / 2.0 - 0.11}]
     set y [expr {$gy + $dir * 0.9}]
+    # Widen the unused strip on the far side, which alone misses the Metal2 area rule
+    set far [expr {2 * $cy - $gy}]
+    rect m2 [expr {$cx - $h}] $far [expr {$cx + $h}] [expr {$far - $dir * 0.45}]
     rect m2 [expr {$cx - $h}] $gy [expr {$cx + $h}] $y
-    rect m2 [expr {$cx - $h}] [expr {$y - 0.15}] [expr {$cx + 0.35}] [expr {$y + 0.15}]
+    rect m2 [expr {$cx - $h}] [expr {$y - 0.2}] [expr {$cx + 0.55}] [expr {$y + 0.2}]
     drop $net [expr {$cx + 0.35}] $y 2
 }
 
@@ -137,7 +140,7 @@ set k 0
 foreach {name drain} $units {
     set y [expr {$stackY0 + $k * $stackPitch}]
     set cellName [expr {$name eq "dummy" ? "Dn$k" : $name}]
-    device $cellName $stackX $y 10.7 1.09 sg13_hv_nmos w 1 l 20 nf 1 guard 1 conn_gates 1
+    device $cellName $stackX $y 10.7 1.09 sg13_hv_nmos w 1 l 20 nf 1 guard 1
     set dx [expr {$stackX - 10.19}]
     set sx [expr {$stackX + 10.19}]
     # Tie the source to the ring
@@ -209,7 +212,7 @@ foreach {name l drain gate source} $switchesN {
         set first 0
     }
     drop $drain $dx $rowY 2
-    gate $gate $cx [expr {$rowY + 0.72}] 1 $l
+    gate $gate $cx $rowY [expr {$rowY + 0.72}] 1 $l
     if {$source eq "vssa"} {
         rect m1 [expr {$sx - 0.15}] [expr {$rowY - 0.3}] [expr {$cx + $hw + 0.08}] [expr {$rowY + 0.3}]
     } else {
@@ -264,7 +267,7 @@ foreach {name w l drain gate source} $devicesP {
     if {$gate eq "vdda"} {
         rect m1 [expr {$cx + 2.0}] [expr {$gy - 0.1}] [expr {$cx + 2.4}] [expr {$rowAY - $hh}]
     } else {
-        gate $gate $cx $gy -1 $l
+        gate $gate $cx $rowAY $gy -1 $l
     }
     if {$source eq "vdda"} {
         rect m1 [expr {$sx - 0.15}] [expr {$rowAY - 0.3}] [expr {$cx + $hw + 0.08}] [expr {$rowAY + 0.3}]
