@@ -286,6 +286,7 @@ puts "bias: ladders"
 
 # Fold the ladders into unit segments of rhigh, test ladder first
 # The test units of Rt1, Rt2 and Rt3 are spread so that all three centroids sit at the array centre.
+# Rt1 keeps its full 1148 um in units 0.23 um longer, and Rt2 and Rt3, which set the step, share one unit.
 set testUnit 36.8
 set order {}
 for {set p 0} {$p < 42} {incr p} {lappend order A}
@@ -297,7 +298,7 @@ foreach p {1 5 9 13 17 20 24 28 32 36 40} {
 set segments {}
 foreach r $order {
     switch $r {
-        A {lappend segments Rt1 $testUnit}
+        A {lappend segments Rt1 37.032}
         B {lappend segments Rt2 $testUnit}
         C {lappend segments Rt3 $testUnit}
     }

@@ -183,10 +183,10 @@ C {lab_pin.sym} 3180 0 0 1 {name=l106 lab=pd}
 C {lab_pin.sym} 3220 -30 0 0 {name=l107 lab=vdda}
 C {lab_pin.sym} 3220 0 0 0 {name=l108 lab=vdda}
 T {ladder switch} 3240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3200 220 0 0 {name=Rt1 w=0.5u l=1140.8u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3200 220 0 0 {name=Rt1 w=0.5u l=1148u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 190 0 0 {name=l109 lab=test_top}
 C {lab_pin.sym} 3200 250 0 0 {name=l110 lab=high_tap}
-T {3.7 M, same split as the vref ladder, 31 units of 36.8 um (was 1148 um) so the three test resistors share one unit} 3240 260 0 0 0.2 0.2 {}
+T {3.7 M, same split as the vref ladder} 3240 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3200 440 0 0 {name=Rt2 w=0.5u l=184u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 410 0 0 {name=l111 lab=high_tap}
 C {lab_pin.sym} 3200 470 0 0 {name=l112 lab=low_tap}
@@ -194,7 +194,7 @@ T {0.6 M, sets the 0.5 V step as a ratio of vth} 3240 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3200 660 0 0 {name=Rt3 w=0.5u l=220.8u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 630 0 0 {name=l113 lab=low_tap}
 C {lab_pin.sym} 3200 690 0 0 {name=l114 lab=vssa}
-T {0.71 M, 6 units of 36.8 um (was 220 um)} 3240 700 0 0 0.2 0.2 {}
+T {0.71 M, 6 units of 36.8 um like Rt2 (was 220 um), so the step ratio holds in the folded ladder} 3240 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 0 0 0 {name=Mit w=2u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 30 0 0 {name=l115 lab=test_inject}
 C {lab_pin.sym} 3580 0 0 1 {name=l116 lab=hold_p}
