@@ -86,12 +86,20 @@ proc freecolumn {net x y1 y2 lo hi} {
 }
 
 # Set the channel buses between the PMOS and NMOS rows, one M3 track per net
+# Set the stack of the 1u/20u mirror units with a dummy at each end, common-centroid about M1
+set stackX 16.0
+set stackY0 24.2
+set stackPitch 3.2
+set units {dummy vssa M0a ref_drain M2 sink_s M1 sink_p M2b sink_s M0b ref_drain dummy vssa}
+set last [expr {[llength $units] / 2 - 1}]
+set stackTop [expr {$stackY0 + $last * $stackPitch}]
+
 # Nets of the NMOS row lie low, nets of both rows in the middle and nets of the PMOS row high,
 # so that columns from the two rows rarely meet.
 set nets {vssa ibias ref_drain sink_p sink_s vbcn ref_tap cascode_tap vref vbcp high_tap low_tap vth vtl
           pdb pd gate_p gate_s ref_inject test_inject
           vdda hold_p hold_s vbp vbsf ref_top test_top}
-set channelBottom 43.0
+set channelBottom [expr {$stackTop + 2.8}]
 set pitch 0.7
 set y $channelBottom
 foreach net $nets {
@@ -130,11 +138,6 @@ proc gate {net cx cy gy dir l} {
 
 puts "bias: NMOS row"
 
-# Stack the 1u/20u mirror units with a dummy at each end, the diode halves outside the two outputs
-set stackX 16.0
-set stackY0 24.2
-set stackPitch 3.2
-set units {dummy vssa M0a ref_drain M1 sink_p M2 sink_s M0b ref_drain dummy vssa}
 set escape {ref_drain 1.2 sink_p 2.1 sink_s 3.0}
 set k 0
 foreach {name drain} $units {
@@ -158,12 +161,12 @@ foreach {name drain} $units {
     }
     incr k
 }
-set stackTop [expr {$stackY0 + 5 * $stackPitch}]
 foreach x [list [expr {$stackX - 10.7}] [expr {$stackX + 10.7}]] {
     rect m1 [expr {$x - 0.08}] $stackY0 [expr {$x + 0.08}] $stackTop
 }
-vwire m3 $stackX [expr {$stackY0 + $stackPitch + 0.72}] [expr {$stackY0 + 4 * $stackPitch + 0.72}]
-drop vbcn $stackX [expr {$stackY0 + 4 * $stackPitch + 0.72}] 3
+set gateTop [expr {$stackY0 + ($last - 1) * $stackPitch + 0.72}]
+vwire m3 $stackX [expr {$stackY0 + $stackPitch + 0.72}] $gateTop
+drop vbcn $stackX $gateTop 3
 foreach {drain ex} $escape {
     set top 0
     set k 0
@@ -239,6 +242,7 @@ set devicesP {
     Mit 2 8 test_inject hold_p vdda
     Dp1 2 8 vdda vdda vdda
     Mp1 2 4 gate_s hold_s vdda
+    Mp1b 2 4 gate_s hold_s vdda
     Mds 1 1 gate_s pd hold_s
     Mhs 1 1 vbsf pd hold_s
     Mus 1 1 vbsf pdb vdda
@@ -395,7 +399,7 @@ foreach {net p side} $endPoints {
 puts "bias: capacitors"
 
 # Place the held capacitors below the NMOS row, each with its top plate tab and bottom plate tab
-set caps {Cn 18 vbcn vssa Cp 12.8 hold_p vdda Cs 12.8 hold_s vdda Cr 12.8 vref vssa Ct 12.8 vth vssa Cl 12.8 vtl vssa}
+set caps {Cn 12.8 vbcn vssa Cp 12.8 hold_p vdda Cs 12.8 hold_s vdda Ct 9.05 vth vssa Cl 9.05 vtl vssa}
 set capTop 19.6
 set tabY [expr {$capTop + 1.5}]
 set x 1.0

@@ -51,10 +51,10 @@ C {lab_pin.sym} 380 440 0 1 {name=l22 lab=vbcn}
 C {lab_pin.sym} 420 470 0 0 {name=l23 lab=vssa}
 C {lab_pin.sym} 420 440 0 0 {name=l24 lab=vssa}
 T {second half of the diode, each sink copies one half} 440 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 660 0 0 {name=Cn model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 660 0 0 {name=Cn model=cap_cmim w=12.8u l=12.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 630 0 0 {name=l25 lab=vbcn}
 C {lab_pin.sym} 400 690 0 0 {name=l26 lab=vssa}
-T {0.5 pF, absorbs cascode gate kick} 440 700 0 0 0.2 0.2 {}
+T {0.25 pF (was 0.5 pF), absorbs cascode gate kick, halved so vbcn and every line after it wakes sooner} 440 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 440 0 0 {name=M1 w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 410 0 0 {name=l27 lab=sink_p}
 C {lab_pin.sym} 780 440 0 1 {name=l28 lab=vbcn}
@@ -100,7 +100,13 @@ C {lab_pin.sym} 1620 410 0 0 {name=l53 lab=sink_s}
 C {lab_pin.sym} 1580 440 0 1 {name=l54 lab=vbcn}
 C {lab_pin.sym} 1620 470 0 0 {name=l55 lab=vssa}
 C {lab_pin.sym} 1620 440 0 0 {name=l56 lab=vssa}
-T {same as M1} 1640 480 0 0 0.2 0.2 {}
+T {same as M1, one of two units for the 1 uA vbsf diode} 1640 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 880 0 0 {name=M2b w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 850 0 0 {name=l135 lab=sink_s}
+C {lab_pin.sym} 1580 880 0 1 {name=l136 lab=vbcn}
+C {lab_pin.sym} 1620 910 0 0 {name=l137 lab=vssa}
+C {lab_pin.sym} 1620 880 0 0 {name=l138 lab=vssa}
+T {second unit of the vbsf sink, added so the diode slews its 2 pF of follower loads twice as fast} 1640 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 220 0 0 {name=Ms2 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 190 0 0 {name=l57 lab=gate_s}
 C {lab_pin.sym} 1580 220 0 1 {name=l58 lab=pdb}
@@ -113,6 +119,12 @@ C {lab_pin.sym} 1580 0 0 1 {name=l62 lab=hold_s}
 C {lab_pin.sym} 1620 -30 0 0 {name=l63 lab=vdda}
 C {lab_pin.sym} 1620 0 0 0 {name=l64 lab=vdda}
 T {own diode, so follower kick stays off vbp} 1640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -220 0 0 {name=Mp1b w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -190 0 0 {name=l139 lab=gate_s}
+C {lab_pin.sym} 1580 -220 0 1 {name=l140 lab=hold_s}
+C {lab_pin.sym} 1620 -250 0 0 {name=l141 lab=vdda}
+C {lab_pin.sym} 1620 -220 0 0 {name=l142 lab=vdda}
+T {second half of the vbsf diode, added with M2b so it carries 1 uA, a copy of Mp1 so a unit still copies 1 uA} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=Mds w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l65 lab=gate_s}
 C {lab_pin.sym} 1980 0 0 1 {name=l66 lab=pd}
@@ -219,15 +231,11 @@ C {lab_pin.sym} 3580 660 0 1 {name=l128 lab=pdb}
 C {lab_pin.sym} 3620 690 0 0 {name=l129 lab=vtl}
 C {lab_pin.sym} 3620 660 0 0 {name=l130 lab=vssa}
 T {hold switch} 3640 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 440 0 0 {name=Cr model=cap_cmim w=12.8u l=12.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 4000 410 0 0 {name=l140 lab=vref}
-C {lab_pin.sym} 4000 470 0 0 {name=l141 lab=vssa}
-T {0.25 pF, takes the hold switch kick at power-down entry} 4040 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=Ct model=cap_cmim w=12.8u l=12.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=Ct model=cap_cmim w=9.05u l=9.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l131 lab=vth}
 C {lab_pin.sym} 4000 30 0 0 {name=l132 lab=vssa}
-T {0.25 pF, limits the plate step kick to 0.1 V} 4040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 220 0 0 {name=Cl model=cap_cmim w=12.8u l=12.8u m=1 spiceprefix=X}
+T {0.125 pF (was 0.25 pF), limits the plate step kick, halved so the test ladder wakes sooner} 4040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 220 0 0 {name=Cl model=cap_cmim w=9.05u l=9.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 190 0 0 {name=l133 lab=vtl}
 C {lab_pin.sym} 4000 250 0 0 {name=l134 lab=vssa}
-T {0.25 pF, same as Ct} 4040 260 0 0 0.2 0.2 {}
+T {0.125 pF, same as Ct} 4040 260 0 0 0.2 0.2 {}
