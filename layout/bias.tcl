@@ -85,7 +85,6 @@ proc freecolumn {net x y1 y2 lo hi} {
     error "no free column for $net near $x"
 }
 
-# Set the channel buses between the PMOS and NMOS rows, one M3 track per net
 # Set the stack of the 1u/20u mirror units with a dummy at each end, common-centroid about M1
 set stackX 16.0
 set stackY0 24.2
@@ -94,6 +93,7 @@ set units {dummy vssa M0a ref_drain M2 sink_s M1 sink_p M2b sink_s M0b ref_drain
 set last [expr {[llength $units] / 2 - 1}]
 set stackTop [expr {$stackY0 + $last * $stackPitch}]
 
+# Set the channel buses between the PMOS and NMOS rows, one M3 track per net
 # Nets of the NMOS row lie low, nets of both rows in the middle and nets of the PMOS row high,
 # so that columns from the two rows rarely meet.
 set nets {vssa ibias ref_drain sink_p sink_s vbcn ref_tap cascode_tap vref vbcp high_tap low_tap vth vtl
@@ -156,7 +156,6 @@ foreach {name drain} $units {
         via 2 $dx $y
         hwire m3 $ex $dx $y
         via 3 $ex $y
-        column $drain $ex $y [expr {$y + 0.3}]
         via 2 $stackX [expr {$y + 0.72}]
     }
     incr k
@@ -200,7 +199,6 @@ set switchesN {
 }
 set rowY $stackTop
 set x [expr {$stackX + 10.7}]
-set previous $x
 set first 1
 foreach {name l drain gate source} $switchesN {
     set hw [expr {$l / 2.0 + 0.7}]
@@ -229,7 +227,7 @@ drop vssa $gap $rowY 2
 
 puts "bias: PMOS row"
 
-# Place the PMOS row above the channel: the hold_p mirror as dummy, Mir, Mp0, Mit, dummy
+# Place the PMOS row above the channel, with Mir and Mit on either side of Mp0 between two dummies
 set rowAY [expr {$channelTop + 3.2}]
 set devicesP {
     Minvp 2 0.5 pdb pd vdda
@@ -332,8 +330,7 @@ set resRight [expr {$resX0 + ($p - 1) * $resPitch}]
 
 # Join each resistor's units in series, bottom and top in turn, on its own track
 # Each end of a resistor gets a track of its own that runs to its net's column.
-set trackTop {Rt1 0 Rt2 1 Rt3 2 Rr1 0 Rr2 1 Rr3 2}
-set terminal 3
+set trackIndex {Rt1 0 Rt2 1 Rt3 2 Rr1 0 Rr2 1 Rr3 2}
 proc head {p side} {
     global resY half
     if {$side eq "top"} {return [expr {$resY + $half($p)}]}
@@ -355,7 +352,7 @@ proc link {x1 y1 x2 y2 side index} {
 set endPoints {}
 foreach name {Rt1 Rt2 Rt3 Rr1 Rr2 Rr3} {
     set list $unitsOf($name)
-    set index [dict get $trackTop $name]
+    set index [dict get $trackIndex $name]
     set side bottom
     for {set i 0} {$i < [llength $list] - 1} {incr i} {
         set a [lindex $list $i]
@@ -371,10 +368,9 @@ foreach name {Rt1 Rt2 Rt3 Rr1 Rr2 Rr3} {
     lappend endPoints [lindex [dict get $ends $name] 1] $b $side
 }
 
-# Take each end to its net on the track below the ladder, through a column beside the ladders
+# Take each ladder end along a track of its own to a column beside the ladders
 set lowIndex 3
 set highIndex 3
-set rowATop [expr {$rowAY + 2.4}]
 set ladderColumnX [expr {$rowARight + 1.2}]
 foreach {net p side} $endPoints {
     set x [expr {$resX0 + $p * $resPitch}]
