@@ -124,7 +124,7 @@ C {lab_pin.sym} 1620 -190 0 0 {name=l139 lab=gate_s}
 C {lab_pin.sym} 1580 -220 0 1 {name=l140 lab=hold_s}
 C {lab_pin.sym} 1620 -250 0 0 {name=l141 lab=vdda}
 C {lab_pin.sym} 1620 -220 0 0 {name=l142 lab=vdda}
-T {second half of the vbsf diode, added with M2b so it carries 1 uA, a copy of Mp1 so a unit still copies 1 uA} 1640 40 0 0 0.2 0.2 {}
+T {second half of the vbsf diode, added with M2b so it carries 1 uA, a copy of Mp1 so a unit still copies 1 uA} 1640 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=Mds w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l65 lab=gate_s}
 C {lab_pin.sym} 1980 0 0 1 {name=l66 lab=pd}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 2820 410 0 0 {name=l97 lab=ref_tap}
 C {lab_pin.sym} 2780 440 0 1 {name=l98 lab=pdb}
 C {lab_pin.sym} 2820 470 0 0 {name=l99 lab=vref}
 C {lab_pin.sym} 2820 440 0 0 {name=l100 lab=vssa}
-T {hold switch} 2840 480 0 0 0.2 0.2 {}
+T {hold switch, vref has no capacitor of its own (Cr, 0.25 pF, removed) so the ladder wakes sooner} 2840 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 660 0 0 {name=Mhc w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 630 0 0 {name=l101 lab=cascode_tap}
 C {lab_pin.sym} 2780 660 0 1 {name=l102 lab=pdb}
