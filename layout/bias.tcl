@@ -395,7 +395,7 @@ foreach {net p side} $endPoints {
 puts "bias: capacitors"
 
 # Place the held capacitors below the NMOS row, each with its top plate tab and bottom plate tab
-set caps {Cn 12.8 vbcn vssa Cp 12.8 hold_p vdda Cs 12.8 hold_s vdda Ct 9.05 vth vssa Cl 9.05 vtl vssa}
+set caps {Cn 12.8 vbcn vssa Cp 12.8 hold_p vdda Cs 12.8 hold_s vdda Cr 12.8 vref vssa Ct 9.05 vth vssa Cl 9.05 vtl vssa}
 set capTop 19.6
 set tabY [expr {$capTop + 1.5}]
 set x 1.0

@@ -182,7 +182,7 @@ C {lab_pin.sym} 2820 410 0 0 {name=l97 lab=ref_tap}
 C {lab_pin.sym} 2780 440 0 1 {name=l98 lab=pdb}
 C {lab_pin.sym} 2820 470 0 0 {name=l99 lab=vref}
 C {lab_pin.sym} 2820 440 0 0 {name=l100 lab=vssa}
-T {hold switch, vref has no capacitor of its own (Cr, 0.25 pF, removed) so the ladder wakes sooner} 2840 480 0 0 0.2 0.2 {}
+T {hold switch} 2840 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 660 0 0 {name=Mhc w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 630 0 0 {name=l101 lab=cascode_tap}
 C {lab_pin.sym} 2780 660 0 1 {name=l102 lab=pdb}
@@ -231,6 +231,10 @@ C {lab_pin.sym} 3580 660 0 1 {name=l128 lab=pdb}
 C {lab_pin.sym} 3620 690 0 0 {name=l129 lab=vtl}
 C {lab_pin.sym} 3620 660 0 0 {name=l130 lab=vssa}
 T {hold switch} 3640 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 440 0 0 {name=Cr model=cap_cmim w=12.8u l=12.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 410 0 0 {name=l144 lab=vref}
+C {lab_pin.sym} 4000 470 0 0 {name=l143 lab=vssa}
+T {0.25 pF, takes the hold switch kick at power-down entry, which pulls a bare vref 0.26 V below ground} 4040 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=Ct model=cap_cmim w=9.05u l=9.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l131 lab=vth}
 C {lab_pin.sym} 4000 30 0 0 {name=l132 lab=vssa}
