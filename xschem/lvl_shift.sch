@@ -70,23 +70,3 @@ C {lab_pin.sym} 1180 200 0 0 {name=l38 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1220 230 0 0 {name=l39 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 200 0 0 {name=l40 sig_type=std_logic lab=vssa}
 T {complement} 1240 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=l41 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1500 30 0 0 {name=l42 sig_type=std_logic lab=vssa}
-T {output route} 1540 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l43 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 1600 30 0 0 {name=l44 sig_type=std_logic lab=vssa}
-T {output route} 1640 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 0 {name=l45 sig_type=std_logic lab=inb_l}
-C {lab_pin.sym} 1700 30 0 0 {name=l46 sig_type=std_logic lab=vssa}
-T {inverter output route} 1740 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l47 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1800 30 0 0 {name=l48 sig_type=std_logic lab=vssa}
-T {cross-coupled route and three gates} 1840 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 0 {name=l49 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1900 30 0 0 {name=l50 sig_type=std_logic lab=vssa}
-T {cross-coupled route and three gates} 1940 -45 0 0 0.2 0.2 {}
