@@ -91,22 +91,25 @@ set bus(x) [expr {$yNt + 1.2}]
 set bus(y) [expr {$yNt + 1.85}]
 
 # Set the device centres of side A, the rings of each row abutting on the centre line
+# MON sits 0.17 um above the pull-down's centre so that the contacts of the ring line they share
+# fall on one grid, since two offset rows of contacts merge into contact bars (CntB).
 set MN(x) [expr {$mid - 1.34}];  set MN(y) [expr {$yNt - 1.59}]
 set MON(x) [expr {$mid - 3.605}]; set MON(y) [expr {$MN(y) + 0.17}]
 set MP(x) [expr {$mid - 1.7}];   set MP(y) [expr {$yPb + 0.74}]
 set MOP(x) [expr {$mid - 4.325}]; set MOP(y) [expr {$yPb + 1.59}]
 set lvX [expr {$mid - 1.755}]
 
-# Name each side's nets: its own node, the other node, its output and its pull-down gate
-set nets(A) {x y out in_l}
-set nets(B) {y x outb inb_l}
+# Name each side's nets: its own node, the other node and its pull-down gate
+set nets(A) {x y in_l}
+set nets(B) {y x inb_l}
 
 foreach side {A B} {
-    lassign $nets($side) own other output drive
+    lassign $nets($side) own other drive
     set n [expr {$side eq "A" ? 1 : 2}]
     puts "lvl_shift: side $side devices"
 
     # Place the hv devices, each in its own ring
+    # The generator's w is per finger, so the 4 um pull-down is drawn as two fingers of 2 um.
     device MON$n $MON(x) $MON(y) 0.925 1.09 sg13_hv_nmos w 1 l 0.45 nf 1 guard 1
     device MN$n $MN(x) $MN(y) 1.34 1.59 sg13_hv_nmos w 2 l 0.45 nf 2 guard 1
     device MOP$n $MOP(x) $MOP(y) 0.925 1.59 sg13_hv_pmos w 2 l 0.45 nf 1 guard 1
@@ -197,7 +200,7 @@ vwire m2 $lvX [expr {$yL + 0.325}] $bus(in_l) 0.2
 via 2 $lvX $bus(in_l)
 vwire m2 $lvX [expr {$yL - 0.325}] [expr {$yL - 1.075}] 0.2
 
-# Move the PMOS drain's stack outward on Metal2, clear of the gate pads
+# Place the PMOS mirrored, its drain stack moved outward on Metal2 clear of the gate pads
 set side B
 device MLP $lvX $yL 0.765 1.09 sg13_lv_pmos w 1 l 0.13 nf 1 guard 1
 rect m1 [expr {$lvX + 0.25}] [expr {$yL - 0.3}] [expr {$lvX + 0.845}] [expr {$yL + 0.3}]
