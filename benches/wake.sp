@@ -20,7 +20,7 @@ varm arm_s 0 0
 
 * Gear integration here: with the trapezoidal rule Newton fails on the pd edge of the
 * second release (a failure note in doc/failures.md).
-.option method=gear
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -9,7 +9,10 @@ on the schematic added R18 to R23, and a reading of the changed plan (test drive
 sample cell, bias and OTA changes below) by a reviewer who saw only the requirements and
 that plan added R24 to R27. A review of the drawn core and the whole specification added R28
 to R32, and a reading of the plan changed for them (frame table, sample cell and new benches)
-by a reviewer who saw only the requirements and that plan added R33 to R37. Where the covering
+by a reviewer who saw only the requirements and that plan added R33 to R37. A review of
+first-frame accuracy and the fast wake added R38 to R40 and R45, and a reading of the plan for
+the two modes and the range added R41 to R44; the modes are not built yet, so those rows name
+the run that will cover them. Where the covering
 run is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -352,4 +355,60 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
        vref at that corner and measured from vref, and a point beyond full scale is not
        run (20 pA at ff_70C).
      - ``linearity`` row, and the known answers of ``tests/test_extract.py``.
-
+   * - R38
+     - The 55 dB CMRR row holds by the draw. 32 samples at ss_0C gave 54.44 to 89.93 dB, and
+       the sides' response ratio spreads 0.163% rms, the mismatch of two 100 fF MIM
+       capacitors (3-sigma floor 51.4 dB). Drawing a block renumbers its devices, so every
+       sample of the channel gets new draws.
+     - serious
+     - The row stays. With all five blocks drawn, the 24 samples of CI give CMRR_RANGE.
+       Where new draws miss 55 dB, the row follows the rule for a missed limit with this
+       analysis. The 32-sample run in both gains (``make cmrr-tail``) and the side-symmetry
+       row come with the modes and are not built yet.
+     - ``cmrr`` and ``cmrr_55db`` rows, 8 samples at every corner.
+   * - R39
+     - Without mismatch, side B's CTIA output drifts about 0.5 mV more than side A's over
+       1.65 ms at ff_70C, about 30 fA more into inB.
+     - minor
+     - Not located yet. The exchange runs (schematic core, both plates from one node) are
+       planned with the modes.
+     - ``dark`` row, DARK_FF at ff_70C.
+   * - R40
+     - Full scale at ff_70C ends 250 mV above vref (22.7 fC), so the production test's
+       0.47 V output uses 94% of it.
+     - minor
+     - Not built yet. The plan centres the outputs in the OTA's window (R41).
+     - A ``full_scale`` row of the linearity bench, both signs (not built).
+   * - R41
+     - Raising vref does not raise full scale, because the ladder holds vbcp at 0.864 of
+       vref, so the top of the swing moves with vref.
+     - serious
+     - Not built yet. The outputs start near the middle of the OTA's window, and full scale
+       is judged for both signs.
+     - ``full_scale`` row (not built).
+   * - R42
+     - Latching the mode pins where pd falls misses test frames that start from the hold or
+       from read-out.
+     - serious
+     - Not built yet. Both pins are latched on every entry into wake.
+     - The sequencer testbench, with mode changes on each path into wake (not built).
+   * - R43
+     - With hg halving both Cf and Ctest, the test gain is 1.0 V/V in either state, so a stuck
+       gain switch passes the test.
+     - serious
+     - Not built yet. In high gain all four Ctest units step by half the step, so the ideal
+       is 2.0 V/V against 1.0 V/V.
+     - ``test_gain_hg`` row and a planted stuck gain switch (not built).
+   * - R44
+     - The high-gain test budget sums to about 2.4% against 2%.
+     - serious
+     - Not built yet. Equal 4-unit groups for Ctest and Cf1, Cf1 balanced against Ctest on
+       the extraction, and the budget drawn up from ``core_gain`` in high gain.
+     - ``test_gain_hg`` and ``core_gain`` in high gain (not built).
+   * - R45
+     - With 8 mismatch samples at tt, a 50 mV supply step moves the output 0.032 to 0.246
+       mV, against 0.001 mV without mismatch, because vref is a share of VDDA.
+     - minor
+     - Not built yet. A vref that does not follow VDDA, or an OTA whose common-mode
+       rejection survives mismatch, after the modes.
+     - ``supply_step`` row on 8 samples at every corner (not built).

@@ -77,7 +77,9 @@ def simulate(deck, run_dir, header, netlist, params=None, name=None):
     (run_dir / f"{name}.sp").write_text(compose(deck, header, netlist, params))
     env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2", ROOT=str(ROOT))
     init = Path(env["PDK_ROOT"]) / env["PDK"] / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(init, run_dir / ".spiceinit")
+    # Copy the start-up file once, since frames may run side by side in one folder.
+    if not (run_dir / ".spiceinit").exists():
+        shutil.copy(init, run_dir / ".spiceinit")
     print(f"simulate {name}", flush=True)
     with open(run_dir / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=env, stdout=log,

@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -66,9 +67,12 @@ def main(argv):
     beyond = [current for current in chosen if current >= top]
     for current in beyond:
         print(f"{1e12 * current:g} pA lies beyond full scale at this corner and is not run")
+    # Run the frames side by side, one ngspice process each, because each takes minutes on the
+    # extracted blocks.
+    with ThreadPoolExecutor(max_workers=len(currents)) as pool:
+        pairs = list(pool.map(lambda current: frame_pair(run_dir, header, netlist, current), currents))
     points = []
-    for current in currents:
-        first, second, figures = frame_pair(run_dir, header, netlist, current)
+    for current, (first, second, figures) in zip(currents, pairs):
         points.append((current, first, second))
         print(f"point {1e12 * current:.3f} pA: first {1e3 * first:.4f} mV, second {1e3 * second:.4f} mV", flush=True)
         if current == top:

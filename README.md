@@ -120,18 +120,18 @@ It runs the tests of the measurements and the model with pytest. `bash .ci/run` 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaves into `build/xschem/`, writes the core's schematic with its OTA into `build/core/`, draws the core into `build/layout/ctia_core.gds` and compiles the sequencer into `build/rtl/` |
+| `make` | netlists the xschem leaves into `build/xschem/`, writes the core's schematic with its OTA into `build/core/`, draws the five blocks of `layout/` into `build/layout/` and compiles the sequencer into `build/rtl/` |
 | `make typ` | runs the frame bench at tt and prints the CDS output against 66 mV |
 | `make testmode CORNER=ss_0C` | runs the test frame and prints the gain per volt of step against 2·Ctest/Cf |
 | `make wake CORNER=ff_70C` | runs the wake bench and prints the settling time |
 | `make linearity-sweep CORNER=tt POINTS=12` | runs the linearity bench with POINTS currents spaced in logarithm from 0.5 pA below full scale, and full scale, and prints the table |
 | `make sim BENCH=noise CORNER=tt` | runs any bench of `signoff/shipro.toml` at one corner |
-| `make block BENCH=cds_sample_dc CORNER=ss_0C` | runs a block bench of `benches/blocks/` outside signoff |
+| `make block BENCH=cds_sample_dc CORNER=ss_0C` | runs a block bench of `benches/blocks/` on the schematic outside signoff, at a signoff corner or a crossing of `doc/crossings.md` |
 | `make signoff` | runs `signoff run` on every configuration |
 | `make logic` | runs the sequencer's testbench and reset test in Icarus (`benches/logic/`) |
 | `make flow` | runs the stock OpenROAD flow on the sequencer and times it at the slow and fast corners (`flow/`) |
 | `python3 -m shipro.model --corner tt --iin 2e-12 --tint 1.65e-3` | runs the model bench at one corner through `signoff sim`, then prints the model's gain, error and noise terms and the SNR gain of the dual readout over one CTIA |
-| `make plots` | redraws the datasheet plots from the last `signoff run`, and the layout picture from the built GDS |
+| `make plots` | redraws the datasheet plots from the last `signoff run`, and each block's layout picture from its built GDS |
 
 ## Benches
 
@@ -162,11 +162,11 @@ The CPU times are user and system time of `signoff sim CONFIG BENCH --corner tt 
 |---|---|
 | `xschem/` | leaf schematics: ota, bias, cds_sample, test_drive, lvl_shift |
 | `spice/` | ctia_core and channel subcircuits, and the sequencer's d_cosim wrapper |
-| `layout/` | the Magic script that draws ctia_core |
+| `layout/` | the Magic scripts that draw ctia_core, bias, cds_sample, test_drive and lvl_shift |
 | `rtl/` | the sequencer |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings and constraints |
 | `benches/` | channel benches, the harness, the two-frame body of the frame, dark and linearity benches (`frames.spice`), block benches in `benches/blocks/`, the model's block decks in `benches/model/`, the linearity bench's frame deck in `benches/linearity/` and the sequencer's testbenches in `benches/logic/` |
 | `shipro/` | the measurement code (`extract.py`), the model (`model.py`), the model bench (`characterise.py`) and the linearity bench (`linearity.py`) |
 | `tests/` | tests of the measurements and the model, and the planted faults in `tests/faults/` |
-| `signoff/` | the channel's configuration (`shipro.toml`), the drawn core's (`ctia_core.toml`), the locked limits (`blocks.limits.toml` holds the kit and corners for the other blocks once drawn) and the pending list |
+| `signoff/` | the channel's configuration (`shipro.toml`), one for each drawn block (`ctia_core.toml`, `bias.toml`, `cds_sample.toml`, `test_drive.toml`, `lvl_shift.toml`), the locked limits (`blocks.limits.toml` holds the kind, kit and corners that the blocks other than the core share) and the pending list |
 | `doc/` | the datasheet, the design review table and the design failures |

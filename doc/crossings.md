@@ -1,6 +1,6 @@
 # Crossing runs
 
-The signoff corners move the MOS models, the resistors and capacitors, the temperature and both supplies together. The specification's ranges (VDDA 3.0 to 3.6 V, VDDL 1.08 to 1.32 V, 0 to 70 C) also allow combinations that no signoff corner holds. Each block's shortest testbench in `benches/blocks/` was run once at tt and at the four crossings below, outside CI, on the schematic (the netlists that `make netlists` writes from `xschem/`). Every run was made on 2026-12-23.
+The signoff corners move the MOS models, the resistors and capacitors, the temperature and both supplies together. The specification's ranges (VDDA 3.0 to 3.6 V, VDDL 1.08 to 1.32 V, 0 to 70 C) also allow combinations that no signoff corner holds. Each block's shortest testbench in `benches/blocks/` was run once at tt and at the four crossings below, outside CI, on the schematic (the netlists that `make netlists` writes from `xschem/`). Every run was made on 2026-12-23. The CDS sample, test drive and level shifter sections were run while those schematics still carried their estimated wire loads, which went when the blocks were drawn. The level shifter's testbench was run once more at ss_0C_hi without them and gave 1.19 ns rising, 3.68 ns falling and a strength ratio of 6.79. The bias section was run on the bias as drawn.
 
 | Corner | MOS | Resistors and capacitors | Temperature | VDDA | VDDL |
 |---|---|---|---|---|---|
@@ -16,26 +16,26 @@ You run one testbench at one corner with:
 make block BENCH=ota_dc CORNER=ff_70C_lo
 ```
 
-The deck, its `corner.spice` and `run.log` are kept in `build/blocks/ota_dc/ff_70C_lo/`, and every figure is printed as `name = value`. The sequencer testbench needs `make rtl`, which `make block` runs first.
+The deck, with the corner's models, temperature and supplies written in after its title line, and its `run.log` are kept in `build/blocks/ota_dc/ff_70C_lo/`, and every figure is printed as `name = value`. The sequencer testbench needs `make rtl`, which `make block` runs first.
 
 ## Bias
 
-Run with `make block BENCH=bias_wake CORNER=X` on 2026-12-23.
+Run with `make block BENCH=bias_wake CORNER=X` on 2026-12-23, on the bias schematic as drawn (the second vbsf sink unit and diode half, Cn at 0.25 pF, Ct and Cl at 0.125 pF, Cr at 0.25 pF). The testbench loads the lines with the channel's own devices: four follower loads of 14u/14u with their 40u/1u cascodes, and the OTAs' tails, input pairs and cascodes.
 
 | Figure | tt | ss_0C_hi | ff_70C_lo | ss_bcs | ff_wcs | Channel need |
 |---|---|---|---|---|---|---|
 | vref (V) | 1.094 | 1.250 | 0.939 | 0.967 | 1.204 | 1.0 to 1.2 V (bias design window) |
-| vth − vtl (V) | 0.498 | 0.569 | 0.428 | 0.440 | 0.548 | 0.5 V nominal, measured at the pads |
+| vth − vtl (V) | 0.498 | 0.569 | 0.427 | 0.440 | 0.548 | 0.5 V nominal, measured at the pads |
 | current of one vbp unit (uA) | 0.986 | 0.985 | 0.989 | 0.981 | 0.993 | 1 uA |
-| current of one vbsf unit (uA) | 0.986 | 0.984 | 0.989 | 0.980 | 0.993 | 1 uA |
-| block current, reference included (uA) | 3.68 | 3.45 | 4.12 | 3.86 | 3.64 | about 4 uA |
-| power-down current (nA) | 0.26 | 0.28 | 0.26 | 0.23 | 0.33 | 20 nA |
-| wake to 1 mV after 210 us of power-down (us) | 4.68 | 4.49 | 3.56 | 3.95 | 4.88 | at most 20 us, stretch 8 us |
-| wake to 1 mV from the leaked state (us) | 6.77 | 6.74 | 5.11 | 5.66 | 7.18 | at most 20 us, stretch 8 us |
-| vth dip when both plates step (mV) | 89.5 | 100.6 | 80.1 | 74.2 | 109.6 | recovered within one 10 us period |
+| current of one vbsf unit (uA) | 0.925 | 0.921 | 0.934 | 0.919 | 0.936 | 1 uA |
+| block current, reference included (uA) | 4.18 | 3.95 | 4.63 | 4.36 | 4.14 | about 4 uA |
+| power-down current (nA) | 0.29 | 0.31 | 0.29 | 0.26 | 0.36 | 20 nA |
+| wake to 1 mV after 210 us of power-down (us) | 4.53 | 5.93 | 3.82 | 3.72 | 5.26 | at most 20 us, stretch 8 us |
+| wake to 1 mV from the leaked state (us) | 6.31 | 8.29 | 4.67 | 5.09 | 7.31 | at most 20 us, stretch 8 us |
+| vth dip when both plates step (mV) | 128.1 | 146.7 | 111.3 | 106.9 | 152.7 | recovered within one 10 us period |
 | vth and vtl error 10 us after the step (mV) | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | below 1 mV |
 
-The bias block wakes within 7.2 us everywhere, and its worst case is the leaked wake at ff_wcs. vref leaves the 1.0 to 1.2 V window at every crossing, from 0.939 V at ff_70C_lo to 1.250 V at ss_0C_hi. The divider takes a share of VDDA and the injected current a share of the resistor corner, and these shares cancel only when VDDA and the resistors move together, as at the signoff corners. The same testbench gives 1.093 V at ss_0C and 1.096 V at ff_70C (`make block BENCH=bias_wake CORNER=ss_0C` and `CORNER=ff_70C`). The test step follows vref, from 0.428 V to 0.569 V. No row depends on the window itself. The test gain is taken per volt of the step measured on the pads, and the OTA section below gives the gain at the output levels that these vref values lead to.
+The bias block alone wakes within 8.3 us everywhere, and its worst case is the leaked wake at ss_0C_hi, where vref and vbcp recharge from 0 V through about 1 MOhm of ladder into the vref capacitor. The channel's own wake, which the wake row judges at the CTIA outputs, is shorter (5.2 us at ss_0C), because the OTAs settle to 1 mV of their reset level before vref has settled to 1 mV of its own final level. vref leaves the 1.0 to 1.2 V window at every crossing, from 0.939 V at ff_70C_lo to 1.250 V at ss_0C_hi. The divider takes a share of VDDA and the injected current a share of the resistor corner, and these shares cancel only when VDDA and the resistors move together, as at the signoff corners. The test step follows vref, from 0.427 V to 0.569 V. No row depends on the window itself. The test gain is taken per volt of the step measured on the pads, and the OTA section below gives the gain at the output levels that these vref values lead to. The vbsf unit carries 0.925 uA at tt with the real 14u/14u load, where the earlier 4 um loads of this testbench read 0.986 uA.
 
 Note that at ff_wcs the operating point needs more than the default 100 Newton iterations. The testbench allows 500, because with fewer ngspice falls back to a transient operating point and the leaked copy does not start from 0 V.
 

@@ -109,3 +109,37 @@ With the kept changes every run of `signoff run signoff/shipro.toml` completes a
 
 **The dark output at ff_70C rose from 0.05 mV to 0.54 mV.** The CTIA output of side B drifts about 0.5 mV more than side A over 1.65 ms at ff_70C and 70 C, alike in both frames and with no mismatch. The sample-cell and sequencer changes on the old core give 0.28 mV, the resized core 0.54 mV, and removing the new pull-down changes nothing. The inputs' extracted couplings are the same on both sides, and the reset switches are drawn in mirror orientation (drain on outA, on inB). The cause is not isolated, and the figure stands against the 40 mV limit.
 
+
+## Drawn blocks
+
+**Small switches with their own ring broke the Metal1 rules.** On the 0.3u/0.45u switches of the sample cell the generator put the source and drain via pads 0.168 um from the gate pad (M1.b needs 0.18), and the pads were under the Metal1 and Metal2 minimum areas. Those switches are drawn without rings or generator vias, with pads of their own. The longer pull-ups keep their rings.
+
+**Via strips of four-finger devices came too near the gate strap (M2.b).** The follower and the cascode of the sample cell use 80% via coverage on their strips.
+
+**Resistor pads and idle gate pads were under the Metal2 minimum area (M2.d).** The hold resistor is drawn with `vias 0` and vias of its own at its two ends, the unused gate pads of the test drive are stretched over their rings, and the unused gate strip of the bias block's short inverter is widened.
+
+**LVS found no resistors in the bias.** Magic writes rhigh without EXTBlock (111/0) and nSD (7/0), and pSD only as slivers. The bias and sample-cell scripts add those layers over their resistors with a KLayout step after `gds write`.
+
+**`conn_gates 1` on a single finger left Metal2 0.15 um from the drain via (M2.b).** The bias block's mirror units use the generator's default.
+
+**Every port of the bias shorted once its mirror stack grew.** The routing channel had a fixed bottom and overlapped the new top unit. The channel is now placed from the stack's top.
+
+**The pull-downs of the level shifter extracted as 8 um.** The generator's `w` is per finger, so `w 4 nf 2` draws twice the schematic's width. They are drawn as `w 2 nf 2`.
+
+**Contact bars formed on a ring line shared by two devices.** The level shifter's MON and MN rows of ring contacts were 0.01 um out of step and merged into bars (CntB). MON sits 0.17 um above MN's centre, so the rows line up.
+
+**The test drive's step error read exactly zero.** `meas` keeps seven digits, about 1 uV at 1.1 V, so plate and pad levels agreed as stored. The testbench measures each level against the rounded pad levels and combines the differences, which keeps nanovolts.
+
+**The bias woke in 8.5 us with the channel's real loads.** The bias testbench had four 4 um by 4 um follower loads, and the channel has 14u/14u loads with their cascodes. The vbsf diode at 0.5 uA could not slew and settle about 2 pF of follower gates. A second sink unit (M2b) and a second 2u/4u diode half (Mp1b) run the vbsf diode at 1 uA while each unit still copies the same current, Cn is 0.25 pF and Ct and Cl are 0.125 pF. Three attempts at the block's 6 us row were recorded, on the schematic with the leaked copy (tt and ss_0C):
+
+| Attempt | tt | ss_0C |
+|---|---|---|
+| 1 uA vbsf diode (M2b, Mp1b) | 6.53 us | 8.54 us |
+| also no vref capacitor | 5.17 us | 6.56 us |
+| also half of Cn, Ct and Cl (extracted: 5.12, 6.44 and 4.69 us at the three corners) | 4.91 us | 6.14 us |
+
+**The bias without its vref capacitor kicked vref below ground.** In the channel's wake bench at ss_0C the third attempt above gave vref and vbcp 0.26 V below ground at power-down entry, and the bias mirror nodes 0.24 V below ground at wake (rail_excursion 257 mV against 100 mV). This is the fault that Cr was added for. Cr (0.25 pF) is back, which brings the excursion to 19.6 mV and the channel's wake to 5.2 us at ss_0C, and the bias alone to 6.54, 8.64 and 4.70 us. The block's own 6 us row is therefore listed as pending. Going further needs about twice the ladder current or a timed wake boost.
+
+**The wake bench stopped on the bench reference without Cr.** With the third attempt's bias, `timestep too small` on the bench mirror's gate (refg) stopped the wake bench at the power-down edge at ss_0C. Either 1 pF on refg or a reltol of 1e-4 let it run. Neither was kept, because with Cr back the bench runs as it was.
+
+**A fault drawn in the layout alone stops at LVS.** The follower well tied to VDDA and the test ladder left on in power-down were first planted in the layout scripts only. The channel then had no extraction to simulate, so no row could catch them. Each is now planted in the schematic and the layout alike, as a slip that was drawn as designed, and the rows `model_test_gain` and `pd_current` catch them.
