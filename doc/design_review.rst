@@ -361,7 +361,7 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
        capacitors (3-sigma floor 51.4 dB). Drawing a block renumbers its devices, so every
        sample of the channel gets new draws.
      - serious
-     - The row stays. With all five blocks drawn, the 24 samples of CI give CMRR_RANGE.
+     - The row stays. With all five blocks drawn, the 24 samples of the clean-clone run give 55.23 to 79.23 dB, so the row holds by 0.23 dB (ff_70C, sample 2).
        Where new draws miss 55 dB, the row follows the rule for a missed limit with this
        analysis. The 32-sample run in both gains (``make cmrr-tail``) and the side-symmetry
        row come with the modes and are not built yet.
@@ -372,7 +372,7 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
      - minor
      - Not located yet. The exchange runs (schematic core, both plates from one node) are
        planned with the modes.
-     - ``dark`` row, DARK_FF at ff_70C.
+     - ``dark`` row, 0.544 mV at ff_70C with all five blocks extracted.
    * - R40
      - Full scale at ff_70C ends 250 mV above vref (22.7 fC), so the production test's
        0.47 V output uses 94% of it.

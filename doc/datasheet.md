@@ -2,7 +2,7 @@
 
 SHIPRO reads one PVDF pyroelectric element placed between the inverting inputs of two CTIAs, so the detector current gives a differential CDS output of 2·I·T/Cf and leakage common to both inputs cancels. With Cf = 100 fF, 2 pA integrated for 1.65 ms gives 66 mV. The channel runs on a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply from 0 to 70 C.
 
-The dual CTIA core (both OTAs, the 16 Cf and 8 Ctest MIM units with their dummy ring, and the reset switches) is drawn in Magic, and every transistor figure on this page is simulated with Magic's extraction of it. The bias network, CDS sample cells, test drive and level shifters are simulated from their schematics with junction areas and estimated wire loads. Figures marked model come from `python -m shipro.model`, whose parameters are simulated at the same corner from block decks on the same cells (`benches/model/`). The figures come from `signoff run signoff/shipro.toml` and `signoff run signoff/ctia_core.toml` on 2026-12-23, at the corners tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C), unless a line names another run.
+Every analog block is drawn in Magic: the dual CTIA core (both OTAs, the 16 Cf and 8 Ctest MIM units with their dummy ring, and the reset switches), the bias network, the CDS sample cell, the test drive and the level shifter. The channel figures of the README's results table are simulated with Magic's extraction of all five. The figures on this page were taken before the four blocks beyond the core were drawn, with those blocks on their schematics with junction areas and estimated wire loads, except where a line names the extraction of all five; the README gives the figures of the clean-clone run on all five extractions. Figures marked model come from `python -m shipro.model`, whose parameters are simulated at the same corner from block decks on the same cells (`benches/model/`). The figures come from `signoff run signoff/shipro.toml` and `signoff run signoff/ctia_core.toml` on 2026-12-23, at the corners tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C), unless a line names another run.
 
 ## Electrical characteristics
 
@@ -160,6 +160,20 @@ The core is 79.6 um by 74.1 um (5,896 um²). A 13 by 6 MIM array across the top 
 | plA, plB | 5.4 fF |
 
 ![Layout of ctia_core](plots/ctia_core_layout.png)
+
+The other blocks are drawn with the kit's device generators, each in its own Magic script.
+
+| Block | Size | Area | Matching |
+|---|---|---|---|
+| bias | 98.0 × 116.9 um | 11,460 um² | NMOS mirror units stacked with a dummy at each end and common centroids, PMOS mirror row with end dummies, test ladder of 42 equal units with Rt2 and Rt3 spread through Rt1 |
+| cds_sample | 60.7 × 27.0 um | 1,636 um² | 1 pF hold over the follower and switch rows, hold resistor as ten 25 um segments, sample switches side by side, follower in its own well on its output |
+| test_drive | 8.9 × 8.2 um | 73 um² | the two sides' switches mirrored about the centre line, so both plates carry 4.45 fF of wiring |
+| lvl_shift | 12.0 × 13.5 um | 162 um² | pull-downs and latch devices side by side about the centre line, the thin-oxide inverter in its own row and VDDL well |
+
+![Layout of bias](plots/bias_layout.png)
+![Layout of cds_sample](plots/cds_sample_layout.png)
+![Layout of test_drive](plots/test_drive_layout.png)
+![Layout of lvl_shift](plots/lvl_shift_layout.png)
 
 ## Pins
 

@@ -143,3 +143,9 @@ With the kept changes every run of `signoff run signoff/shipro.toml` completes a
 **The wake bench stopped on the bench reference without Cr.** With the third attempt's bias, `timestep too small` on the bench mirror's gate (refg) stopped the wake bench at the power-down edge at ss_0C. Either 1 pF on refg or a reltol of 1e-4 let it run. Neither was kept, because with Cr back the bench runs as it was.
 
 **A fault drawn in the layout alone stops at LVS.** The follower well tied to VDDA and the test ladder left on in power-down were first planted in the layout scripts only. The channel then had no extraction to simulate, so no row could catch them. Each is now planted in the schematic and the layout alike, as a slip that was drawn as designed, and the rows `model_test_gain` and `pd_current` catch them.
+
+**The wake bench stopped on the bench reference at tt with all five blocks extracted.** In the clean-clone run, `timestep too small` on refg stopped the wake bench at the second power-down release at tt. The wake deck now sets a reltol of 1e-4 with its Gear integration. Its decks from that run, rerun with that tolerance, gave 5.29, 5.21 and 4.63 us of wake and 16.3, 19.9 and 13.5 mV of rail excursion at tt, ss_0C and ff_70C.
+
+**The linearity bench passed its time-out.** With all five blocks extracted, a frame takes minutes, and the bench's five frame pairs in turn ran past 20 minutes at ss_0C and ff_70C. The frames now run side by side, one ngspice process each, and the bench's time-out is 60 minutes. The other channel benches got longer time-outs too.
+
+**The channel is four times slower on the extracted bias.** Its 85 rhigh segments and 1,072 wiring capacitors take a frame at tt from about 46 CPU seconds with the bias schematic to about 160 with its extraction, and the clean-clone CI from 9 to 76 minutes. Not mended yet; fewer and longer ladder segments are the planned cut.
