@@ -67,9 +67,9 @@ def main(argv):
     beyond = [current for current in chosen if current >= top]
     for current in beyond:
         print(f"{1e12 * current:g} pA lies beyond full scale at this corner and is not run")
-    # Run the frames side by side, one ngspice process each, because each takes minutes on the
+    # Run the frames side by side, one ngspice process to a core, because each takes minutes on the
     # extracted blocks.
-    with ThreadPoolExecutor(max_workers=len(currents)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(currents), os.cpu_count() or 1)) as pool:
         pairs = list(pool.map(lambda current: frame_pair(run_dir, header, netlist, current), currents))
     points = []
     for current, (first, second, figures) in zip(currents, pairs):

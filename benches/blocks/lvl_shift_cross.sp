@@ -33,11 +33,7 @@ let rise_ns = (t_rise - 1u)*1e9
 let fall_ns = (t_fall - 5u)*1e9
 let static_pa = -i_static*1e12
 print rise_ns fall_ns static_pa
-* take the later edge
-let delay_ns = rise_ns
-if fall_ns > rise_ns
-  let delay_ns = fall_ns
-end
+let delay_ns = max(rise_ns, fall_ns)
 print delay_ns
 .endc
 .end
