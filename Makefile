@@ -107,6 +107,7 @@ flow:
 # Block benches, outside signoff
 # Each corner's process, resistor and capacitor models, temperature and supplies. The first
 # three are the signoff corners, the rest the crossings of the specification's ranges.
+# The deck runs on KLU, as every signoff configuration does.
 MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
 corner_tt := tt typ 27 3.3 1.2
 corner_ss_0C := ss wcs 0 3.0 1.08
@@ -129,6 +130,7 @@ block: netlists rtl
 	    echo ".lib $(MODELS)/$${lib%%:*} $${lib##*:}"; done; \
 	  echo ".temp $(call corner_words,3)"; \
 	  echo ".param vdd=$(call corner_words,4) vddl=$(call corner_words,5)"; \
+	  echo ".option klu"; \
 	  tail -n +2 benches/blocks/$(BENCH).sp; \
 	} > build/blocks/$(BENCH)/$(CORNER)/$(BENCH).sp
 	@echo "block bench $(BENCH) at $(CORNER)"
@@ -136,10 +138,13 @@ block: netlists rtl
 	  status=$$?; grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log; \
 	  if [ $$status -ne 0 ] || grep -q -E '^Error|[Ee]rror:' run.log; then echo "block bench $(BENCH) failed, see build/blocks/$(BENCH)/$(CORNER)/run.log"; exit 1; fi
 
+# Each run's CPU time (user and system of signoff and every tool that it starts) is printed after
+# its verdict, for the README's table of configurations.
 signoff: all
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	  echo "signoff run $$config"; \
+	  bash -c 'TIMEFORMAT="time of $$0: %U s user, %S s system, %R s wall"; time signoff run $$0' $$config || exit 1; \
 	done
 
 PYTHON_EXE ?= python3

@@ -26,6 +26,9 @@ gholdRB xchan.xcdsrb.hold xchan.outb xchan.xcdsrb.hold xchan.outb 1e-12
 vnoiseRef noiseref 0 dc 0 ac 1
 rnoiseRef noiseref 0 1k
 
+* ngspice runs .noise only on its Sparse solver, so this deck leaves the configuration's KLU.
+.option sparse
+
 .control
 set num_threads=1
 op

@@ -26,6 +26,9 @@ cload out 0 5p
 * A noiseless 1 pS conductance gives the hold node its level once the switch opens.
 ghold xcds.hold in xcds.hold in 1e-12
 
+* ngspice runs .noise only on its Sparse solver, so this deck leaves the configuration's KLU.
+.option sparse
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -23,6 +23,9 @@ xcore inA inB outA outB vref rst plA plB vbp vbcp vbcn vdda 0 ctia_core
 vnoiseRef noiseref 0 dc 0 ac 1
 rnoiseRef noiseref 0 1k
 
+* ngspice runs .noise only on its Sparse solver, so this deck leaves the configuration's KLU.
+.option sparse
+
 .control
 set num_threads=1
 set wr_singlescale

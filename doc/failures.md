@@ -148,4 +148,20 @@ With the kept changes every run of `signoff run signoff/shipro.toml` completes a
 
 **The linearity bench passed its time-out.** With all five blocks extracted, a frame takes minutes, and the bench's five frame pairs in turn ran past 20 minutes at ss_0C and ff_70C. The frames now run side by side, one ngspice process each, and the bench's time-out is 60 minutes. The other channel benches got longer time-outs too.
 
-**The channel is four times slower on the extracted bias.** Its 85 rhigh segments and 1,072 wiring capacitors take a frame at tt from about 46 CPU seconds with the bias schematic to about 160 with its extraction, and the clean-clone CI from 9 to 76 minutes. Not mended yet; fewer and longer ladder segments are the planned cut.
+**The channel was four times slower on the extracted bias.** With all five blocks extracted a 2 pA frame at tt took 137 CPU seconds against 39 with the bias schematic, and the clean-clone CI 76 minutes against 9. The transient iterations were the same (24,154 against 24,021); the matrix factorisation was not (92 s against 9 s, 22,994 fill-ins against 4,591). Magic extracts each rhigh body as a node of its own, which the netlist keeps as a floating node (1e15 ohm to ground) with capacitors to its neighbours, 85 of them in the ladders, and the ladders' interleaved links couple nodes across the array; Sparse 1.3's ordering fills in around them. Dropping the bias extraction's capacitors under 1 fF brought the frame to 40 s, which showed the cause, but that would change the extraction. Every configuration now runs ngspice's KLU solver (`klu` in each `[spice]` options): the same frame takes 33 s with 4,685 fill-ins, 41 s through `signoff sim`. ngspice runs `.noise` only on Sparse, so the noise bench and the model's two noise decks set `.option sparse`.
+
+**The common-mode rejection at ff_70C moved by 10 dB with the linear solver.** On KLU the cmrr bench at ff_70C gave 45.3 to 78.2 dB over its 8 samples, 5 below the project's 55 dB, where Sparse had given 55.23 to 79.23 dB. In sample 2 the common-mode residue is 0.13 mV on Sparse and 0.40 mV on KLU, and most of the difference is in the dark frame (0.764 against 0.571 mV). Rerun on that sample's deck:
+
+| Solver and change | dark_mv | cm_mv | cmrr_db |
+|---|---|---|---|
+| Sparse | 0.7640 | 0.8899 | 55.23 |
+| Sparse, reltol 3e-5 | 0.7618 | 0.8879 | 55.21 |
+| Sparse, abstol 1e-12 | 0.7623 | 0.8893 | 55.15 |
+| Sparse, pivrel 0.5 | 0.8362 | 0.9631 | 55.16 |
+| KLU | 0.5708 | 0.9656 | 45.33 |
+| KLU, reltol 3e-5 | 0.5625 | 0.9628 | 45.21 |
+| KLU, abstol 1e-12 / 1e-14 | 0.5707 / 0.5698 | 0.9638 / 0.9656 | 45.37 / 45.31 |
+| KLU, gmin 1e-13 | 0.5713 | 0.9665 | 45.32 |
+| KLU, pivrel 0.5 | 0.5735 | 0.9681 | 45.33 |
+
+KLU's frames hold to about 0.01 mV under every change; Sparse's dark frame moves 0.07 mV with its pivot tolerance alone. The earlier pass of `cmrr_55db` at ff_70C therefore rested on a Sparse solve, and the row is listed in `signoff/pending`. On the bias schematic the two solvers also differ (61.3 against 68.8 dB in the same sample), so the difference is not the floating rhigh bodies alone. The 2 pA frame at tt reads 65.816 mV on KLU and 65.900 mV on Sparse.
