@@ -361,18 +361,23 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
        capacitors (3-sigma floor 51.4 dB). Drawing a block renumbers its devices, so every
        sample of the channel gets new draws.
      - serious
-     - The row stays. With all five blocks drawn, the 24 samples of the clean-clone run give 55.23 to 79.23 dB, so the row holds by 0.23 dB (ff_70C, sample 2).
-       Where new draws miss 55 dB, the row follows the rule for a missed limit with this
-       analysis. The 32-sample run in both gains (``make cmrr-tail``) and the side-symmetry
+     - The row stays. With all five blocks drawn, the 24 samples of the Sparse-solver
+       clean-clone run gave 55.23 to 79.23 dB. On the KLU solver, which every configuration
+       now runs, the same draws give 42.0 to 78.2 dB, 16 of 24 below 55 dB, and on one
+       sample's deck KLU holds its figure under tighter tolerances and another pivot threshold
+       where Sparse's dark frame moves (``doc/failures.md``). The row is missed and listed in
+       ``signoff/pending``; samples below the 51.4 dB floor show a common-mode path beyond
+       the Cf mismatch, not yet taken apart. The 32-sample run in both gains (``make cmrr-tail``) and the side-symmetry
        row come with the modes and are not built yet.
      - ``cmrr`` and ``cmrr_55db`` rows, 8 samples at every corner.
    * - R39
      - Without mismatch, side B's CTIA output drifts about 0.5 mV more than side A's over
-       1.65 ms at ff_70C, about 30 fA more into inB.
+       1.65 ms at ff_70C, about 30 fA more into inB (1.27 mV more on KLU).
      - minor
      - Not located yet. The exchange runs (schematic core, both plates from one node) are
        planned with the modes.
-     - ``dark`` row, 0.544 mV at ff_70C with all five blocks extracted.
+     - ``dark`` row, 1.27 mV at ff_70C with all five blocks extracted on KLU (0.544 mV on
+       Sparse).
    * - R40
      - Full scale at ff_70C ends 250 mV above vref (22.7 fC), so the production test's
        0.47 V output uses 94% of it.

@@ -20,28 +20,28 @@ The CDS differential output is (outSA − outRA) − (outSB − outRB). A detect
 
 ## Results
 
-All five analog blocks are drawn in Magic (`layout/`), and every channel bench simulates Magic's extraction of each of them, so only the kit's logic buffers on VDDL remain schematics. The channel figures below come from `signoff run signoff/shipro.toml` in a clean clone on 2026-12-23, at the corner named: tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C). That run failed on two items, both since mended and not yet rerun whole: the wake bench stopped with "timestep too small" on the bench reference at tt, and the linearity bench passed its 20-minute time-out at ss_0C and ff_70C. The wake figures at tt are from that run's deck rerun with the wake bench's tolerance as now committed, and the linearity figures at ss_0C and ff_70C are those of the run before the blocks were drawn. The datasheet in `doc/datasheet.md` gives every figure with its run.
+All five analog blocks are drawn in Magic (`layout/`), and every channel bench simulates Magic's extraction of each of them, so only the kit's logic buffers on VDDL remain schematics. The channel figures below come from `signoff run signoff/shipro.toml` inside the clean-clone `.ci/run` of 2026-12-23 (empty HOME, 8 cores, green), at the corner named: tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C). Every configuration runs ngspice's KLU solver, and the noise decks its Sparse solver (`doc/failures.md` gives why, and what the change of solver moved). The datasheet in `doc/datasheet.md` gives every figure with its run.
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
-| CDS output, 2 pA for 1.65 ms (typical), both frames | 62.7 to 69.3 mV | 65.899 and 65.900 mV | tt | extraction | met |
-| CDS output, every corner, both frames | 56.1 to 75.9 mV | 60.276 to 73.23 mV | all | extraction | met |
+| CDS output, 2 pA for 1.65 ms (typical), both frames | 62.7 to 69.3 mV | 65.815 and 65.816 mV | tt | extraction | met |
+| CDS output, every corner, both frames | 56.1 to 75.9 mV | 60.199 to 73.847 mV | all | extraction | met |
 | Test-mode gain error, mean ± 3 sigma of 10 mismatch samples | ±2% | −1.41% to +0.65% | all | extraction | met |
-| Dark output at 70 C, no mismatch, both frames | at most 40 mV | 0.544 mV | all at 70 C | extraction | met |
-| Common-mode rejection, 8 mismatch samples | at least 30 dB | 55.2 dB | ff_70C | extraction | met |
+| Dark output at 70 C, no mismatch, both frames | at most 40 mV | 1.272 mV | ff_70C | extraction | met |
+| Common-mode rejection, 8 mismatch samples | at least 30 dB | 42.0 dB | ss_0C | extraction | met |
 | Input-referred noise at 70 C (estimate from .noise) | at most 250 e | 122.9 e | tt | extraction | met |
-| Wake-up to 1 mV of the reset level | at most 20 us | 4.70 to 5.29 us | all | extraction | met |
+| Wake-up to 1 mV of the reset level | at most 20 us | 4.63 to 5.29 us | all | extraction | met |
 | Active power | at most 150 uW | 52.0 uW | tt | extraction | met |
 | Power-down current at 70 C, larger of early and leaked | at most 200 nA | 36.7 nA | ff_70C | extraction | met |
 | Smallest CTIA phase margin (common-mode loop, port-level AC) | at least 60 deg | 87.7 deg | ff_70C | extraction | met |
 | Test-mode gain error of the core alone (`core_test_gain`), mean ± 3 sigma of 10 samples | ±2% | −0.90% to +0.22% | all | extracted core | met |
-| Supply step, 50 mV on VDDA in mid-integration (project row) | at most 0.3 mV | 0.015 mV | all | extraction | met |
+| Supply step, 50 mV on VDDA in mid-integration (project row) | at most 0.3 mV | 0.099 mV | ff_70C | extraction | met |
 | Bias and follower nodes beyond the rails for over 10 ns (project row) | at most 100 mV | 19.9 mV | all | extraction | met |
-| First frame after a leaked idle against the second, 2 pA to full scale (project row `frame_history`) | at most 0.1% of the reading | 0.0015% (tt); 0.0017% before the blocks were drawn | all | extraction (tt), extracted core (ss_0C, ff_70C) | met at tt, rerun pending |
-| Departure from the line through the second frames, 0.5 pA to full scale (project row `linearity`) | at most 0.1% of full scale | 0.0025% (tt); 0.0040% before the blocks were drawn | all | extraction (tt), extracted core (ss_0C, ff_70C) | met at tt, rerun pending |
-| Full-scale signal sample left unsettled as its hold opens (project row `signal_settling`) | at most 0.05% of its step | 0.0012% (tt); 0.019% (ss_0C) before the blocks were drawn | ss_0C | extraction (tt), extracted core (ss_0C) | met at tt, rerun pending |
-| Common-mode rejection in every mismatch sample (project row `cmrr_55db`) | at least 55 dB | 55.2 dB | ff_70C | extraction | met |
-| Model against transistors on test-mode gain (`gain_dev_pct`) | at most 1% | 0.011% to 0.13% | all | model and extraction | met |
+| First frame after a leaked idle against the second, 2 pA to full scale (project row `frame_history`) | at most 0.1% of the reading | 0.0033% | ss_0C | extraction | met |
+| Departure from the line through the second frames, 0.5 pA to full scale (project row `linearity`) | at most 0.1% of full scale | 0.0106% | ss_0C | extraction | met |
+| Full-scale signal sample left unsettled as its hold opens (project row `signal_settling`) | at most 0.05% of its step | 0.0214% | ss_0C | extraction | met |
+| Common-mode rejection in every mismatch sample (project row `cmrr_55db`) | at least 55 dB | 42.0 dB (16 of 24 samples below 55 dB) | ss_0C | extraction | missed, listed in `signoff/pending` |
+| Model against transistors on test-mode gain (`gain_dev_pct`) | at most 1% | 0.011% to 0.128% | all | model and extraction | met |
 | Model's test-mode gain error from block parameters alone (project row) | ±2% | −0.42% to −0.34% | all | model | met |
 | Failures of the sequencer's self-checking testbench | 0 | 0 of 23,595 checks | Icarus | RTL | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
@@ -51,21 +51,32 @@ All five analog blocks are drawn in Magic (`layout/`), and every channel bench s
 | Noise stretch | at most 150 e | 122.9 e | tt | extraction | met (stretch) |
 | Wake-up stretch | at most 8 us | 5.29 us | tt | extraction | met (stretch) |
 
-Full scale is the largest input charge for which both CTIA outputs stay within the OTA's linear swing at that corner. The linear swing is the output range over which the OTA's open-loop DC gain stays within 6 dB of its peak, read from the drawn core with its ports held at the bias block's vref, and side A, which rises for a positive input, meets its edge first. The `linearity` bench finds it at each corner from the extracted Cf: 38.1 fC (23.1 pA for 1.65 ms, 760 mV of CDS output) at tt, 51.5 fC (940 mV) at ss_0C and 22.7 fC (501 mV) at ff_70C. At ff_70C the 20 pA point lies beyond full scale and is not run.
+Full scale is the largest input charge for which both CTIA outputs stay within the OTA's linear swing at that corner. The linear swing is the output range over which the OTA's open-loop DC gain stays within 6 dB of its peak, read from the drawn core with its ports held at the bias block's vref, and side A, which rises for a positive input, meets its edge first. The `linearity` bench finds it at each corner from the extracted Cf: 37.1 fC (22.5 pA for 1.65 ms, 740 mV of CDS output) at tt, 51.5 fC (940 mV) at ss_0C and 22.7 fC (501 mV) at ff_70C. At ff_70C the 20 pA point lies beyond full scale and is not run.
 
-Each drawn block has its own configuration of kind analog, with the kit's KLayout DRC, an LVS match and one row on the block alone. The figures come from `signoff run signoff/BLOCK.toml` on 2026-12-23 (the clean-clone run above for all but test_drive, whose run is the one made when it was drawn).
+Each drawn block has its own configuration of kind analog, with the kit's KLayout DRC, an LVS match and one row on the block alone. The figures come from `signoff run signoff/BLOCK.toml` in the clean-clone run above.
 
 | Block | Size | Area | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|---|---|---|
 | ctia_core | 79.6 × 74.1 um | 5,896 um2 | `core_test_gain`, 3 sigma of 10 samples | ±2% | | | | met, −0.90% to +0.22% |
 | bias | 98.0 × 116.9 um | 11,460 um2 | `bias_wake` | at most 6 us | 6.54 us | 8.64 us | 4.70 us | missed, listed in `signoff/pending` |
 | cds_sample | 60.7 × 27.0 um | 1,636 um2 | `follower_gain` | at least 0.999 | 0.99988 | 0.99989 | 0.99986 | met |
-| test_drive | 8.9 × 8.2 um | 73 um2 | `plate_step` | at most 0.05% | 4.2e-7% | 4.5e-6% | 5.9e-7% | met |
+| test_drive | 8.9 × 8.2 um | 73 um2 | `plate_step` | at most 0.05% | 4.0e-6% | 2.4e-6% | 5.7e-7% | met |
 | lvl_shift | 12.0 × 13.5 um | 162 um2 | `shift_delay` | at most 20 ns | 4.46 ns | 5.10 ns | 4.11 ns | met |
 
 The pictures are in `doc/plots/` (`BLOCK_layout.png`). The bias block alone misses its wake row, because vref and vbcp recharge from 0 V through about 1 MOhm of ladder into the vref capacitor, which stays because a bare vref is kicked 0.26 V below ground at power-down entry. The channel's own wake, at the CTIA outputs, is 5.2 us at ss_0C. Four planted faults are caught in the clean-clone run: a follower drawn with its n-well on VDDA in its schematic and layout (row `model_test_gain`, −27.8%), the test-level ladder left on in power-down in the bias schematic and layout (row `pd_current`, 1085 nA), a capacitor strap one row short in the core's layout script (LVS of the core) and a test-edge flag cleared for the whole test wake (row `logic_bench`, 725 failures).
 
-The whole CI in that clean clone took 76 minutes on 8 cores (432 CPU minutes), against the 30-minute aim, so the aim is missed. The configurations' own CPU times were not taken apart in that run. Their checks took, in wall time, 50 s (bias), 16 s (cds_sample), 37 s (ctia_core with its fault), 13 s (lvl_shift) and about 70 minutes (shipro with its faults). The extracted bias is the cause: its 85 rhigh segments and 1,072 wiring capacitors make a frame about four times slower than with the bias schematic (46 CPU seconds against about 160 at tt). Fewer, longer ladder segments are the planned cut. The dark output at ff_70C is 0.54 mV for a reason not yet isolated (`doc/failures.md`).
+The whole `.ci/run` in that clean clone took 12.1 minutes on 8 cores (724 s, build and tests included), within the 30-minute aim. `make signoff` prints each configuration's time after its verdict; in that run:
+
+| Configuration | CPU time (user + system) | Wall time |
+|---|---|---|
+| bias | 80 s | 24 s |
+| cds_sample | 29 s | 7 s |
+| ctia_core, with its fault | 139 s | 25 s |
+| lvl_shift | 21 s | 5 s |
+| shipro, with its three faults | 4,465 s (74 minutes) | 637 s |
+| test_drive | 60 s | 17 s |
+
+The run before, on ngspice's Sparse solver, took 76 minutes and 432 CPU minutes: Magic extracts each rhigh body of the bias ladders as a floating node coupled to its neighbours, and Sparse's ordering filled in around them, so a frame factorised its matrix for 92 of its 137 CPU seconds. On KLU the same frame takes 33 s. The change of solver also moved the figures that rest on a fraction of a millivolt: the dark output at ff_70C went from 0.54 to 1.27 mV and the worst common-mode rejection from 55.2 to 42.0 dB, and on one sample's deck KLU held its figure under tighter tolerances and another pivot threshold while Sparse's dark frame moved with its pivot threshold (`doc/failures.md`). The project row `cmrr_55db` is therefore listed as missed.
 
 ## Frame
 
@@ -139,7 +150,7 @@ It runs the tests of the measurements and the model with pytest. `bash .ci/run` 
 | `make linearity-sweep CORNER=tt POINTS=12` | runs the linearity bench with POINTS currents spaced in logarithm from 0.5 pA below full scale, and full scale, and prints the table |
 | `make sim BENCH=noise CORNER=tt` | runs any bench of `signoff/shipro.toml` at one corner |
 | `make block BENCH=cds_sample_dc CORNER=ss_0C` | runs a block bench of `benches/blocks/` on the schematic outside signoff, at a signoff corner or a crossing of `doc/crossings.md` |
-| `make signoff` | runs `signoff run` on every configuration |
+| `make signoff` | runs `signoff run` on every configuration, and prints the CPU and wall time of each run after its verdict |
 | `make logic` | runs the sequencer's testbench and reset test in Icarus (`benches/logic/`) |
 | `make flow` | runs the stock OpenROAD flow on the sequencer and times it at the slow and fast corners (`flow/`) |
 | `python3 -m shipro.model --corner tt --iin 2e-12 --tint 1.65e-3` | runs the model bench at one corner through `signoff sim`, then prints the model's gain, error and noise terms and the SNR gain of the dual readout over one CTIA |
@@ -151,22 +162,22 @@ Each bench is a plain ngspice deck in `benches/`. They share `benches/harness.sp
 
 | Bench | Configuration | Figure | Runs in a signoff | CPU time of one run (tt) |
 |---|---|---|---|---|
-| frame | shipro | signal_mv (two frames) | 3 | 26 s |
-| dark | shipro | dark_mv (two frames) | 3 | 35 s |
-| cmrr | shipro | cmrr_db (dark, differential and common-mode frames after a settling frame) | 24 | 48 s |
-| testmode | shipro | gain_err_pct, zero_mv | 30 | 23 s |
-| wake | shipro | wake_us, rail_excursion_mv | 3 | 11 s |
-| power | shipro | active_uw, pd_na | 3 | 13 s |
-| noise | shipro | noise_e | 1 | 4 s |
-| stability | shipro | pm_deg | 3 | 4 s |
-| supply_step | shipro | supply_step_mv | 3 | 40 s |
-| linearity | shipro | frame_history_pct, linearity_pct, settle_pct (frame pairs from 0.5 pA to full scale) | 3 | 178 s |
-| core_gain | ctia_core | gain_err_pct | 30 | 6 s |
-| model | shipro | gain_dev_pct, model_test_gain_err_pct | 3 | 26 s |
+| frame | shipro | signal_mv (two frames) | 3 | 41 s |
+| dark | shipro | dark_mv (two frames) | 3 | 52 s |
+| cmrr | shipro | cmrr_db (dark, differential and common-mode frames after a settling frame) | 24 | 73 s (ff_70C) |
+| testmode | shipro | gain_err_pct, zero_mv | 30 | 34 s |
+| wake | shipro | wake_us, rail_excursion_mv | 3 | 18 s |
+| power | shipro | active_uw, pd_na | 3 | 27 s |
+| noise | shipro | noise_e | 1 | 25 s |
+| stability | shipro | pm_deg | 3 | 6 s |
+| supply_step | shipro | supply_step_mv | 3 | 56 s |
+| linearity | shipro | frame_history_pct, linearity_pct, settle_pct (frame pairs from 0.5 pA to full scale) | 3 | 183 s (44 s wall) |
+| core_gain | ctia_core | gain_err_pct | 30 | 8 s |
+| model | shipro | gain_dev_pct, model_test_gain_err_pct | 3 | 49 s |
 | logic | shipro | failures, unknown_outputs | 1 | 2 s |
 | flow | shipro | setup_slack_ns, hold_slack_ns, violations | 1 | 85 s |
 
-The CPU times are user and system time of `signoff sim CONFIG BENCH --corner tt --samples 0`, on 2026-12-23 (frame, cmrr, wake and linearity after the changes of that day, the others before them). Before the blocks were drawn, `make signoff` took 51 CPU minutes, 8.7 minutes on 8 cores. With all five extractions the clean-clone CI took 432 CPU minutes, 76 minutes on 8 cores, and the times of this table are those of the earlier run. The frame, dark, linearity and wake benches start from a leaked power-down, in which bench switches pull every held node to the rail that its junctions leak to (`benches/leak.spice`). The sample cells pull the CTIA outputs down in power-down, against the leak of their open switches from holds at VDDA, so those outputs leak to ground too.
+The CPU times are user and system time of `signoff sim CONFIG BENCH --corner tt --samples 0` on 2026-12-23 with all five blocks extracted and the KLU solver, but for cmrr, whose figure is the mean of its 8 samples at ff_70C (`--samples 8`), and for logic and flow, which run no ngspice and were timed before the blocks were drawn. The frame, dark, linearity and wake benches start from a leaked power-down, in which bench switches pull every held node to the rail that its junctions leak to (`benches/leak.spice`). The sample cells pull the CTIA outputs down in power-down, against the leak of their open switches from holds at VDDA, so those outputs leak to ground too.
 
 ## Files
 
