@@ -23,9 +23,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Port delays
-# The bench changes rst_n, frame and test from 100 ns to 2 us after the rising
-# clk edge, and samples the outputs 2 us ahead of the next one.
-set inputs [get_ports {rst_n frame test}]
+# The bench changes rst_n, frame, test, gain and short from 100 ns to 2 us after
+# the rising clk edge, and samples the outputs 2 us ahead of the next one.
+set inputs [get_ports {rst_n frame test gain short}]
 set_input_delay -clock clk -min 100 $inputs
 set_input_delay -clock clk -max 2000 $inputs
 set_output_delay -clock clk -min 0 [all_outputs]

@@ -7,6 +7,8 @@ module sequencer (
     input  logic rst_n,
     input  logic frame,
     input  logic test,
+    input  logic gain,
+    input  logic short,
     output logic pd,
     output logic rst,
     output logic sh1,
@@ -14,16 +16,18 @@ module sequencer (
     output logic tst,
     output logic arm,
     output logic busy,
-    output logic valid
+    output logic valid,
+    output logic hg
 );
 
     // Set phase lengths in periods, less one
-    localparam logic [7:0] WAKE_LAST           = 8'd2;
-    localparam logic [7:0] TEST_WAKE_LAST      = 8'd14;
-    localparam logic [7:0] INTEGRATE_LAST      = 8'd163;
-    localparam logic [7:0] TEST_INTEGRATE_LAST = 8'd0;
-    localparam logic [7:0] STEP_LAST           = 8'd1;
-    localparam logic [7:0] READ_OUT_LAST       = 8'd3;
+    localparam logic [7:0] WAKE_LAST            = 8'd2;
+    localparam logic [7:0] TEST_WAKE_LAST       = 8'd14;
+    localparam logic [7:0] INTEGRATE_LAST       = 8'd163;
+    localparam logic [7:0] SHORT_INTEGRATE_LAST = 8'd80;
+    localparam logic [7:0] TEST_INTEGRATE_LAST  = 8'd0;
+    localparam logic [7:0] STEP_LAST            = 8'd1;
+    localparam logic [7:0] READ_OUT_LAST        = 8'd3;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -40,10 +44,14 @@ module sequencer (
     logic [7:0] count, count_next;
     logic       test_frame, test_frame_next;
     logic       start_test;
+    logic       start_wake;
+    logic       short_frame;
 
     logic frame_meta, frame_sync;
     logic flag_meta, flag_sync;
     logic test_meta, test_sync;
+    logic gain_meta, gain_sync;
+    logic short_meta, short_sync;
     logic test_flag, flag_clear;
     logic flag_clear_n;
 
@@ -67,6 +75,10 @@ module sequencer (
             flag_sync  <= 1'b0;
             test_meta  <= 1'b0;
             test_sync  <= 1'b0;
+            gain_meta  <= 1'b0;
+            gain_sync  <= 1'b0;
+            short_meta <= 1'b0;
+            short_sync <= 1'b0;
         end else begin
             frame_meta <= frame;
             frame_sync <= frame_meta;
@@ -74,6 +86,10 @@ module sequencer (
             flag_sync  <= flag_meta;
             test_meta  <= test;
             test_sync  <= test_meta;
+            gain_meta  <= gain;
+            gain_sync  <= gain_meta;
+            short_meta <= short;
+            short_sync <= short_meta;
         end
 
     // Choose next phase
@@ -97,7 +113,12 @@ module sequencer (
                     phase_next = SAMPLE_RESET;
             SAMPLE_RESET: begin
                 phase_next = INTEGRATE;
-                count_next = test_frame ? TEST_INTEGRATE_LAST : INTEGRATE_LAST;
+                if (test_frame)
+                    count_next = TEST_INTEGRATE_LAST;
+                else if (short_frame)
+                    count_next = SHORT_INTEGRATE_LAST;
+                else
+                    count_next = INTEGRATE_LAST;
             end
             INTEGRATE:
                 if (count == 8'd0 && test_frame) begin
@@ -137,6 +158,8 @@ module sequencer (
             count_next      = TEST_WAKE_LAST;
             test_frame_next = 1'b1;
         end
+
+        start_wake = (phase_next == WAKE) && (phase != WAKE);
     end
 
     // Advance phase and counter
@@ -151,6 +174,19 @@ module sequencer (
             count      <= count_next;
             test_frame <= test_frame_next;
             flag_clear <= start_test;
+        end
+
+    // Latch the mode pins
+    // Take them on every entry into the wake, not only where pd falls,
+    // because a test frame can start from the hold or straight from read-out
+    // with pd already low. A pin that moves in mid-frame sets the next frame.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            hg          <= 1'b0;
+            short_frame <= 1'b0;
+        end else if (start_wake) begin
+            hg          <= gain_sync;
+            short_frame <= short_sync;
         end
 
     // Register outputs

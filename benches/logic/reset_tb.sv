@@ -10,13 +10,13 @@ module reset_tb;
     localparam int     MID_FRAMES  = 6;         // resets at random phases in mid-frame
 
     logic clk = 1'b0;
-    logic rst_n, frame, test;
-    wire  pd, rst, sh1, sh2, tst, arm, busy, valid;
+    logic rst_n, frame, test, gain, short;
+    wire  pd, rst, sh1, sh2, tst, arm, busy, valid, hg;
 
     sequencer dut (
-        .clk(clk), .rst_n(rst_n), .frame(frame), .test(test),
+        .clk(clk), .rst_n(rst_n), .frame(frame), .test(test), .gain(gain), .short(short),
         .pd(pd), .rst(rst), .sh1(sh1), .sh2(sh2), .tst(tst), .arm(arm),
-        .busy(busy), .valid(valid)
+        .busy(busy), .valid(valid), .hg(hg)
     );
 
     always #(HALF) clk = ~clk;
@@ -26,26 +26,27 @@ module reset_tb;
 
     // List each output that is X or Z
     task automatic check(input string when);
-        logic [7:0] v;
-        string      names[8];
+        logic [8:0] v;
+        string      names[9];
         int         prior;
-        names[7] = "pd";
-        names[6] = "rst";
-        names[5] = "sh1";
-        names[4] = "sh2";
-        names[3] = "tst";
-        names[2] = "arm";
-        names[1] = "busy";
-        names[0] = "valid";
-        v      = {pd, rst, sh1, sh2, tst, arm, busy, valid};
+        names[8] = "pd";
+        names[7] = "rst";
+        names[6] = "sh1";
+        names[5] = "sh2";
+        names[4] = "tst";
+        names[3] = "arm";
+        names[2] = "busy";
+        names[1] = "valid";
+        names[0] = "hg";
+        v      = {pd, rst, sh1, sh2, tst, arm, busy, valid, hg};
         prior = unknown;
         points++;
-        for (int i = 7; i >= 0; i--)
+        for (int i = 8; i >= 0; i--)
             if (v[i] !== 1'b0 && v[i] !== 1'b1) begin
                 unknown++;
                 $display("unknown output %s is %b %s (at %0d ns)", names[i], v[i], when, $time);
             end
-        $display("reset check %0d, %s: %0d of 8 outputs unknown", points, when, unknown - prior);
+        $display("reset check %0d, %s: %0d of 9 outputs unknown", points, when, unknown - prior);
     endtask
 
     `include "go_to.svh"
@@ -83,6 +84,8 @@ module reset_tb;
         rst_n = 1'b0;
         frame = 1'b0;
         test  = 1'b0;
+        gain  = 1'b0;
+        short = 1'b0;
         #1;
         check("with rst_n low from time zero, before any clock edge");
         go_to(2 * PERIOD + 1000);
@@ -96,14 +99,18 @@ module reset_tb;
         // rst_n asserted while the inputs are unknown
         frame = 1'bx;
         test  = 1'bx;
+        gain  = 1'bx;
+        short = 1'bx;
         go_to($time + 2 * PERIOD + phase());
         rst_n = 1'b0;
         #1;
-        check("1 ns after rst_n fell with frame and test unknown");
+        check("1 ns after rst_n fell with every input unknown");
         go_to($time + 2 * PERIOD);
-        check("with rst_n low across two clock edges, frame and test unknown");
+        check("with rst_n low across two clock edges, every input unknown");
         frame = 1'b0;
         test  = 1'b0;
+        gain  = 1'b0;
+        short = 1'b0;
         go_to($time + phase());
         rst_n = 1'b1;
         #1;
@@ -118,8 +125,10 @@ module reset_tb;
             string  kind;
             is_test = i % 2;
             kind    = is_test ? "test" : "normal";
+            gain    = (i / 2) % 2 == 0;
+            short   = i >= 4;
             start_frame(is_test);
-            at = $urandom_range(is_test ? 20 : 170, 0);
+            at = $urandom_range(is_test ? 20 : (short ? 85 : 170), 0);
             go_to($time + at * PERIOD + phase());
             rst_n = 1'b0;
             #1;

@@ -15,6 +15,12 @@ module sequencer_tb;
     localparam int     START_LIMIT  = 200;             // periods to wait for a frame to start
     localparam int     RUN_LIMIT    = 200_000;         // periods of the whole run
     localparam int     SHOWN        = 20;              // mismatches printed in full
+    localparam int     MODE_FRAMES  = 40;              // frames with random mode pins
+
+    // Periods from the fall of sh1 to the end of the signal sample
+    localparam int INTEGRATION       = 165;
+    localparam int SHORT_INTEGRATION = 82;
+    localparam int TEST_INTEGRATION  = 4;
 
     // Frame table rows and their outputs {pd, rst, sh1, sh2, tst, arm, busy, valid}
     localparam int ROW_WAKE          = 0;
@@ -30,24 +36,24 @@ module sequencer_tb;
     localparam logic [7:0] OUT_HOLD       = 8'b0111_0000;
 
     logic clk = 1'b0;
-    logic rst_n, frame, test;
-    wire  pd, rst, sh1, sh2, tst, arm, busy, valid;
+    logic rst_n, frame, test, gain, short;
+    wire  pd, rst, sh1, sh2, tst, arm, busy, valid, hg;
 
     sequencer dut (
-        .clk(clk), .rst_n(rst_n), .frame(frame), .test(test),
+        .clk(clk), .rst_n(rst_n), .frame(frame), .test(test), .gain(gain), .short(short),
         .pd(pd), .rst(rst), .sh1(sh1), .sh2(sh2), .tst(tst), .arm(arm),
-        .busy(busy), .valid(valid)
+        .busy(busy), .valid(valid), .hg(hg)
     );
 
     always #(HALF) clk = ~clk;
 
     // Periods of each row, from the README's frame table
-    function automatic int row_periods(bit is_test, int row);
+    function automatic int row_periods(bit is_test, int row, bit is_short = 1'b0);
         case (row)
             ROW_WAKE:          return is_test ? 14 : 2;
             ROW_RESET:         return 1;
             ROW_SAMPLE_RESET:  return 1;
-            ROW_INTEGRATE:     return is_test ? 1 : 164;
+            ROW_INTEGRATE:     return is_test ? 1 : (is_short ? 81 : 164);
             ROW_STEP:          return is_test ? 2 : 0;
             ROW_SAMPLE_SIGNAL: return 1;
             ROW_READ_OUT:      return 4;
@@ -55,10 +61,10 @@ module sequencer_tb;
         endcase
     endfunction
 
-    function automatic int frame_periods(bit is_test);
+    function automatic int frame_periods(bit is_test, bit is_short = 1'b0);
         int total = 0;
         for (int row = 0; row < ROWS; row++)
-            total += row_periods(is_test, row);
+            total += row_periods(is_test, row, is_short);
         return total;
     endfunction
 
@@ -79,12 +85,12 @@ module sequencer_tb;
     endfunction
 
     // Outputs in period pos of a frame, counted from its first edge
-    function automatic logic [7:0] frame_outputs(bit is_test, int pos);
+    function automatic logic [7:0] frame_outputs(bit is_test, bit is_short, int pos);
         int left = pos;
         for (int row = 0; row < ROWS; row++) begin
-            if (left < row_periods(is_test, row))
+            if (left < row_periods(is_test, row, is_short))
                 return row_outputs(is_test, row, left);
-            left -= row_periods(is_test, row);
+            left -= row_periods(is_test, row, is_short);
         end
         return 8'bx;
     endfunction
@@ -99,6 +105,10 @@ module sequencer_tb;
     longint     m_req_edge;     // rising edge on which it is seen
     bit         m_frame_1, m_frame_2;   // frame as read one and two edges ago (rule 1)
     bit         m_test_1, m_test_2;     // test as read one and two edges ago
+    bit         m_gain_1, m_gain_2;     // gain as read one and two edges ago
+    bit         m_short_1, m_short_2;   // short as read one and two edges ago
+    bit         m_short;        // the running frame integrates for 82 periods
+    logic       m_hg;           // gain as latched at the running frame's wake
     longint     n_edge;         // rising clock edges so far
     longint     m_start_time;   // time of the running frame's first edge
     int         m_starts;       // frames started since time zero
@@ -109,14 +119,20 @@ module sequencer_tb;
     int     sc_checks, sc_bad;
     int     sc_m_normal, sc_m_test, sc_m_hold;     // model
     int     sc_d_normal, sc_d_test, sc_d_hold;     // sequencer
-    int     failures, shown, total_checks;
+    int     failures, shown, total_checks, frame_checks;
     logic [7:0] d_prev;
+
+    // Integration and hg of each frame, as the outputs give them and as a scenario expects them
+    int     d_periods;
+    int     d_sh1_fall;
+    int     d_integration[$], d_hg[$];
+    int     want_integration[$], want_hg[$];
 
     int unsigned seed;
 
-    function automatic string outputs_text(logic [7:0] v);
-        return $sformatf("pd %b rst %b sh1 %b sh2 %b tst %b arm %b busy %b valid %b",
-                         v[7], v[6], v[5], v[4], v[3], v[2], v[1], v[0]);
+    function automatic string outputs_text(logic [7:0] v, logic h);
+        return $sformatf("pd %b rst %b sh1 %b sh2 %b tst %b arm %b busy %b valid %b hg %b",
+                         v[7], v[6], v[5], v[4], v[3], v[2], v[1], v[0], h);
     endfunction
 
     task automatic fail(input string what);
@@ -139,12 +155,20 @@ module sequencer_tb;
         m_frame_2 = 1'b0;
         m_test_1  = 1'b0;
         m_test_2  = 1'b0;
+        m_gain_1  = 1'b0;
+        m_gain_2  = 1'b0;
+        m_short_1 = 1'b0;
+        m_short_2 = 1'b0;
+        m_short   = 1'b0;
+        m_hg      = 1'b0;
         m_out     = OUT_POWER_DOWN;
     endtask
 
     task automatic model_start(input bit is_test);
         m_mode       = M_FRAME;
         m_test       = is_test;
+        m_short      = m_short_2;
+        m_hg         = m_gain_2;
         m_pos        = 0;
         m_start_time = $time;
         m_starts++;
@@ -159,7 +183,7 @@ module sequencer_tb;
         case (m_mode)
             M_IDLE:  return OUT_POWER_DOWN;
             M_HOLD:  return OUT_HOLD;
-            default: return frame_outputs(m_test, m_pos);
+            default: return frame_outputs(m_test, m_short, m_pos);
         endcase
     endfunction
 
@@ -180,7 +204,7 @@ module sequencer_tb;
             case (m_mode)
                 M_FRAME: begin
                     m_pos++;
-                    if (m_pos == frame_periods(m_test)) begin
+                    if (m_pos == frame_periods(m_test, m_short)) begin
                         if (seen)
                             model_start(1'b1);              // rule 3, rule 6
                         else if (m_test && m_test_2) begin
@@ -205,6 +229,10 @@ module sequencer_tb;
             m_frame_1 = (frame === 1'b1);
             m_test_2  = m_test_1;
             m_test_1  = (test === 1'b1);
+            m_gain_2  = m_gain_1;
+            m_gain_1  = (gain === 1'b1);
+            m_short_2 = m_short_1;
+            m_short_1 = (short === 1'b1);
         end
         m_out = model_outputs();
     end
@@ -232,25 +260,41 @@ module sequencer_tb;
         if ($time % PERIOD == HALF)
             fail("the bench moved frame on a clock edge");
 
+    always @(gain or short)
+        if ($time % PERIOD == HALF)
+            fail("the bench moved a mode pin on a clock edge");
+
     // Compare in the middle of every period, and count frames and holds
     task automatic compare(input string where);
         logic [7:0] got;
         got = {pd, rst, sh1, sh2, tst, arm, busy, valid};
         sc_checks++;
         total_checks++;
-        if (got !== m_out) begin
+        if (got !== m_out || hg !== m_hg) begin
             sc_bad++;
-            fail($sformatf("%s: expected %s, got %s", where, outputs_text(m_out), outputs_text(got)));
+            fail($sformatf("%s: expected %s, got %s", where, outputs_text(m_out, m_hg), outputs_text(got, hg)));
         end
     endtask
 
-    initial d_prev = OUT_POWER_DOWN;
+    initial begin
+        d_prev     = OUT_POWER_DOWN;
+        d_periods  = 0;
+        d_sh1_fall = 0;
+    end
 
     always @(negedge clk) begin : check_period
         logic [7:0] got;
         bit is_wake, was_wake;
         compare("outputs");
         got      = {pd, rst, sh1, sh2, tst, arm, busy, valid};
+        d_periods++;
+        // Time each integration from the fall of sh1 to the fall of sh2 that ends the signal sample
+        if (got[5] === 1'b0 && d_prev[5] === 1'b1)
+            d_sh1_fall = d_periods;
+        if (got[4] === 1'b0 && d_prev[4] === 1'b1 && d_prev[5] === 1'b0) begin
+            d_integration.push_back(d_periods - d_sh1_fall);
+            d_hg.push_back(hg);
+        end
         // The wake differs from the hold only in busy
         is_wake  = (got[7:4] === 4'b0111) && (got[1] === 1'b1);
         was_wake = (d_prev[7:4] === 4'b0111) && (d_prev[1] === 1'b1);
@@ -285,6 +329,33 @@ module sequencer_tb;
         sc_d_normal = 0;
         sc_d_test   = 0;
         sc_d_hold   = 0;
+        d_integration.delete();
+        d_hg.delete();
+        want_integration.delete();
+        want_hg.delete();
+    endtask
+
+    // Expect a frame with this integration and hg, in the order the frames run
+    task automatic expect_frame(input int periods, input bit level);
+        want_integration.push_back(periods);
+        want_hg.push_back(level);
+    endtask
+
+    // Compare each frame's integration and hg with those the scenario expects
+    task automatic check_frames();
+        int n;
+        n = d_integration.size();
+        if (n != want_integration.size())
+            fail($sformatf("%0d signal samples in place of %0d", n, want_integration.size()));
+        if (want_integration.size() < n)
+            n = want_integration.size();
+        for (int i = 0; i < n; i++) begin
+            frame_checks++;
+            if (d_integration[i] != want_integration[i] || d_hg[i] != want_hg[i])
+                fail($sformatf("frame %0d integrated for %0d periods with hg %0d, expected %0d periods with hg %0d",
+                               i + 1, d_integration[i], d_hg[i], want_integration[i], want_hg[i]));
+        end
+        $display("%s: %0d frames checked for integration and hg", sc_name, n);
     endtask
 
     // Compare the frames and holds of a scenario with those that its rules give
@@ -296,7 +367,9 @@ module sequencer_tb;
         count_frames("normal frame", sc_d_normal, want_normal);
         count_frames("test frame", sc_d_test, want_test);
         count_frames("hold", sc_d_hold, want_hold);
-        $display("%s: %0d period checks of 8 outputs, %0d mismatching; %0d of %0d normal frames, %0d of %0d test frames, %0d of %0d holds",
+        if (want_integration.size() > 0)
+            check_frames();
+        $display("%s: %0d period checks of 9 outputs, %0d mismatching; %0d of %0d normal frames, %0d of %0d test frames, %0d of %0d holds",
                  sc_name, sc_checks, sc_bad, sc_d_normal, want_normal, sc_d_test, want_test, sc_d_hold, want_hold);
     endtask
 
@@ -658,6 +731,157 @@ module sequencer_tb;
         end_scenario(want_normal, want_test, 0);
     endtask
 
+    task automatic mode_pins();
+        int c0, ln;
+        bit ok;
+        ln = frame_periods(1'b0);
+        begin_scenario("mode pins latched as each frame wakes");
+
+        // Set in power-down ahead of the request
+        after_edge(phase());
+        gain  = 1'b1;
+        short = 1'b1;
+        go_to($time + 3 * PERIOD);
+        pulse_frame(PERIOD);
+        settle();
+        expect_frame(SHORT_INTEGRATION, 1'b1);
+
+        // Moved in the period where frame rises: taken by that frame
+        after_edge(rnd(1, HALF));
+        gain  = 1'b0;
+        short = 1'b0;
+        go_to($time + rnd(1, HALF - 2));
+        pulse_frame(PERIOD);
+        settle();
+        expect_frame(INTEGRATION, 1'b0);
+
+        // Moved one period after frame rises: left for the next frame
+        after_edge(phase());
+        pulse_frame(PERIOD);
+        gain  = 1'b1;
+        short = 1'b1;
+        settle();
+        expect_frame(INTEGRATION, 1'b0);
+        after_edge(phase());
+        pulse_frame(PERIOD);
+        settle();
+        expect_frame(SHORT_INTEGRATION, 1'b1);
+        gain  = 1'b0;
+        short = 1'b0;
+
+        // Moved in mid-frame with frame held high: only the next frame changes
+        // The second frame wakes on edge ln + 1 of the first, so a pin moved
+        // after edge ln - 2 is taken and one moved after edge ln - 1 is not.
+        c0 = m_starts;
+        after_edge(phase());
+        frame = 1'b1;
+        wait_start(c0, START_LIMIT, ok);
+        go_to(m_start_time + 100 * PERIOD + phase());
+        gain = 1'b1;
+        go_to(m_start_time + (ln - 2) * PERIOD + phase());
+        short = 1'b1;
+        go_to(m_start_time + (ln - 1) * PERIOD + phase());
+        gain = 1'b0;
+        wait_start(c0 + 1, START_LIMIT, ok);
+        go_to($time + rnd(1, PERIOD - 3));
+        short = 1'b0;
+        go_to(m_start_time + 40 * PERIOD + phase());
+        wait_start(c0 + 2, START_LIMIT, ok);
+        go_to(m_start_time + 10 * PERIOD + phase());
+        frame = 1'b0;
+        settle();
+        expect_frame(INTEGRATION, 1'b0);
+        expect_frame(SHORT_INTEGRATION, 1'b1);
+        expect_frame(INTEGRATION, 1'b0);
+
+        // Moved in the hold: taken by the test frame that starts from it
+        start_test_frame(ok);
+        wait_hold(2 * frame_periods(1'b1), ok);
+        go_to($time + 2 * PERIOD + phase());
+        gain  = 1'b1;
+        short = 1'b1;
+        go_to($time + 3 * PERIOD);
+        after_edge(rnd(1, HALF));
+        test = 1'b0;
+        go_to($time + rnd(20, HALF - 2));
+        c0 = m_starts;
+        test = 1'b1;
+        wait_start(c0, START_LIMIT, ok);
+        wait_hold(2 * frame_periods(1'b1), ok);
+        go_to($time + 2 * PERIOD + phase());
+        test = 1'b0;
+        settle();
+        expect_frame(TEST_INTEGRATION, 1'b0);
+        expect_frame(TEST_INTEGRATION, 1'b1);
+
+        // Moved during a frame whose read-out runs straight into a test frame
+        c0 = m_starts;
+        after_edge(phase());
+        pulse_frame(PERIOD);
+        wait_start(c0, START_LIMIT, ok);
+        go_to(m_start_time + 20 * PERIOD + phase());
+        gain = 1'b0;
+        pulse_test(1000);
+        settle();
+        expect_frame(SHORT_INTEGRATION, 1'b1);
+        expect_frame(TEST_INTEGRATION, 1'b0);
+        short = 1'b0;
+        c0 = m_starts;
+        after_edge(phase());
+        pulse_frame(PERIOD);
+        wait_start(c0, START_LIMIT, ok);
+        go_to(m_start_time + 150 * PERIOD + phase());
+        gain = 1'b1;
+        pulse_test(1000);
+        settle();
+        expect_frame(INTEGRATION, 1'b0);
+        expect_frame(TEST_INTEGRATION, 1'b1);
+        gain = 1'b0;
+        end_scenario(9, 4, 2);
+    endtask
+
+    // Mode pins moved at random with frame held high, and a test pulse in some frames
+    task automatic random_modes(input int frames);
+        int c0, len, gain_at, short_at, test_at, pulses;
+        longint start;
+        bit ok;
+        pulses = 0;
+        begin_scenario($sformatf("random mode pins over %0d frames", frames));
+        c0 = m_starts;
+        after_edge(phase());
+        frame = 1'b1;
+        for (int i = 0; i < frames; i++) begin
+            wait_start(c0 + i, START_LIMIT, ok);
+            start    = m_start_time;
+            len      = frame_periods(m_test, m_short);
+            gain_at  = rnd(0, len - 1);
+            short_at = rnd(0, len - 1);
+            test_at  = (i < frames - 1 && rnd(0, 2) == 0) ? rnd(2, len - 6) : -1;
+            for (int k = 0; k < len; k++) begin
+                if (k == gain_at) begin
+                    go_to(start + k * PERIOD + phase());
+                    gain = !gain;
+                end
+                if (k == short_at) begin
+                    go_to(start + k * PERIOD + phase());
+                    short = !short;
+                end
+                if (k == test_at) begin
+                    go_to(start + k * PERIOD + phase());
+                    pulse_test(pulse_len());
+                    pulses++;
+                end
+            end
+        end
+        go_to(m_start_time + 10 * PERIOD + phase());
+        frame = 1'b0;
+        settle();
+        after_edge(phase());
+        gain  = 1'b0;
+        short = 1'b0;
+        end_scenario(frames - pulses, pulses, 0);
+    endtask
+
     // Random test pulses in each context
     task automatic random_pulses(input int ctx, input int count);
         int c0, ln, lt, want_normal, want_test, want_hold;
@@ -752,10 +976,13 @@ module sequencer_tb;
         failures     = 0;
         shown        = 0;
         total_checks = 0;
+        frame_checks = 0;
         begin_scenario("reset at time zero");
         rst_n = 1'b0;
         frame = 1'b0;
         test  = 1'b0;
+        gain  = 1'b0;
+        short = 1'b0;
         go_to(3 * PERIOD + 1000);
         rst_n = 1'b1;
         end_scenario(0, 0, 0);
@@ -765,9 +992,11 @@ module sequencer_tb;
         back_to_back();
         reset_mid_frame();
         test_with_frame();
+        mode_pins();
         for (int ctx = 0; ctx < CONTEXTS; ctx++)
             random_pulses(ctx, PULSES / CONTEXTS);
-        $display("%0d period checks in all", total_checks);
+        random_modes(MODE_FRAMES);
+        $display("%0d period checks and %0d frame checks in all", total_checks, frame_checks);
         $display("failures = %0d", failures);
         $finish(0);
     end
