@@ -13,6 +13,10 @@ vframe frame_a 0 pwl(0 0 20u 0 20.01u {vddl} 40u {vddl} 40.01u 0
 + 5.7m 0 5.70001m {vddl} 5.72m {vddl} 5.72001m 0)
 vtest test_a 0 0
 
+* mode pins at unit gain and the full integration
+vgain gain_a 0 0
+vshort short_a 0 0
+
 * 2 pA differential in the third frame, 2 pA into both inputs in the fourth
 idet inA inB pwl(0 0 3.75m 0 3.7501m 2p 5.65m 2p 5.6501m 0)
 icmA 0 inA pwl(0 0 5.65m 0 5.6501m 2p)

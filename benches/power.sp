@@ -12,6 +12,10 @@ vleak leak 0 pwl(0 0 160u 0 160.01u 1 180u 1 180.01u 0)
 vframe frame_a 0 pwl(0 0 250u 0 250.01u {vddl} 270u {vddl} 270.01u 0)
 vtest test_a 0 0
 
+* mode pins at unit gain and the full integration
+vgain gain_a 0 0
+vshort short_a 0 0
+
 .control
 set num_threads=1
 save i(vdda) i(vddl) i(vibias) v(vdda) v(vddl)

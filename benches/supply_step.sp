@@ -12,6 +12,10 @@ vframe frame_a 0 pwl(0 0 20u 0 20.01u {vddl} 40u {vddl} 40.01u 0
 + 3.64m 0 3.64001m {vddl} 3.66m {vddl} 3.66001m 0)
 vtest test_a 0 0
 
+* mode pins at unit gain and the full integration
+vgain gain_a 0 0
+vshort short_a 0 0
+
 * detector signal, out of inA and into inB
 idet inA inB 2p
 

@@ -8,6 +8,10 @@ SHIPRO test-mode bench, one test frame and one frame with no step
 vframe frame_a 0 pwl(0 0 550u 0 550.01u {vddl} 570u {vddl} 570.01u 0)
 vtest test_a 0 pwl(0 0 20u 0 20.01u {vddl} 500u {vddl} 500.01u 0)
 
+* mode pins at unit gain and the full integration
+vgain gain_a 0 0
+vshort short_a 0 0
+
 * tester inputs on the test-level pads
 rmeterH vth 0 10meg
 cmeterH vth 0 20p

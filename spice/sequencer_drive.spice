@@ -1,6 +1,7 @@
 * Sequencer drive
 
-.subckt sequencer_drive frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l arm_l busy_l valid_l vddl vssa
+.subckt sequencer_drive frame_a test_a rstn_a gain_a short_a pd_l rst_l sh1_l sh2_l tst_l arm_l busy_l valid_l
++ hg_l vddl vssa
 
 * Generate the bench clock
 * The control input of d_osc is grounded, which fixes it at 100 kHz. The
@@ -10,12 +11,12 @@ aclock 0 clk sequencer_clock
 
 * Sense the bench pins
 * One threshold at half of VDDL, so a slow bench edge never reads as unknown
-abridge [frame_a test_a rstn_a] [frame test rst_n] sequencer_sense
+abridge [frame_a test_a rstn_a gain_a short_a] [frame test rst_n gain short] sequencer_sense
 .model sequencer_sense adc_bridge in_low={vddl/2} in_high={vddl/2}
 
 * Run the RTL in Icarus
 * The model sequencer_rtl is written by the build into build/rtl/sequencer_cosim.spice
-aseq [clk rst_n frame test] [pd rst sh1 sh2 tst arm busy valid] sequencer_rtl
+aseq [clk rst_n frame test gain short] [pd rst sh1 sh2 tst arm busy valid hg] sequencer_rtl
 
 * Start the bench in reset
 * d_cosim starts every output at zero before Icarus has run. While the bench
@@ -43,5 +44,10 @@ xbuf_tst tst_l tst_d vddl vssa sg13g2_buf_1
 xbuf_arm arm_l arm_d vddl vssa sg13g2_buf_1
 xbuf_busy busy_l busy_d vddl vssa sg13g2_buf_1
 xbuf_valid valid_l valid_d vddl vssa sg13g2_buf_1
+
+* Bring hg out without a kit buffer
+* hg drives nothing until its level shifter is added, and a buffer here would
+* add its leakage to the VDDL current of every bench.
+ahg [hg] [hg_l] sequencer_level
 
 .ends sequencer_drive

@@ -14,7 +14,12 @@ vrstn rstn_a 0 pwl(0 0 5u 0 5.001u {vddl})
 vframe frame_a 0 pwl(0 0 20u 0 20.001u {vddl} 50u {vddl} 50.001u 0)
 vtest test_a 0 pwl(0 0 500u 0 500.001u {vddl} 500.2u {vddl} 500.201u 0)
 
-xseq frame_a test_a rstn_a pd_l rst_l sh1_l sh2_l tst_l arm_l busy_l valid_l vddl vssa sequencer_drive
+* mode pins at unit gain and the full integration
+vgain gain_a 0 0
+vshort short_a 0 0
+
+xseq frame_a test_a rstn_a gain_a short_a pd_l rst_l sh1_l sh2_l tst_l arm_l busy_l valid_l hg_l vddl vssa
++ sequencer_drive
 
 * Load each output like a level shifter input
 cpd pd_l 0 20f
@@ -25,6 +30,7 @@ ctst tst_l 0 20f
 carm arm_l 0 20f
 cbusy busy_l 0 20f
 cvalid valid_l 0 20f
+chg hg_l 0 20f
 
 .control
 set num_threads=1

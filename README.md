@@ -80,7 +80,7 @@ The run before, on ngspice's Sparse solver, took 76 minutes and 432 CPU minutes:
 
 ## Frame
 
-One clock period is 10 us. The integration time runs from the falling edge of sh1 to the falling edge of sh2 that ends the signal sample, exactly 165 periods (1.65 ms). sh2 also falls on the edge where sh1 falls, because both hold capacitors track the CTIA outputs together from the first wake period, with Cf shorted, through the reset sample. The signal sample therefore starts from the reset level and moves only by the integrated signal, whatever the frame before it did. In power-down both holds are open, and each sample cell holds its hold node and its follower output at VDDA, so the followers draw nothing and come down with their holds at wake.
+One clock period is 10 us. The integration time runs from the falling edge of sh1 to the falling edge of sh2 that ends the signal sample, exactly 165 periods (1.65 ms), or 82 periods (0.82 ms) in a short frame. sh2 also falls on the edge where sh1 falls, because both hold capacitors track the CTIA outputs together from the first wake period, with Cf shorted, through the reset sample. The signal sample therefore starts from the reset level and moves only by the integrated signal, whatever the frame before it did. In power-down both holds are open, and each sample cell holds its hold node and its follower output at VDDA, so the followers draw nothing and come down with their holds at wake.
 
 | Phase | Periods | pd | rst | sh1 | sh2 | tst | arm | busy | valid |
 |---|---|---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ One clock period is 10 us. The integration time runs from the falling edge of sh
 | wake | 2 (14 in a test frame) | 0 | 1 | 1 | 1 | 0 | test frame | 1 | 0 |
 | reset | 1 | 0 | 1 | 1 | 1 | 0 | test frame | 1 | 0 |
 | sample reset level | 1 | 0 | 0 | 1 | 1 | 0 | test frame | 1 | 0 |
-| integrate | 164 (1 in a test frame) | 0 | 0 | 0 | 0 | 0 | test frame | 1 | 0 |
+| integrate | 164 (81 in a short frame, 1 in a test frame) | 0 | 0 | 0 | 0 | 0 | test frame | 1 | 0 |
 | step (test frame only) | 2 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 |
 | sample signal level | 1 | 0 | 0 | 0 | 1 | test frame | 0 | 1 | 0 |
 | read out | 4 | 0 | 0 | 0 | 0 | test frame | 0 | 1 | 0, then 1 for the last 3 |
@@ -99,6 +99,18 @@ Sample all four outputs while valid is high. The followers are off in power-down
 The test plates follow arm and tst. Plate A is on vth while arm is high and plate B while tst is high, and both sit on vtl otherwise. In a normal frame both plates stay on vtl, so a move of VDDA reaches both sides alike and cancels in the difference. In a test frame plate A moves to vth as the frame wakes, while reset is still closed, and arm falls on the clock edge where tst rises, so plate A falls from vth as plate B rises to it.
 
 A rising edge on test sets a flag that needs no clock, so a pulse shorter than a period is not lost. A test frame wakes for 15 periods in place of 3, because a tester's meter on the vth and vtl pads drains them in power-down and they recharge through about 1 MOhm of bias string. In a test frame tst rises one period after sh1 falls and sh2 falls 30 us after the step, so the test integration is 40 us. tst stays high through read-out. While the test pin stays high after its test frame, the sequencer holds pd = 0, rst = 1 and tst = 0, so the bias stays on and a tester can measure vth − vtl on the two pads at DC. In that hold the outputs track the reset level and frame is ignored, so read the test result while valid is high.
+
+### Mode pins
+
+Two more pins on VDDL set the mode of each frame. The sequencer synchronises them with two flops, as it does frame and test, and latches them on the edge where a frame enters its wake, whether it starts from power-down, from the hold or straight from read-out. A pin that moves during a frame therefore changes only the next frame, and a change acts on a frame whose wake begins on the third rising edge after it or later.
+
+| Pin | Direction | Description |
+|---|---|---|
+| gain | input | gain request, latched at wake and given out on hg |
+| short | input | high for a short frame, which integrates for 82 periods in place of 165 |
+| hg | output | the latched gain, held from one wake to the next and low after reset |
+
+A test frame keeps its own timing whatever short is. hg will reach the analog side through a seventh level shifter. Until then the channel benches bring it out on node hg_l, connected to no analog block, and tie gain and short low, which leaves every bench as it was.
 
 ### Requests
 
