@@ -1,4 +1,5 @@
 SHIPRO dark bench, no detector signal for 1.65 ms
 
+.param short_level=0
 .include benches/frames.spice
 .end

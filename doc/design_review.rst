@@ -395,8 +395,12 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
      - Latching the mode pins where pd falls misses test frames that start from the hold or
        from read-out.
      - serious
-     - Not built yet. Both pins are latched on every entry into wake.
-     - The sequencer testbench, with mode changes on each path into wake (not built).
+     - Built. The sequencer synchronises gain and short and latches both on every entry into
+       wake, from power-down, from the test hold and from read-out into a test frame, and gives
+       the latched gain out on hg.
+     - ``logic_bench`` row: the sequencer testbench moves the pins on each path into wake, in
+       mid-frame and at random over 40 frames, and checks hg and each frame's integration
+       length (0 failures in 28,583 period checks); ``logic_reset`` covers the new flops.
    * - R43
      - With hg halving both Cf and Ctest, the test gain is 1.0 V/V in either state, so a stuck
        gain switch passes the test.
