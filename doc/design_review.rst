@@ -374,8 +374,11 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
      - Without mismatch, side B's CTIA output drifts about 0.5 mV more than side A's over
        1.65 ms at ff_70C, about 30 fA more into inB (1.27 mV more on KLU).
      - minor
-     - Not located yet. The exchange runs (schematic core, both plates from one node) are
-       planned with the modes.
+     - Located by exchange (``doc/failures.md``). It follows the drawn core's side B and
+       its wiring capacitors, and vanishes on the schematic core, but the two sides' extracted
+       devices and capacitors agree to 7 aF, and 6.5 aF on inB moves it by 0.46 mV. It is
+       the simulation's sensitivity to the extraction's small differences, not a drawn
+       leak. Not mended.
      - ``dark`` row, 1.27 mV at ff_70C with all five blocks extracted on KLU (0.544 mV on
        Sparse).
    * - R40

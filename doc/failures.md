@@ -165,3 +165,20 @@ With the kept changes every run of `signoff run signoff/shipro.toml` completes a
 | KLU, pivrel 0.5 | 0.5735 | 0.9681 | 45.33 |
 
 KLU's frames hold to about 0.01 mV under every change; Sparse's dark frame moves 0.07 mV with its pivot tolerance alone. The earlier pass of `cmrr_55db` at ff_70C therefore rested on a Sparse solve, and the row is listed in `signoff/pending`. On the bias schematic the two solvers also differ (61.3 against 68.8 dB in the same sample), so the difference is not the floating rhigh bodies alone. The 2 pA frame at tt reads 65.816 mV on KLU and 65.900 mV on Sparse.
+
+**The dark output at ff_70C is one-sided, and the cause is not a drawn leak (R39).** On KLU, side B's signal sample falls 2.31 mV over the integration and side A's 1.03 mV, so the dark output is 1.27 mV. The exchange runs were made on the dark bench's deck at ff_70C:
+
+| Change to the deck | dark_mv |
+|---|---|
+| none | 1.272 |
+| core schematic in place of its extraction | 0.000 |
+| both test capacitors of the core on plate A | 1.321 |
+| core's sides exchanged at its ports | 1.274, and the larger drift moves to the channel's side A |
+| element order of the extracted core reversed | 1.344 |
+| side B's devices replaced by a mirror of side A's | 1.260 |
+| side B's wiring capacitors replaced by a mirror of side A's | 0.075 |
+| only inB's capacitance to ground raised by 6.5 aF to side A's 17.76 fF | 0.814 |
+| chgtol 1e-18 | 1.276 |
+
+The drift follows the drawn core's side B and its wiring capacitance. The two sides' extracted devices and capacitors agree except for source and drain naming and a few capacitors that differ by at most 7 aF, and a change of 6.5 aF (0.04%) on a virtual-ground node moves the figure by 0.46 mV, which no physical current of that capacitor explains. The one-sided dark output is therefore the simulation's sensitivity at the 0.5 to 1 mV level to the extraction's small differences, not a leak drawn into side B. The same sensitivity limits how far the cmrr bench can resolve a common-mode residue of 0.13 mV (55 dB). Not mended.
+
