@@ -12,7 +12,10 @@ to R32, and a reading of the plan changed for them (frame table, sample cell and
 by a reviewer who saw only the requirements and that plan added R33 to R37. A review of
 first-frame accuracy and the fast wake added R38 to R40 and R45, and a reading of the plan for
 the two modes and the range added R41 to R44; the modes are not built yet, so those rows name
-the run that will cover them. Where the covering
+the run that will cover them. A reading of the range proposal (``doc/range_plan.md``, far
+plates of Cf parked on vbcp in reset) by a reviewer who saw only the requirements, the plan
+and that proposal added R46 to R53; the proposal is prototyped on the schematic only and is
+not built into the channel. Where the covering
 run is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -424,3 +427,66 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
      - Not built yet. A vref that does not follow VDDA, or an OTA whose common-mode
        rejection survives mismatch, after the modes.
      - ``supply_step`` row on 8 samples at every corner (not built).
+   * - R46
+     - At the fast crossing with vref at 0.939 V the start level follows vbcp down to
+       about 0.81 V while the bottom of the window stays near 0.56 V, so the falling side
+       has about 257 mV and full scale is about 23 fC (28 fC on the larger Cf), no better
+       than today.
+     - serious
+     - Open. The start level must follow both edges of the window (for example the
+       midpoint of replicas of the two cascodes), or vref must not follow the resistor
+       corner. The range testbench is to be run at the crossings.
+     - The ``full_scale`` row of the linearity bench, both signs (not built).
+   * - R47
+     - At ff_70C the centred start leaves 6 mV of window at 35 fC on the drawn Cf, and the
+       row fails on the schematic Cf (34.4 fC). Dark current, mismatch of the window
+       edges, the spread of the start offset and the redrawn core's wiring are not
+       budgeted.
+     - serious
+     - Open. A budget for the falling side, the start moved to the exact centre, the
+       bottom of the window lowered by 20 mV or more, and the row judged by the linearity
+       bench on the extracted core.
+     - The ``full_scale`` row of the linearity bench, both signs (not built).
+   * - R48
+     - The core's layout is not redrawn, so on the prototype branch LVS of ctia_core fails
+       and every channel figure comes from schematics.
+     - serious
+     - Open. The core is redrawn with the split plates, the switch row and the skewed
+       inverter before the change lands.
+     - ``signoff run signoff/ctia_core.toml`` (DRC, LVS, ``core_test_gain``) on the redrawn core (not built).
+   * - R49
+     - Parking the far plates through power-down puts about 200 fC into vbcp at wake (wake
+       7.50 us at ss_0C on the schematic, against the 8 us stretch), and a separate reset-
+       level line with 0.25 pF would take little of it.
+     - minor
+     - Open. Park only during the reset period (a sequencer control and a level shifter
+       more), so the kick falls to about 30 fC, 20 us before sh1 falls.
+     - ``wake`` row and ``wake_stretch`` on the extraction (not built).
+   * - R50
+     - With the outputs pulled low in power-down and the far plates on the held vbcp, each
+       series switch holds 0.95 V and the far plates add 12 junctions to vbcp, about 1 pA
+       each at ff_70C (estimate).
+     - minor
+     - Open. R49's fix removes the path; otherwise the leaked-state benches are to be run.
+     - the leaked-state ``frame``, ``dark`` and ``wake`` benches (not built).
+   * - R51
+     - The proposal's table of costs compares extracted figures before with schematic
+       figures after, and reads the phase margin at tt only.
+     - minor
+     - Open. Both columns from one view, and the phase margin at three corners in reset
+       and integration with the output at both window edges.
+     - ``loop_pm`` row of the stability bench (not built for the change).
+   * - R52
+     - In high gain Cf2 needs a switch to vref on hg, its park gate on rst and hgb and its
+       series gate on integrate and hgb, and the core needs ports hg and hgb, where the
+       proposal says no new node and no new port.
+     - minor
+     - Open. The devices and their gating are to be written into the plan.
+     - ``signal_hg`` and ``test_gain_hg`` rows (not built).
+   * - R53
+     - The proposal quotes a start offset of 2.5 to 3.4 mV where its table gives 2.1 to
+       3.0 mV, and 3.47 fF of wiring where extracted less schematic Cf is 2.94 to 3.02 fF,
+       and names the source levels, not the series delay, as what orders the release.
+     - minor
+     - Open. The figures and the reason are to be corrected.
+     - a reading of the corrected proposal (not done).
