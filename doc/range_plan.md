@@ -2,7 +2,7 @@
 
 This is a proposal. Its prototype exists on the schematic only (branch block/range_study) and is not built into the channel, and the review rows R46 to R53 of `doc/design_review.rst` hold what a reading of it found open, the falling side's room at the low-vref crossing first.
 
-Each CTIA now starts its integration at vbcp, not at vref. During reset the far plates of Cf are parked on vbcp while the reset switch holds the OTA as a follower on vref, so Cf charges to vref − vbcp. When reset opens, the park switches open and series switches join the far plates to the output again. The OTA then holds its input at vref, and the output settles to vbcp plus the reset switch's own charge over Cf. vbcp is 0.864 of vref, about 0.95 V at every signoff corner, and it lies about 5 mV below the centre of the OTA's 6 dB window at ff_70C, where the window is narrowest. The top of the window is set by the PMOS cascode and moves with vbcp, so a start level tied to vbcp keeps its room above it whatever vref does.
+In this proposal each CTIA starts its integration at vbcp, not at vref. During reset the far plates of Cf are parked on vbcp while the reset switch holds the OTA as a follower on vref, so Cf charges to vref − vbcp. When reset opens, the park switches open and series switches join the far plates to the output again. The OTA then holds its input at vref, and the output settles to vbcp plus the reset switch's own charge over Cf. vbcp is 0.864 of vref, about 0.95 V at every signoff corner, and it lies about 5 mV below the centre of the OTA's 6 dB window at ff_70C, where the window is narrowest. The top of the window is set by the PMOS cascode and moves with vbcp, so a start level tied to vbcp keeps its room above it whatever vref does.
 
 The higher input-pair threshold and the cascodes of lower overdrive were not taken. At ff_70C the input pair already sits at a drain-source voltage of 0.19 V against a saturation voltage of 0.17 V, so the window cannot grow without a new ladder ratio for vbcp, and a lower cascode overdrive lowers the top of the window rather than raising it.
 
