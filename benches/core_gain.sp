@@ -13,7 +13,7 @@ xrefO ibias refg vbench vbench sg13_hv_pmos w=4u l=4u ng=1 m=1
 
 * bias on, its test levels unused
 vpd pd 0 0
-xbias ibias pd vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
+xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
 
 * Step the plates by 0.5 V with opposite sign at 35 us, each source behind 10 kOhm of rhigh
 * with 100 ns edges.

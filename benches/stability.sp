@@ -16,7 +16,7 @@ vshb shb 0 0
 vtst tst 0 0
 vtstb tstb 0 {vdd}
 
-xbias ibias pd vbp vbcp vbcn vbsf vref_bias vth vtl vdda 0 bias
+xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref_bias vth vtl vdda 0 bias
 xdrive tst tstb tst tstb vth vtl plA plB vdda 0 test_drive
 
 * Drive both non-inverting inputs from a source in series with vref. Since both OTAs

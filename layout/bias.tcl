@@ -97,7 +97,7 @@ set stackTop [expr {$stackY0 + $last * $stackPitch}]
 # Nets of the NMOS row lie low, nets of both rows in the middle and nets of the PMOS row high,
 # so that columns from the two rows rarely meet.
 set nets {vssa ibias ref_drain sink_p sink_s vbcn ref_tap cascode_tap vref vbcp high_tap low_tap vth vtl
-          pdb pd gate_p gate_s ref_inject test_inject
+          pdb pd gate_p gate_s ref_inject test_inject mid_tap selected_tap hg hgb
           vdda hold_p hold_s vbp vbsf ref_top test_top}
 set channelBottom [expr {$stackTop + 2.8}]
 set pitch 0.7
@@ -184,6 +184,7 @@ foreach {drain ex} $escape {
 }
 
 # Place the NMOS switches in a line level with the top unit
+# Mgh and Mgm pass high_tap or mid_tap on to the vth hold switch, with Mph and Mpm in the PMOS row.
 set switchesN {
     Minvn 0.5 pdb pd vssa
     Min 1 ibias pdb ref_drain
@@ -194,7 +195,9 @@ set switchesN {
     Mhr 1 ref_tap pdb vref
     Mhc 1 cascode_tap pdb vbcp
     Mst 1 test_inject pdb high_tap
-    Mht 1 high_tap pdb vth
+    Mgh 1 high_tap hgb selected_tap
+    Mgm 1 mid_tap hg selected_tap
+    Mht 1 selected_tap pdb vth
     Mhl 1 low_tap pdb vtl
 }
 set rowY $stackTop
@@ -246,6 +249,8 @@ set devicesP {
     Mus 1 1 vbsf pdb vdda
     Mtr 1 1 ref_top pd vdda
     Mtt 1 1 test_top pd vdda
+    Mph 1 1 high_tap hg selected_tap
+    Mpm 1 1 mid_tap hgb selected_tap
 }
 set x 1.5
 set first 1
@@ -287,28 +292,29 @@ drop vdda $tapX $rowAY 2
 puts "bias: ladders"
 
 # Fold the ladders into unit segments of rhigh, test ladder first
-# The test units of Rt1, Rt2 and Rt3 are spread so that all three centroids sit at the array centre.
-# Rt1 keeps its full 1148 um in units 0.23 um longer, and Rt2 and Rt3, which set the step, share one unit.
+# The test units of Rt1, Rt2a, Rt2b and Rt3 are spread so that all four centroids sit at the array centre.
+# Rt1 keeps its full 1148 um in units 0.23 um longer. Rt2 keeps its 184 um as two halves of three
+# equal units, so that mid_tap stays exactly halfway at every corner.
 set testUnit 36.8
+set halfUnit 30.67
 set order {}
-for {set p 0} {$p < 42} {incr p} {lappend order A}
-set k 0
-foreach p {1 5 9 13 17 20 24 28 32 36 40} {
-    lset order $p [expr {$k % 2 == 0 ? "C" : "B"}]
-    incr k
+for {set p 0} {$p < 43} {incr p} {lappend order A}
+foreach p {1 4 7 11 15 19 23 27 31 35 38 41} r {B C D C D C C B C B C D} {
+    lset order $p $r
 }
 set segments {}
 foreach r $order {
     switch $r {
         A {lappend segments Rt1 37.032}
-        B {lappend segments Rt2 $testUnit}
+        B {lappend segments Rt2a $halfUnit}
+        D {lappend segments Rt2b $halfUnit}
         C {lappend segments Rt3 $testUnit}
     }
 }
 for {set i 0} {$i < 31} {incr i} {lappend segments Rr1 37.032}
 for {set i 0} {$i < 2} {incr i} {lappend segments Rr2 27.5}
 for {set i 0} {$i < 10} {incr i} {lappend segments Rr3 34.9}
-set ends {Rt1 {test_top high_tap} Rt2 {high_tap low_tap} Rt3 {low_tap vssa}
+set ends {Rt1 {test_top high_tap} Rt2a {high_tap mid_tap} Rt2b {mid_tap low_tap} Rt3 {low_tap vssa}
           Rr1 {ref_top ref_tap} Rr2 {ref_tap cascode_tap} Rr3 {cascode_tap vssa}}
 
 set resPitch 1.0
@@ -330,7 +336,7 @@ set resRight [expr {$resX0 + ($p - 1) * $resPitch}]
 
 # Join each resistor's units in series, bottom and top in turn, on its own track
 # Each end of a resistor gets a track of its own that runs to its net's column.
-set trackIndex {Rt1 0 Rt2 1 Rt3 2 Rr1 0 Rr2 1 Rr3 2}
+set trackIndex {Rt1 0 Rt2a 1 Rt2b 3 Rt3 2 Rr1 0 Rr2 1 Rr3 2}
 proc head {p side} {
     global resY half
     if {$side eq "top"} {return [expr {$resY + $half($p)}]}
@@ -350,7 +356,7 @@ proc link {x1 y1 x2 y2 side index} {
     hwire m3 $x1 $x2 $t 0.3
 }
 set endPoints {}
-foreach name {Rt1 Rt2 Rt3 Rr1 Rr2 Rr3} {
+foreach name {Rt1 Rt2a Rt2b Rt3 Rr1 Rr2 Rr3} {
     set list $unitsOf($name)
     set index [dict get $trackIndex $name]
     set side bottom
@@ -369,8 +375,8 @@ foreach name {Rt1 Rt2 Rt3 Rr1 Rr2 Rr3} {
 }
 
 # Take each ladder end along a track of its own to a column beside the ladders
-set lowIndex 3
-set highIndex 3
+set lowIndex 4
+set highIndex 4
 set ladderColumnX [expr {$rowARight + 1.2}]
 foreach {net p side} $endPoints {
     set x [expr {$resX0 + $p * $resPitch}]
@@ -425,7 +431,7 @@ foreach {name size top bottom} $caps {
 puts "bias: buses and labels"
 
 # Label a port on metal, numbered in the schematic order
-set order {ibias pd vbp vbcp vbcn vbsf vref vth vtl vdda vssa}
+set order {ibias pd hg hgb vbp vbcp vbcn vbsf vref vth vtl vdda vssa}
 proc pin {net layer x y} {
     global order
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]

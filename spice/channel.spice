@@ -10,8 +10,8 @@ xlsSh2 sh2_l sh2 sh2b vddl vdda vssa lvl_shift
 xlsTst tst_l tst tstb vddl vdda vssa lvl_shift
 xlsArm arm_l arm armb vddl vdda vssa lvl_shift
 
-* bias network
-xbias ibias pd vbp vbcp vbcn vbsf vref vth vtl vdda vssa bias
+* bias network, on the full test step
+xbias ibias pd vssa vdda vbp vbcp vbcn vbsf vref vth vtl vdda vssa bias
 
 * test charge drive
 xdrive arm armb tst tstb vth vtl plA plB vdda vssa test_drive

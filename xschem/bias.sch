@@ -6,15 +6,17 @@ S {}
 E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=pd}
-C {opin.sym} -300 80 0 0 {name=p3 lab=vbp}
-C {opin.sym} -300 120 0 0 {name=p4 lab=vbcp}
-C {opin.sym} -300 160 0 0 {name=p5 lab=vbcn}
-C {opin.sym} -300 200 0 0 {name=p6 lab=vbsf}
-C {opin.sym} -300 240 0 0 {name=p7 lab=vref}
-C {opin.sym} -300 280 0 0 {name=p8 lab=vth}
-C {opin.sym} -300 320 0 0 {name=p9 lab=vtl}
-C {iopin.sym} -300 360 0 0 {name=p10 lab=vdda}
-C {iopin.sym} -300 400 0 0 {name=p11 lab=vssa}
+C {ipin.sym} -300 80 0 0 {name=p12 lab=hg}
+C {ipin.sym} -300 120 0 0 {name=p13 lab=hgb}
+C {opin.sym} -300 160 0 0 {name=p3 lab=vbp}
+C {opin.sym} -300 200 0 0 {name=p4 lab=vbcp}
+C {opin.sym} -300 240 0 0 {name=p5 lab=vbcn}
+C {opin.sym} -300 280 0 0 {name=p6 lab=vbsf}
+C {opin.sym} -300 320 0 0 {name=p7 lab=vref}
+C {opin.sym} -300 360 0 0 {name=p8 lab=vth}
+C {opin.sym} -300 400 0 0 {name=p9 lab=vtl}
+C {iopin.sym} -300 440 0 0 {name=p10 lab=vdda}
+C {iopin.sym} -300 480 0 0 {name=p11 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Minvp w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=pdb}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=pd}
@@ -199,10 +201,14 @@ C {sg13g2_pr/rhigh.sym} 3200 220 0 0 {name=Rt1 w=0.5u l=1148u model=rhigh body=v
 C {lab_pin.sym} 3200 190 0 0 {name=l109 lab=test_top}
 C {lab_pin.sym} 3200 250 0 0 {name=l110 lab=high_tap}
 T {3.7 M, same split as the vref ladder} 3240 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3200 440 0 0 {name=Rt2 w=0.5u l=184u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3200 440 0 0 {name=Rt2a w=0.5u l=92u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 410 0 0 {name=l111 lab=high_tap}
-C {lab_pin.sym} 3200 470 0 0 {name=l112 lab=low_tap}
-T {0.6 M, sets the 0.5 V step as a ratio of vth} 3240 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3200 470 0 0 {name=l112 lab=mid_tap}
+T {upper half of the 0.6 M step resistor, which sets the 0.5 V step as a ratio of vth} 3240 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3200 880 0 0 {name=Rt2b w=0.5u l=92u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 850 0 0 {name=l145 lab=mid_tap}
+C {lab_pin.sym} 3200 910 0 0 {name=l146 lab=low_tap}
+T {lower half, three units of 30.67 um like Rt2a, so mid_tap halves the step at every corner} 3240 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3200 660 0 0 {name=Rt3 w=0.5u l=220.8u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 630 0 0 {name=l113 lab=low_tap}
 C {lab_pin.sym} 3200 690 0 0 {name=l114 lab=vssa}
@@ -220,7 +226,7 @@ C {lab_pin.sym} 3620 250 0 0 {name=l121 lab=high_tap}
 C {lab_pin.sym} 3620 220 0 0 {name=l122 lab=vssa}
 T {branch switch} 3640 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 440 0 0 {name=Mht w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 410 0 0 {name=l123 lab=high_tap}
+C {lab_pin.sym} 3620 410 0 0 {name=l123 lab=selected_tap}
 C {lab_pin.sym} 3580 440 0 1 {name=l124 lab=pdb}
 C {lab_pin.sym} 3620 470 0 0 {name=l125 lab=vth}
 C {lab_pin.sym} 3620 440 0 0 {name=l126 lab=vssa}
@@ -243,3 +249,27 @@ C {sg13g2_pr/cap_cmim.sym} 4000 220 0 0 {name=Cl model=cap_cmim w=9.05u l=9.05u 
 C {lab_pin.sym} 4000 190 0 0 {name=l133 lab=vtl}
 C {lab_pin.sym} 4000 250 0 0 {name=l134 lab=vssa}
 T {0.125 pF, same as Ct} 4040 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 0 0 0 {name=Mgh w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -30 0 0 {name=l147 lab=high_tap}
+C {lab_pin.sym} 4380 0 0 1 {name=l148 lab=hgb}
+C {lab_pin.sym} 4420 30 0 0 {name=l149 lab=selected_tap}
+C {lab_pin.sym} 4420 0 0 0 {name=l150 lab=vssa}
+T {full-step select, 1u/1u like the hold switch, far below the 1 MOhm of ladder behind it} 4440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 220 0 0 {name=Mph w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 190 0 0 {name=l151 lab=high_tap}
+C {lab_pin.sym} 4380 220 0 1 {name=l152 lab=hg}
+C {lab_pin.sym} 4420 250 0 0 {name=l153 lab=selected_tap}
+C {lab_pin.sym} 4420 220 0 0 {name=l154 lab=vdda}
+T {PMOS half, same size, carries little at 1.1 V but keeps the gate on for taps nearer VDDA} 4440 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 440 0 0 {name=Mgm w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 410 0 0 {name=l155 lab=mid_tap}
+C {lab_pin.sym} 4380 440 0 1 {name=l156 lab=hg}
+C {lab_pin.sym} 4420 470 0 0 {name=l157 lab=selected_tap}
+C {lab_pin.sym} 4420 440 0 0 {name=l158 lab=vssa}
+T {half-step select, same as Mgh, 1 um long so the off gate leaks nothing measurable across half the step} 4440 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 660 0 0 {name=Mpm w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 630 0 0 {name=l159 lab=mid_tap}
+C {lab_pin.sym} 4380 660 0 1 {name=l160 lab=hgb}
+C {lab_pin.sym} 4420 690 0 0 {name=l161 lab=selected_tap}
+C {lab_pin.sym} 4420 660 0 0 {name=l162 lab=vdda}
+T {same as Mph} 4440 700 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ iref ref_gate 0 1u
 xrefDiode ref_gate ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 xrefOut ibias ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 
-xbias ibias pd vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
+xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
 
 * Drop arm and raise tst at 20 us on the same edge, as the sequencer does in a test frame.
 varm arm_src 0 pwl(0 {vddl} 20u {vddl} 20.001u 0)

@@ -119,6 +119,25 @@ The differential loop can't be reached at the core's ports and is not measured. 
 
 A tester pulses the test pin and keeps it high. The sequencer wakes for 15 periods with plate A moved to vth while reset is still closed, samples the reset level, steps plate A from vth to vtl and plate B from vtl to vth on one clock edge, samples the signal level 30 us later and reads out. In every other phase both plates sit on vtl, so a supply move reaches both sides alike. While the pin stays high afterwards, the bias stays on with the CTIAs in reset, so a meter on the vth and vtl pads reads the step at DC. The gain is the CDS output divided by vth − vtl. The bench loads each pad with 10 MOhm and 20 pF, which lowers the step to 452 to 474 mV, and the division removes that.
 
+### Half step
+
+The bias block can drive vth from the midpoint of the step resistor, which halves the test step for a later high-gain mode. Rt2 is drawn as two halves of three equal 30.67 um rhigh units with mid_tap between them, and a transmission gate selects high_tap or mid_tap ahead of the vth hold switch, so the vth pad always carries the step in use. The channel ties hg to vssa and hgb to vdda, which keeps the full step.
+
+| Port of the bias block | Level | Description |
+|---|---|---|
+| hg | VDDA | high gain, puts mid_tap on vth when asserted |
+| hgb | VDDA | complement of hg |
+
+The bias block's subcircuit ports are, in order: ibias, pd, hg, hgb, vbp, vbcp, vbcn, vbsf, vref, vth, vtl, vdda and vssa.
+
+| vth − vtl, bias alone | tt, schematic | tt, extraction | ss_0C, schematic | ss_0C, extraction |
+|---|---|---|---|---|
+| hg low | 498.08 mV | 498.22 mV | 497.70 mV | 497.87 mV |
+| hg high | 249.04 mV | 249.11 mV | 248.85 mV | 248.93 mV |
+| ratio | 0.499999 | 0.499998 | 0.499999 | 0.499997 |
+
+The half step must be within 0.2% of half the full step. With hg high the bias alone wakes in 6.29 us at tt and 8.30 us at ss_0C on the schematic, against 6.33 and 8.30 us with hg low, and the plate step of the test_drive bench settles to 0.1% in 1.24 us at tt.
+
 The model gives the test gain from the capacitances, the OTA's static error and the follower's transfer of the block decks, and leaves each term out in turn to show its share. The extracted Ctest/Cf ratio dominates, because Magic's plate fringe weighs a little more on 4 units than on 8.
 
 | Term (model, no mismatch) | tt | ss_0C | ff_70C |
@@ -165,7 +184,7 @@ The other blocks are drawn with the kit's device generators, each in its own Mag
 
 | Block | Size | Area | Matching |
 |---|---|---|---|
-| bias | 98.0 × 116.9 um | 11,460 um² | NMOS mirror units stacked with a dummy at each end and common centroids, PMOS mirror row with end dummies, test ladder of 42 equal units with Rt2 and Rt3 spread through Rt1 |
+| bias | 105.6 × 121.1 um | 12,786 um² | NMOS mirror units stacked with a dummy at each end and common centroids, PMOS mirror row with end dummies, test ladder of 43 units with both halves of Rt2 and Rt3 spread through Rt1 about one centroid |
 | cds_sample | 60.7 × 27.0 um | 1,636 um² | 1 pF hold over the follower and switch rows, hold resistor as ten 25 um segments, sample switches side by side, follower in its own well on its output |
 | test_drive | 8.9 × 8.2 um | 73 um² | the two sides' switches mirrored about the centre line, so both plates carry 4.45 fF of wiring |
 | lvl_shift | 12.0 × 13.5 um | 162 um² | pull-downs and latch devices side by side about the centre line, the thin-oxide inverter in its own row and VDDL well |
