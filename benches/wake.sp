@@ -26,7 +26,7 @@ varm arm_s 0 0
 set num_threads=1
 save v(xchan.outa) v(xchan.outb)
 * bias and follower nodes, for their excursions beyond the rails
-set rail_nodes = ( v(vdda) v(xchan.xbias.pdb) v(xchan.xbias.ref_drain) v(xchan.xbias.sink_p) v(xchan.xbias.gate_p) v(xchan.xbias.hold_p) v(xchan.xbias.sink_s) v(xchan.xbias.gate_s) v(xchan.xbias.hold_s) v(xchan.xbias.ref_top) v(xchan.xbias.ref_tap) v(xchan.xbias.cascode_tap) v(xchan.xbias.ref_inject) v(xchan.xbias.test_top) v(xchan.xbias.high_tap) v(xchan.xbias.low_tap) v(xchan.xbias.test_inject) v(xchan.vbp) v(xchan.vbcp) v(xchan.vbcn) v(xchan.vbsf) v(xchan.vref) v(vth) v(vtl) v(ina) v(inb) v(xchan.xcdsra.cas) v(xchan.xcdsra.hold) v(xchan.xcdsra.mid) v(outra) v(xchan.xcdssa.cas) v(xchan.xcdssa.hold) v(xchan.xcdssa.mid) v(outsa) v(xchan.xcdsrb.cas) v(xchan.xcdsrb.hold) v(xchan.xcdsrb.mid) v(outrb) v(xchan.xcdssb.cas) v(xchan.xcdssb.hold) v(xchan.xcdssb.mid) v(outsb) )
+set rail_nodes = ( v(vdda) v(xchan.xbias.pdb) v(xchan.xbias.ref_drain) v(xchan.xbias.sink_p) v(xchan.xbias.gate_p) v(xchan.xbias.hold_p) v(xchan.xbias.sink_s) v(xchan.xbias.gate_s) v(xchan.xbias.hold_s) v(xchan.xbias.ref_top) v(xchan.xbias.ref_tap) v(xchan.xbias.cascode_tap) v(xchan.xbias.ref_inject) v(xchan.xbias.test_top) v(xchan.xbias.high_tap) v(xchan.xbias.mid_tap) v(xchan.xbias.low_tap) v(xchan.xbias.selected_tap) v(xchan.xbias.test_inject) v(xchan.vbp) v(xchan.vbcp) v(xchan.vbcn) v(xchan.vbsf) v(xchan.vref) v(vth) v(vtl) v(ina) v(inb) v(xchan.xcdsra.cas) v(xchan.xcdsra.hold) v(xchan.xcdsra.mid) v(outra) v(xchan.xcdssa.cas) v(xchan.xcdssa.hold) v(xchan.xcdssa.mid) v(outsa) v(xchan.xcdsrb.cas) v(xchan.xcdsrb.hold) v(xchan.xcdsrb.mid) v(outrb) v(xchan.xcdssb.cas) v(xchan.xcdssb.hold) v(xchan.xcdssb.mid) v(outsb) )
 save $rail_nodes
 tran 0.1u 400u 0 0.2u
 wrdata wake.txt v(xchan.outa) v(xchan.outb)
