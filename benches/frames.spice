@@ -11,8 +11,8 @@ vleak leak 0 pwl(0 0 10u 0 10.01u 1 30u 1 30.01u 0)
 vframe frame_a 0 pwl(0 0 40u 0 40.01u {vddl} 60u {vddl} 60.01u 0 1.85m 0 1.85001m {vddl} 1.87m {vddl} 1.87001m 0)
 vtest test_a 0 0
 
-* mode pins at unit gain, short set by the deck
-vgain gain_a 0 0
+* mode pins, set by the deck
+vgain gain_a 0 {gain_level}
 vshort short_a 0 {short_level}
 
 .control
