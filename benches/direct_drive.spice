@@ -6,3 +6,6 @@ xbufSh1 sh1_l sh1_s vddl 0 sg13g2_buf_1
 xbufSh2 sh2_l sh2_s vddl 0 sg13g2_buf_1
 xbufTst tst_l tst_s vddl 0 sg13g2_buf_1
 xbufArm arm_l arm_s vddl 0 sg13g2_buf_1
+
+* default gain, as the sequencer gives it after reset
+vhg hg_l 0 0

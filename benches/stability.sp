@@ -24,7 +24,9 @@ xdrive tst tstb tst tstb vth vtl plA plB vdda 0 test_drive
 * whose feedback factor is the larger, so its margin is the smaller.
 vstim vref_bias vref dc 0 ac 1
 .include spice/ctia_core.spice
-xcore inA inB outA outB vref rst plA plB vbp vbcp vbcn vdda 0 ctia_core
+vhg hg 0 0
+vhgb hgb 0 {vdd}
+xcore inA inB outA outB vref rst plA plB vbp vbcp vbcn hg hgb vdda 0 ctia_core
 
 * detector
 cdet inA inB 90f

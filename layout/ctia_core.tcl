@@ -98,19 +98,46 @@ set ringL 0.25; set ringR 38.0; set ringB 0.25; set ringT 31.0
 
 # Set the channel between the OTA and the array
 set yOut 32.2
+set yFar 32.9
 set yJoin 34.8
+
+# Set the gain switch block left of the array: the switch pair, then the drivers' NMOS, PMOS
+# pair and NMOS upward in one column
+set swX 6.6;  set swY 33.8
+set drvX 5.2
+set drvS [expr {$swY + 3.4}]
+set drvPS [expr {$drvS + 1.09 + 2.3 + 0.74}]
+set drvPR [expr {$drvPS + 1.48}]
+set drvR [expr {$drvPR + 0.74 + 2.3 + 1.09}]
+set gateY [expr {$swY + 1.55}]
+set hgbTap [expr {$drvS + 2.2}]
+set hgTap [expr {$drvPR + 1.89}]
+
+# Set the rails that rise from the buses into the block, and the shunt output column
+set vrefRise 0.8
+set vddaRise 1.6
+set vssaRise 2.4
+set shuntRise 3.8
+set seriesRise 7.4
+set hgbDrop [expr {$drvX - 0.5}]
+set hgDrop [expr {$drvX + 0.5}]
 
 # Set the capacitor array grid: columns 0 to 5 on side A, column 6 on the centre line
 set pitch 4.64
 # A 2.79 um unit holds 12.12 fF, and the array's own wiring and fringe bring each Cf to 100 fF.
 set unit 2.79
 set unitHalf [expr {$unit / 2 + 0.6}]
+set ctestStrap 1.78
 set col0 [expr {$mid - 6 * $pitch}]
 set arrayBottom 36.8
 set row0 [expr {$arrayBottom + $unitHalf}]
 proc cx {c} {global col0 pitch; return [expr {$col0 + $c * $pitch}]}
 proc ry {r} {global row0 pitch; return [expr {$row0 + $r * $pitch}]}
 set arrayTop [expr {[ry 5] + $unitHalf}]
+
+# Set the gain buses above the array
+set topBuses [list hg [expr {$arrayTop + 0.7}] 0.4 hgb [expr {$arrayTop + 1.5}] 0.4]
+foreach {net y width} $topBuses {set bus($net) $y}
 
 # Set the bias and supply buses below the OTAs
 set buses {vbp -1.0 0.4 vbcp -2.0 0.4 vbcn -3.0 0.4 vref -4.0 0.4 rst -5.0 0.4 vdda -6.3 0.8 vssa -7.7 0.8}
@@ -294,6 +321,8 @@ foreach side {A B} {
     puts "ctia_core: side $side capacitor array"
 
     # Place the units: Cf in columns 1 and 5, Ctest in column 3, dummies elsewhere
+    # Cf1 holds the lower pair of column 1 and the upper pair of column 5, and Cf2 the other two
+    # pairs, so Cf1, Cf2 and Ctest share the centroid of the array.
     for {set c 0} {$c <= 6} {incr c} {
         if {$side eq "B" && $c == 6} continue
         for {set r 0} {$r <= 5} {incr r} {
@@ -312,24 +341,41 @@ foreach side {A B} {
         rect m6 [expr {[cx $c] - 1.22}] [expr {[ry 0] - 1.22}] [expr {[cx $c] + 1.22}] [expr {[ry 5] + 1.22}]
     }
 
-    # Join the plates of each active column, with M4 under the bottom plates
+    # Join the top plates of each active column on TM1
+    # The plA strap over Ctest is drawn wider, and its overhang on the inA bottom plates balances the
+    # outA wiring that only Cf1 carries, so Cf1 matches Ctest in the extraction.
     foreach c {1 3 5} {
-        rect m5 [expr {[cx $c] - $unitHalf}] [expr {[ry 1] - $unitHalf}] [expr {[cx $c] + $unitHalf}] [expr {[ry 4] + $unitHalf}]
-        rect m6 [expr {[cx $c] - 1.22}] [expr {[ry 1] - 1.22}] [expr {[cx $c] + 1.22}] [expr {[ry 4] + 1.22}]
-        for {set r 1} {$r < 4} {incr r} {via 4 [cx $c] [expr {[ry $r] + $pitch / 2}]}
+        set strap [expr {$c == 3 ? $ctestStrap : 1.22}]
+        rect m6 [expr {[cx $c] - $strap}] [expr {[ry 1] - 1.22}] [expr {[cx $c] + $strap}] [expr {[ry 4] + 1.22}]
     }
 
-    # Take the Cf tops (inA) out on TM2 and the Cf bottoms (outA) on M4
+    # Join the Ctest bottom plates along column 3, with M4 under them
+    rect m5 [expr {[cx 3] - $unitHalf}] [expr {[ry 1] - $unitHalf}] [expr {[cx 3] + $unitHalf}] [expr {[ry 4] + $unitHalf}]
+    for {set r 1} {$r < 4} {incr r} {via 4 [cx 3] [expr {[ry $r] + $pitch / 2}]}
+
+    # Join the Cf bottom plates in pairs of rows and feed each pair on M4 from below, outA on the
+    # outer side of its column and farA on the inner side
+    # The M4 feeds run under the bottom plates, which screen them from the inA top plates.
+    foreach {c r net} {1 1 out 1 3 far 5 1 far 5 3 out} {
+        rect m5 [expr {[cx $c] - $unitHalf}] [expr {[ry $r] - $unitHalf}] [expr {[cx $c] + $unitHalf}] [expr {[ry [expr {$r + 1}]] + $unitHalf}]
+        set x [expr {[cx $c] + ($c == 1 ? -0.6 : 0.6) * ($net eq "out" ? 1 : -1)}]
+        set y [expr {[ry $r] + $pitch / 2}]
+        set from [expr {$net eq "out" ? $yOut : $yFar}]
+        via 4 $x $y
+        vwire m4 $x $from $y
+        via 3 $x $from
+    }
+
+    # Take the Cf tops (inA) out on TM2, and run outA and farA across the channel on M3
     foreach c {1 5} {
         set y [expr {[ry 1] + $pitch / 2}]
         via 6 [cx $c] $y
         vwire m7 [cx $c] [expr {$yJoin - 1.0}] $y 2.0
-        vwire m4 [cx $c] $yOut [expr {[ry 3] + $pitch / 2}]
-        via 3 [cx $c] $yOut
     }
     hwire m7 [expr {$inTrunk - 1.0}] [expr {[cx 5] + 1.0}] $yJoin 2.0
-    hwire m3 [cx 1] [cx 5] $yOut
+    hwire m3 [expr {$swX + 0.83}] [expr {[cx 5] + 0.6}] $yOut
     via 3 $outTrunk $yOut
+    hwire m3 $swX [expr {[cx 5] - 0.6}] $yFar
 
     # Take the Ctest tops (plA) up on TM2, away from the inputs, and join the Ctest bottoms to inA
     set y [expr {[ry 3] + $pitch / 2}]
@@ -348,12 +394,105 @@ foreach side {A B} {
     vwire m4 $x $ringT [expr {$arrayBottom + 0.3}]
     rect m1 [expr {$x - 0.2}] [expr {$ringT - 0.2}] [expr {$x + 0.2}] [expr {$ringT + 0.2}]
     stack $x $ringT 1 4
+
+    puts "ctia_core: side $side gain switches"
+
+    # Place the switch pair (vref, shunt gate, farA, series gate, outA) and the two drivers
+    # The drivers pull down through 1/0.45 and up through 0.3/2, so each switch gate rises
+    # several nanoseconds after the other falls and the switches break before they make.
+    device gain$side $swX $swY 1.34 1.09 sg13_hv_nmos w 1 l 0.45 nf 2 guard 1 conn_gates 0
+    device shuntN$side $drvX $drvS 0.925 1.09 sg13_hv_nmos w 1 l 0.45 nf 1 guard 1
+    device shuntP$side $drvX $drvPS 1.7 0.74 sg13_hv_pmos w 0.3 l 2 nf 1 guard 1
+    device seriesP$side $drvX $drvPR 1.7 0.74 sg13_hv_pmos w 0.3 l 2 nf 1 guard 1
+    device seriesN$side $drvX $drvR 0.925 1.09 sg13_hv_nmos w 1 l 0.45 nf 1 guard 1
+
+    # Tie the switch ring to the OTA ring and the shunt driver's ring to the switch ring
+    foreach dx {-1.34 1.34} {vwire m1 [expr {$swX + $dx}] $ringT [expr {$swY - 1.09}] 0.16}
+    vwire m1 [expr {$drvX + 0.925}] [expr {$swY + 1.09}] [expr {$drvS - 1.09}] 0.16
+
+    # Take the switch diffusions to vref, farA and outA
+    stack [expr {$swX - 0.83}] $swY 2 3
+    hwire m3 $vrefRise [expr {$swX - 0.83}] $swY
+    via 3 $vrefRise $swY
+    vwire m4 $vrefRise $bus(vref) $swY
+    via 3 $vrefRise $bus(vref)
+    stack $swX $swY 2 4
+    vwire m4 $swX $yFar $swY
+    via 3 $swX $yFar
+    stack [expr {$swX + 0.83}] $swY 2 4
+    vwire m4 [expr {$swX + 0.83}] $yOut $swY
+    via 3 [expr {$swX + 0.83}] $yOut
+
+    # Raise the switch gates on M2 above the ring, and stretch the unused lower pads to the M2 minimum area
+    foreach dx {-0.415 0.415} {
+        set x [expr {$swX + $dx}]
+        vwire m2 $x [expr {$swY + 0.575}] $gateY 0.23
+        via 2 $x $gateY
+        vwire m2 $x [expr {$swY - 0.575}] [expr {$swY - 1.45}] 0.23
+    }
+
+    # Bridge the driver sources to their rings
+    rect m1 [expr {$drvX + 0.265}] [expr {$drvS - 0.3}] [expr {$drvX + 1.005}] [expr {$drvS + 0.3}]
+    rect m1 [expr {$drvX - 1.005}] [expr {$drvR - 0.3}] [expr {$drvX - 0.265}] [expr {$drvR + 0.3}]
+    rect m1 [expr {$drvX + 1.04}] [expr {$drvPS - 0.1}] [expr {$drvX + 1.78}] [expr {$drvPS + 0.1}]
+    rect m1 [expr {$drvX - 1.78}] [expr {$drvPR - 0.1}] [expr {$drvX - 1.04}] [expr {$drvPR + 0.1}]
+    rect m2 [expr {$drvX + 1.09}] [expr {$drvPS - 0.145}] [expr {$drvX + 1.6}] [expr {$drvPS + 0.145}]
+    rect m2 [expr {$drvX - 1.6}] [expr {$drvPR - 0.145}] [expr {$drvX - 1.09}] [expr {$drvPR + 0.145}]
+
+    # Join the shunt gate: driver drains down the outer column to the left switch gate
+    stack [expr {$drvX - 0.415}] $drvS 2 3
+    rect m1 [expr {$drvX - 1.43}] [expr {$drvPS - 0.2}] [expr {$drvX - 1.12}] [expr {$drvPS + 0.2}]
+    rect m2 [expr {$drvX - 1.6}] [expr {$drvPS - 0.145}] [expr {$drvX - 1.09}] [expr {$drvPS + 0.145}]
+    stack [expr {$drvX - 1.4}] $drvPS 2 3
+    vwire m3 $shuntRise $gateY $drvPS
+    hwire m3 $shuntRise [expr {$drvX - 0.415}] $drvS
+    hwire m3 $shuntRise [expr {$swX - 0.415}] $gateY
+
+    # Join the series gate: driver drains down the inner column to the right switch gate
+    stack [expr {$drvX + 0.415}] $drvR 2 3
+    rect m1 [expr {$drvX + 1.12}] [expr {$drvPR - 0.2}] [expr {$drvX + 1.43}] [expr {$drvPR + 0.2}]
+    rect m2 [expr {$drvX + 1.09}] [expr {$drvPR - 0.145}] [expr {$drvX + 1.6}] [expr {$drvPR + 0.145}]
+    stack [expr {$drvX + 1.4}] $drvPR 2 3
+    vwire m3 $seriesRise $gateY $drvR
+    hwire m3 [expr {$drvX + 0.415}] $seriesRise $drvR
+    hwire m3 [expr {$drvX + 1.4}] $seriesRise $drvPR
+    hwire m3 [expr {$swX + 0.415}] $seriesRise $gateY
+
+    # Join each driver's gates on M2 and drop hgb and hg from the buses above the array
+    vwire m2 $drvX [expr {$drvS + 0.575}] [expr {$drvPS - 0.225}] 0.23
+    hwire m2 $hgbDrop $drvX $hgbTap
+    stack $hgbDrop $hgbTap 2 4
+    vwire m4 $hgbDrop $hgbTap $bus(hgb)
+    via 3 $hgbDrop $bus(hgb)
+    vwire m2 $drvX [expr {$drvPR + 0.225}] [expr {$drvR - 0.575}] 0.23
+    hwire m2 $drvX $hgDrop $hgTap
+    stack $hgDrop $hgTap 2 4
+    vwire m4 $hgDrop $hgTap $bus(hg)
+    via 3 $hgDrop $bus(hg)
+
+    # Stretch the unused NMOS driver pads to the M2 minimum area
+    vwire m2 $drvX [expr {$drvS - 0.575}] [expr {$drvS - 1.45}] 0.23
+    vwire m2 $drvX [expr {$drvR + 0.575}] [expr {$drvR + 1.45}] 0.23
+
+    # Tap the PMOS rings to vdda and the series driver's NMOS ring to vssa
+    set y [expr {$drvPS + 0.74}]
+    ringtap [expr {$drvX - 1.7}] $y v
+    hwire m3 $vddaRise [expr {$drvX - 1.7}] $y
+    via 3 $vddaRise $y
+    vwire m4 $vddaRise $bus(vdda) $y
+    via 3 $vddaRise $bus(vdda)
+    set y [expr {$drvR - 1.09}]
+    ringtap [expr {$drvX - 0.925}] $y v
+    hwire m3 $vssaRise [expr {$drvX - 0.925}] $y
+    via 3 $vssaRise $y
+    vwire m4 $vssaRise $bus(vssa) $y
+    via 3 $vssaRise $bus(vssa)
 }
 
 puts "ctia_core: buses and labels"
 
 # Label a port on metal, numbered in the schematic order
-set order {inA inB outA outB vref rst plA plB vbp vbcp vbcn vdda vssa}
+set order {inA inB outA outB vref rst plA plB vbp vbcp vbcn hg hgb vdda vssa}
 proc pin {net layer x y} {
     global order
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
@@ -364,7 +503,7 @@ proc pin {net layer x y} {
 }
 
 # Draw the buses across both sides and label them at the left end
-foreach {net y width} $buses {
+foreach {net y width} [concat $buses $topBuses] {
     hwire m3 0 [expr {2 * $mid}] $y $width
     pin $net m3 0.2 $y
 }

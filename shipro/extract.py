@@ -9,11 +9,13 @@ import numpy as np
 Q_E = 1.602176634e-19
 K_B = 1.380649e-23
 
-# 12.5 fF a unit with the array's wiring, 8 in Cf and 4 in Ctest
+# 12.5 fF a unit with the array's wiring, 8 in Cf and 4 in Ctest, and 4 in Cf1 in high gain
 UNIT_F = 12.5e-15
 CF_F = 8 * UNIT_F
+CF1_F = 4 * UNIT_F
 CTEST_F = 4 * UNIT_F
 IDEAL_TEST_GAIN = 2 * CTEST_F / CF_F
+IDEAL_TEST_GAIN_HG = 2 * CTEST_F / CF1_F
 
 # 2 pA for 1.65 ms, the typical frame
 FRAME_CURRENT_A = 2e-12
@@ -288,7 +290,9 @@ def core_test_gain(figures):
     """Differential gain of the core per volt of opposite plate steps, and its error in percent.
 
     figures holds out_a, out_b, plate_a and plate_b, each with _before and _after. The step is
-    half of plate B's rise less plate A's, so each plate moving by 0.5 V gives 0.5 V.
+    half of plate B's rise less plate A's, so each plate moving by 0.5 V gives 0.5 V. When the
+    bench also prints hg_level above hgb_level, the core ran in high gain and the ideal is
+    2*Ctest/Cf1.
     """
     names = [f"{node}_{when}" for node in ("out_a", "out_b", "plate_a", "plate_b")
              for when in ("before", "after")]
@@ -299,7 +303,16 @@ def core_test_gain(figures):
     if step <= 0:
         raise ExtractError(f"plate step {step:.4g} V is not positive (plate B must rise, plate A fall)")
     gain = (delta["out_a"] - delta["out_b"]) / step
-    return step, gain, 100.0 * (gain / IDEAL_TEST_GAIN - 1.0)
+    ideal = IDEAL_TEST_GAIN_HG if high_gain(figures) else IDEAL_TEST_GAIN
+    return step, gain, 100.0 * (gain / ideal - 1.0)
+
+
+def high_gain(figures):
+    """True when a core bench printed its gain pins with hg above hgb."""
+    if "hg_level" not in figures and "hgb_level" not in figures:
+        return False
+    levels = require(figures, ["hg_level", "hgb_level"])
+    return levels["hg_level"] > levels["hgb_level"]
 
 
 def cds_noise_variance(freq, density, t_int, flat_cycles=50, points_per_cycle=40):
@@ -453,7 +466,9 @@ def _dark(log_path):
 
 
 def _core_gain(log_path):
-    step, gain, error = core_test_gain(_log_figures(log_path))
+    figures = _log_figures(log_path)
+    step, gain, error = core_test_gain(figures)
+    print(f"gain mode: {'high' if high_gain(figures) else 'default'}")
     print(f"step_mv = {1e3 * step:.4f}")
     print(f"gain_vv = {gain:.6f}")
     print(f"gain_err_pct = {error:.4f}")

@@ -1,6 +1,6 @@
 * SHIPRO channel
 
-.subckt channel inA inB ibias pd_l rst_l sh1_l sh2_l tst_l arm_l outRA outSA outRB outSB vth vtl vdda vddl vssa
+.subckt channel inA inB ibias pd_l rst_l sh1_l sh2_l tst_l arm_l hg_l outRA outSA outRB outSB vth vtl vdda vddl vssa
 
 * control level shifters
 xlsPd pd_l pd pdb vddl vdda vssa lvl_shift
@@ -9,6 +9,7 @@ xlsSh1 sh1_l sh1 sh1b vddl vdda vssa lvl_shift
 xlsSh2 sh2_l sh2 sh2b vddl vdda vssa lvl_shift
 xlsTst tst_l tst tstb vddl vdda vssa lvl_shift
 xlsArm arm_l arm armb vddl vdda vssa lvl_shift
+xlsHg hg_l hg hgb vddl vdda vssa lvl_shift
 
 * bias network
 xbias ibias pd vbp vbcp vbcn vbsf vref vth vtl vdda vssa bias
@@ -17,7 +18,7 @@ xbias ibias pd vbp vbcp vbcn vbsf vref vth vtl vdda vssa bias
 xdrive arm armb tst tstb vth vtl plA plB vdda vssa test_drive
 
 * dual CTIA core
-xcore inA inB outA outB vref rst plA plB vbp vbcp vbcn vdda vssa ctia_core
+xcore inA inB outA outB vref rst plA plB vbp vbcp vbcn hg hgb vdda vssa ctia_core
 
 * correlated double sampling
 xcdsRA outA outRA sh1 sh1b vbsf pdb rst vdda vssa cds_sample

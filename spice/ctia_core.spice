@@ -1,30 +1,30 @@
 * Dual CTIA core
 
-.subckt ctia_core inA inB outA outB vref rst plA plB vbp vbcp vbcn vdda vssa
+.subckt ctia_core inA inB outA outB vref rst plA plB vbp vbcp vbcn hg hgb vdda vssa
 
 * integrators, non-inverting inputs on vref
 xotaA vref inA outA vbp vbcp vbcn vdda vssa ota
 xotaB vref inB outB vbp vbcp vbcn vdda vssa ota
 
-* feedback capacitors, 8 units a side
+* feedback capacitors, Cf1 across the OTA and Cf2 to its far plate, 4 units each a side
 * The unit is 2.79 um square, so 1.5 fF/um2 of area plus 40 aF/um of edge gives 12.12 fF. The array's
-* wiring and plate fringe add 3.1 fF across each Cf in the drawn core, which makes it 100 fF.
-xcfA1 inA outA cap_cmim w=2.79u l=2.79u m=1
-xcfA2 inA outA cap_cmim w=2.79u l=2.79u m=1
-xcfA3 inA outA cap_cmim w=2.79u l=2.79u m=1
-xcfA4 inA outA cap_cmim w=2.79u l=2.79u m=1
-xcfA5 inA outA cap_cmim w=2.79u l=2.79u m=1
-xcfA6 inA outA cap_cmim w=2.79u l=2.79u m=1
-xcfA7 inA outA cap_cmim w=2.79u l=2.79u m=1
-xcfA8 inA outA cap_cmim w=2.79u l=2.79u m=1
-xcfB1 inB outB cap_cmim w=2.79u l=2.79u m=1
-xcfB2 inB outB cap_cmim w=2.79u l=2.79u m=1
-xcfB3 inB outB cap_cmim w=2.79u l=2.79u m=1
-xcfB4 inB outB cap_cmim w=2.79u l=2.79u m=1
-xcfB5 inB outB cap_cmim w=2.79u l=2.79u m=1
-xcfB6 inB outB cap_cmim w=2.79u l=2.79u m=1
-xcfB7 inB outB cap_cmim w=2.79u l=2.79u m=1
-xcfB8 inB outB cap_cmim w=2.79u l=2.79u m=1
+* wiring and plate fringe bring the default Cf (Cf1 and Cf2 together) to 100 fF in the drawn core.
+xcf1A1 inA outA cap_cmim w=2.79u l=2.79u m=1
+xcf1A2 inA outA cap_cmim w=2.79u l=2.79u m=1
+xcf1A3 inA outA cap_cmim w=2.79u l=2.79u m=1
+xcf1A4 inA outA cap_cmim w=2.79u l=2.79u m=1
+xcf2A1 inA farA cap_cmim w=2.79u l=2.79u m=1
+xcf2A2 inA farA cap_cmim w=2.79u l=2.79u m=1
+xcf2A3 inA farA cap_cmim w=2.79u l=2.79u m=1
+xcf2A4 inA farA cap_cmim w=2.79u l=2.79u m=1
+xcf1B1 inB outB cap_cmim w=2.79u l=2.79u m=1
+xcf1B2 inB outB cap_cmim w=2.79u l=2.79u m=1
+xcf1B3 inB outB cap_cmim w=2.79u l=2.79u m=1
+xcf1B4 inB outB cap_cmim w=2.79u l=2.79u m=1
+xcf2B1 inB farB cap_cmim w=2.79u l=2.79u m=1
+xcf2B2 inB farB cap_cmim w=2.79u l=2.79u m=1
+xcf2B3 inB farB cap_cmim w=2.79u l=2.79u m=1
+xcf2B4 inB farB cap_cmim w=2.79u l=2.79u m=1
 
 * test capacitors, 4 units a side, top plate on the drive
 xctA1 plA inA cap_cmim w=2.79u l=2.79u m=1
@@ -96,5 +96,26 @@ xcd54 vssa vssa cap_cmim w=2.79u l=2.79u m=1
 * Minimum width keeps the released charge near 1 fC, which CDS removes with the reset level.
 xswA inA rst outA vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 xswB inB rst outB vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+
+* gain switches on the far plate of Cf2
+* The series switch is under 5 kOhm at 3.0 V, 0 C and an output of 1.47 V, so with Cf2 its pole
+* stays near 500 MHz. The shunt switch only holds the far plate at vref and matches it for one device.
+xserA farA seriesA outA vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xshA farA shuntA vref vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xserB farB seriesB outB vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xshB farB shuntB vref vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* switch drivers, one pair a side
+* Each inverter pulls down through 1/0.45 and up through 0.3/2, so every gate falls within a
+* fraction of a nanosecond and rises over several. The switch that opens does so before the
+* other closes, whichever way hg moves.
+xdrvSnA shuntA hgb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xdrvSpA shuntA hgb vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+xdrvRnA seriesA hg vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xdrvRpA seriesA hg vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+xdrvSnB shuntB hgb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xdrvSpB shuntB hgb vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+xdrvRnB seriesB hg vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xdrvRpB seriesB hg vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 
 .ends ctia_core

@@ -251,6 +251,20 @@ def test_core_gain_missing_input_fails():
         extract.core_test_gain(figures)
 
 
+def test_core_gain_high_gain_ideal():
+    figures = dict(CORE_FIGURES, hg_level=3.3, hgb_level=0.0, plate_a_before=0.75, plate_b_after=0.75)
+    step, gain, error = extract.core_test_gain(figures)
+    assert step == pytest.approx(0.25)
+    assert gain == pytest.approx(2.0)
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_core_gain_default_pins_keep_default_ideal():
+    figures = dict(CORE_FIGURES, hg_level=0.0, hgb_level=3.3)
+    _, _, error = extract.core_test_gain(figures)
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
 # Excursions beyond the rails
 
 def _pulse(width, height, step=1e-9, length=1e-6):

@@ -15,7 +15,9 @@ xbias ibias pd vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
 * source's current is that port's admittance. The levels are set to the bias block's vref
 * and vtl once it has settled. Reset is open, as while integrating.
 vrst rst 0 0
-xcore inA inB outA outB vref rst plA plB vbp vbcp vbcn vdda 0 ctia_core
+vhg hg 0 0
+vhgb hgb 0 {vdd}
+xcore inA inB outA outB vref rst plA plB vbp vbcp vbcn hg hgb vdda 0 ctia_core
 vlevelRef level_ref 0 dc 1.1
 vlevelTl level_tl 0 dc 0.6
 vinA inA level_ref dc 0 ac 0

@@ -17,7 +17,9 @@ eplB plB 0 vtl 0 1
 * the shared bias reaches both outputs alike, so the difference holds only what is
 * uncorrelated between the sides.
 vrst rst 0 {vdd}
-xcore inA inB outA outB vref rst plA plB vbp vbcp vbcn vdda 0 ctia_core
+vhg hg 0 0
+vhgb hgb 0 {vdd}
+xcore inA inB outA outB vref rst plA plB vbp vbcp vbcn hg hgb vdda 0 ctia_core
 
 * A reference input for .noise, which needs one with an AC value. Nothing else connects to it.
 vnoiseRef noiseref 0 dc 0 ac 1
