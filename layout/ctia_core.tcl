@@ -398,8 +398,8 @@ foreach side {A B} {
     puts "ctia_core: side $side gain switches"
 
     # Place the switch pair (vref, shunt gate, farA, series gate, outA) and the two drivers
-    # The drivers pull down through 1/0.45 and up through 0.3/2, so each switch gate rises
-    # several nanoseconds after the other falls and the switches break before they make.
+    # The drivers pull down through 1/0.45 and up through 0.3/2, so a switch gate falls well
+    # before the other rises and the switches break before they make.
     device gain$side $swX $swY 1.34 1.09 sg13_hv_nmos w 1 l 0.45 nf 2 guard 1 conn_gates 0
     device shuntN$side $drvX $drvS 0.925 1.09 sg13_hv_nmos w 1 l 0.45 nf 1 guard 1
     device shuntP$side $drvX $drvPS 1.7 0.74 sg13_hv_pmos w 0.3 l 2 nf 1 guard 1

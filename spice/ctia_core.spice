@@ -98,18 +98,18 @@ xswA inA rst outA vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 xswB inB rst outB vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 
 * gain switches on the far plate of Cf2
-* The series switch is under 5 kOhm at 3.0 V, 0 C and an output of 1.47 V, so with Cf2 its pole
-* stays near 500 MHz. The shunt switch only holds the far plate at vref and matches it for one device.
+* Series switch: at most 4.5 kOhm at 3.0 V, 0 C and an output of 1.47 V, which keeps its pole with Cf2
+* and the far plate's 10 fF of wiring near 600 MHz.
 xserA farA seriesA outA vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* Shunt switch: only holds the far plate at vref, so it is the series switch's twin in one device.
 xshA farA shuntA vref vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xserB farB seriesB outB vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xshB farB shuntB vref vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * switch drivers, one pair a side
-* Each inverter pulls down through 1/0.45 and up through 0.3/2, so every gate falls within a
-* fraction of a nanosecond and rises over several. The switch that opens does so before the
-* other closes, whichever way hg moves.
+* Pull-down: 1/0.45, so the opening switch's gate falls within 0.1 ns.
 xdrvSnA shuntA hgb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* Pull-up: 0.3/2, so the closing switch's gate takes 0.6 ns more to reach 1.5 V.
 xdrvSpA shuntA hgb vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 xdrvRnA seriesA hg vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xdrvRpA seriesA hg vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 m=1
