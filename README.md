@@ -5,10 +5,11 @@ SHIPRO is a readout channel for one duty-cycled, uncooled pyroelectric (PVDF) el
 ```
             VDDL domain                 |  VDDA domain
                                         |
- clk ──► sequencer ─ pd,rst,sh1,sh2,tst,arm ─► lvl_shift x6 ┬─► bias ──► vbp vbcp vbcn vbsf vref vth vtl
- frame ─►  (rtl)   ─ busy, valid        |                ├─► rst ──────────────┐
- test ──►                               |                ├─► tst, arm ─► test_drive ─► plA plB
-                                        |                └─► sh1 sh2 ─────────────────────┐
+ clk ──► sequencer ─ pd,rst,sh1,sh2,tst,arm,hg ─► lvl_shift x7 ┬─► bias ──► vbp vbcp vbcn vbsf vref vth vtl
+ frame ─►  (rtl)   ─ busy, valid        |                    ├─► rst ──────────┐
+ test ──►                               |                    ├─► tst, arm ─► test_drive ─► plA plB
+                                        |                    ├─► hg hgb ─► gain switches of ctia_core
+                                        |                    └─► sh1 sh2 ─────────────────┐
                          ┌──────────────── ctia_core ─────────────────────────┐         │
   detector      inA ─────┤ Ctest_A ─ inA ─┬─ Cf_A ─┬─ ota A ── outA ──────────┼─► cds_sample RA, SA ─► outRA outSA
   90 fF ‖ 180 G    │     │ reset switch A ┘        │   (+ input at vref)      │
@@ -16,7 +17,7 @@ SHIPRO is a readout channel for one duty-cycled, uncooled pyroelectric (PVDF) el
                          └────────────────────────────────────────────────────┘
 ```
 
-The CDS differential output is (outSA − outRA) − (outSB − outRB). A detector current out of inA and into inB, and a test step, both give a positive output. The differential charge gain is 2/Cf, with Cf = 100 fF and Ctest = 50 fF a side (8 and 4 MIM units of 2.79 um, 12.12 fF each, with the drawn array's own wiring and fringe), so 2 pA for 1.65 ms gives 66 mV and the test gain is 2·Ctest/Cf = 1.0 V per volt of plate step.
+The CDS differential output is (outSA − outRA) − (outSB − outRB). A detector current out of inA and into inB, and a test step, both give a positive output. The differential charge gain is 2/Cf, with Cf = 100 fF and Ctest = 50 fF a side (8 and 4 MIM units of 2.79 um, 12.12 fF each, with the drawn array's own wiring and fringe), so 2 pA for 1.65 ms gives 66 mV and the test gain is 2·Ctest/Cf = 1.0 V per volt of plate step. In high gain (pin gain) Cf falls to its half Cf1 of 50 fF, and the same frame gives 132 mV.
 
 ## Results
 
@@ -34,7 +35,7 @@ All five analog blocks are drawn in Magic (`layout/`), and every channel bench s
 | Active power | at most 150 uW | 52.0 uW | tt | extraction | met |
 | Power-down current at 70 C, larger of early and leaked | at most 200 nA | 36.7 nA | ff_70C | extraction | met |
 | Smallest CTIA phase margin (common-mode loop, port-level AC) | at least 60 deg | 87.7 deg | ff_70C | extraction | met |
-| Test-mode gain error of the core alone (`core_test_gain`), mean ± 3 sigma of 10 samples | ±2% | −0.90% to +0.22% | all | extracted core | met |
+| Test-mode gain error of the core alone (`core_test_gain`), mean ± 3 sigma of 10 samples | ±2% | −0.62% to +0.51% | all | extracted core | met |
 | Supply step, 50 mV on VDDA in mid-integration (project row) | at most 0.3 mV | 0.099 mV | ff_70C | extraction | met |
 | Bias and follower nodes beyond the rails for over 10 ns (project row) | at most 100 mV | 19.9 mV | all | extraction | met |
 | First frame after a leaked idle against the second, 2 pA to full scale (project row `frame_history`) | at most 0.1% of the reading | 0.0033% | ss_0C | extraction | met |
@@ -53,11 +54,11 @@ All five analog blocks are drawn in Magic (`layout/`), and every channel bench s
 
 Full scale is the largest input charge for which both CTIA outputs stay within the OTA's linear swing at that corner. The linear swing is the output range over which the OTA's open-loop DC gain stays within 6 dB of its peak, read from the drawn core with its ports held at the bias block's vref, and side A, which rises for a positive input, meets its edge first. The `linearity` bench finds it at each corner from the extracted Cf: 37.1 fC (22.5 pA for 1.65 ms, 740 mV of CDS output) at tt, 51.5 fC (940 mV) at ss_0C and 22.7 fC (501 mV) at ff_70C. At ff_70C the 20 pA point lies beyond full scale and is not run.
 
-Each drawn block has its own configuration of kind analog, with the kit's KLayout DRC, an LVS match and one row on the block alone. The figures come from `signoff run signoff/BLOCK.toml` in the clean-clone run above.
+Each drawn block has its own configuration of kind analog, with the kit's KLayout DRC, an LVS match and one row on the block alone. The figures come from `signoff run signoff/BLOCK.toml` in the clean-clone run above. The core's row was run again with `signoff run signoff/ctia_core.toml` after its feedback split (see High gain).
 
 | Block | Size | Area | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|---|---|---|
-| ctia_core | 79.6 × 74.1 um | 5,896 um2 | `core_test_gain`, 3 sigma of 10 samples | ±2% | | | | met, −0.90% to +0.22% |
+| ctia_core | 79.6 × 74.1 um | 5,896 um2 | `core_test_gain`, 3 sigma of 10 samples | ±2% | | | | met, −0.62% to +0.51% |
 | bias | 98.0 × 116.9 um | 11,460 um2 | `bias_wake` | at most 6 us | 6.54 us | 8.64 us | 4.70 us | missed, listed in `signoff/pending` |
 | cds_sample | 60.7 × 27.0 um | 1,636 um2 | `follower_gain` | at least 0.999 | 0.99988 | 0.99989 | 0.99986 | met |
 | test_drive | 8.9 × 8.2 um | 73 um2 | `plate_step` | at most 0.05% | 4.0e-6% | 2.4e-6% | 5.7e-7% | met |
@@ -110,7 +111,29 @@ Two more pins on VDDL set the mode of each frame. The sequencer synchronises the
 | short | input | high for a short frame, which integrates for 82 periods in place of 165 |
 | hg | output | the latched gain, held from one wake to the next and low after reset |
 
-A test frame keeps its own timing whatever short is. hg will reach the analog side through a seventh level shifter. Until then the channel benches bring it out on node hg_l, connected to no analog block, and tie gain and short low, which leaves every bench as it was.
+A test frame keeps its own timing whatever short is. hg reaches the core through a seventh level shifter as hg and hgb on VDDA. The channel benches tie gain and short low, and the benches that drive the channel without the sequencer hold hg_l low.
+
+### High gain
+
+Each side's Cf is drawn as two halves of 4 units. Cf1 always lies between inX and outX. Cf2 has its far plate on an internal node (farA, farB), which a series NMOS joins to outX in the default gain. In high gain that switch opens and a shunt NMOS holds the far plate at vref, where the input sits, so Cf2 takes no charge and only adds 50 fF to the input node. No switch junction touches inA or inB. The switches are driven from hg and hgb by a pair of inverters a side that pull down through 1/0.45 and up through 0.3/2, so the switch that opens always does so first. Because hg is latched at wake, it moves only while reset is closed, and the reset removes the charge that the switch edges inject.
+
+The series switch is at most 4.5 kOhm across the output window (0.55 to 1.47 V) at 3.0 V and 0 C, which puts its pole with Cf2 near 600 MHz. Driven through the channel's level shifter, the gate of the closing switch reaches 1.5 V 3.2 to 3.6 ns after the gate of the opening one at every corner, and the lower of the two gates never rises above 7 mV while hg moves.
+
+Cf1, Cf2 and Ctest of one side share the centroid of the MIM array: Cf1 holds the lower pair of units in column 1 and the upper pair in column 5, Cf2 the other two pairs, and Ctest column 3. The outA and farA feeds run on Metal4 under the bottom plates, which screen them from the inA top plates. The plA strap over Ctest is drawn 3.56 um wide in place of 2.44 um, so its overhang on the inA bottom plates balances the outA wiring that only Cf1 carries. The extracted capacitances of each side are:
+
+| Capacitor | Units | Wiring and fringe | Total |
+|---|---|---|---|
+| Cf1 (inX to outX) | 4 | 1.79 fF | 50.27 fF |
+| Cf2 (inX to farX) | 4 | 1.54 fF | 50.02 fF |
+| Ctest (plX to inX) | 4 | 1.66 fF | 50.14 fF |
+
+In a test frame in high gain all four Ctest units step by half the default step, so the ideal test gain is 2·Ctest/Cf1 = 2.0 V/V. The `core_gain_hg` bench of `signoff/ctia_core.toml` runs the core bench in that mode, and no row judges it yet.
+
+| Figure | tt | ss_0C | ff_70C |
+|---|---|---|---|
+| Core test-gain error in high gain, no mismatch | −0.30% | −0.30% | −0.34% |
+| Core test-gain error in high gain, mean and 3 sigma of 10 samples | −0.33%, −0.84% to +0.19% | | |
+| CDS output in high gain, 2 pA for 1.65 ms, both frames | 131.05 mV | | |
 
 ### Requests
 
@@ -130,7 +153,7 @@ The testbench in `benches/logic/` checks these rules as they are written here.
 |---|---|---|
 | inA, inB | input | detector terminals, the inverting inputs of the two CTIAs |
 | ibias | input | 1 uA reference current, opened in power-down |
-| pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l | input | sequencer controls on VDDL |
+| pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l, hg_l | input | sequencer controls on VDDL |
 | outRA, outSA, outRB, outSB | output | follower outputs, reset and signal samples of sides A and B, for a 5 pF load with no DC path to ground (at least 100 MOhm), because they sit at VDDA in power-down |
 | vth, vtl | output | test-step levels, brought to pads |
 | vdda, vddl, vssa | supply | 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic supply, ground |
