@@ -113,7 +113,7 @@ set gateY [expr {$swY + 1.55}]
 set hgbTap [expr {$drvS + 2.2}]
 set hgTap [expr {$drvPR + 1.89}]
 
-# Set the rails that rise from the buses into the block, and the shunt output column
+# Set the rails that rise from the buses into the block, and the columns of the two switch gates
 set vrefRise 0.8
 set vddaRise 1.6
 set vssaRise 2.4
