@@ -7,5 +7,5 @@ xbufSh2 sh2_l sh2_s vddl 0 sg13g2_buf_1
 xbufTst tst_l tst_s vddl 0 sg13g2_buf_1
 xbufArm arm_l arm_s vddl 0 sg13g2_buf_1
 
-* default gain, as the sequencer gives it after reset
-vhg hg_l 0 0
+* gain set by the deck
+vhg hg_l 0 {gain_level}

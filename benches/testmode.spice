@@ -20,7 +20,7 @@ cmeterL vtl 0 20p
 
 .control
 set num_threads=1
-save v(outra) v(outsa) v(outrb) v(outsb) v(sh1_l) v(sh2_l) v(valid_l) v(vth) v(vtl)
+save v(outra) v(outsa) v(outrb) v(outsb) v(sh1_l) v(sh2_l) v(valid_l) v(vth) v(vtl) v(xchan.hg) v(xchan.hgb)
 tran 0.5u 2.4m 0 0.5u
 
 * Take each frame's samples at the last falls of sh1 and sh2 before its valid rises.
@@ -34,6 +34,9 @@ meas tran held_sb find v(outsb) at=$&t_valid
 * Read the pads at DC while the test pin holds the bias on after its frame.
 meas tran vth_pad avg v(vth) from=400u to=490u
 meas tran vtl_pad avg v(vtl) from=400u to=490u
+* Read the gain pins of the core, which pick the ideal gain.
+meas tran hg_level avg v(xchan.hg) from=400u to=490u
+meas tran hgb_level avg v(xchan.hgb) from=400u to=490u
 meas tran t_valid_zero when v(valid_l)=0.5 rise=2
 meas tran t_sh1_zero when v(sh1_l)=0.5 fall=last from=0 to=$&t_valid_zero
 meas tran t_sh2_zero when v(sh2_l)=0.5 fall=last from=0 to=$&t_valid_zero

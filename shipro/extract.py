@@ -275,15 +275,15 @@ def settling_time(time, value, release, end, band=1e-3, final_window=20e-6):
     return float(after[0] - release)
 
 
-def test_gain(cds_volts, vth, vtl):
-    """Charge gain per volt of plate step, and its error against 2 Ctest/Cf in percent."""
+def test_gain(cds_volts, vth, vtl, ideal=IDEAL_TEST_GAIN):
+    """Charge gain per volt of plate step, and its error against the ideal (2 Ctest/Cf) in percent."""
     step = vth - vtl
     if not all(math.isfinite(value) for value in (cds_volts, vth, vtl)):
         raise ExtractError("test frame figures are not finite")
     if step <= 0:
         raise ExtractError(f"plate step {step:.4g} V is not positive (vth below vtl)")
     gain = cds_volts / step
-    return gain, 100.0 * (gain / IDEAL_TEST_GAIN - 1.0)
+    return gain, 100.0 * (gain / ideal - 1.0)
 
 
 def core_test_gain(figures):
@@ -504,8 +504,13 @@ def testmode_gain(figures):
     """CDS output, pad levels, gain and gain error of a test frame's printed figures."""
     volts = cds_output(figures)
     pads = require(figures, ["vth_pad", "vtl_pad"])
-    gain, error = test_gain(volts, pads["vth_pad"], pads["vtl_pad"])
+    gain, error = test_gain(volts, pads["vth_pad"], pads["vtl_pad"], test_ideal(figures))
     return volts, pads, gain, error
+
+
+def test_ideal(figures):
+    """Ideal test gain of the mode that the bench printed: 2 Ctest/Cf1 in high gain, else 2 Ctest/Cf."""
+    return IDEAL_TEST_GAIN_HG if high_gain(figures) else IDEAL_TEST_GAIN
 
 
 def _testmode(log_path):
@@ -514,7 +519,7 @@ def _testmode(log_path):
     print(f"test_out_mv = {1e3 * volts:.4f}")
     print(f"step_mv = {1e3 * (pads['vth_pad'] - pads['vtl_pad']):.4f}")
     print(f"gain_vv = {gain:.6f}")
-    print(f"ideal_vv = {IDEAL_TEST_GAIN:.6f}")
+    print(f"ideal_vv = {test_ideal(figures):.6f}")
     print(f"gain_err_pct = {error:.4f}")
     print(f"zero_mv = {1e3 * cds_output(figures, '_zero'):.4f}")
 
@@ -559,10 +564,10 @@ def _rails(path, skips):
     print(f"rail_excursion_mv = {1e3 * max(above[top], below[bottom]):.2f}")
 
 
-def _noise(run_dir, temp_c, t_int):
+def _noise(run_dir, temp_c, t_int, cf=CF_F):
     ctia = read_spectrum(f"{run_dir}/noise_ctia.txt")
     follower = read_spectrum(f"{run_dir}/noise_follower.txt")
-    total, parts = noise_electrons(ctia, follower, t_int, temp_c)
+    total, parts = noise_electrons(ctia, follower, t_int, temp_c, cf=cf)
     for name, value in parts.items():
         print(f"noise_{name}_e = {value:.3f}")
     print(f"noise_e = {total:.3f}")
@@ -588,7 +593,7 @@ def _pairs(words):
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python -m shipro.extract frame|dark|cmrr|testmode|stability|core_gain LOG | noise DIR TEMP_C T_INT"
+        raise SystemExit("usage: python -m shipro.extract frame|dark|cmrr|testmode|stability|core_gain LOG | noise DIR TEMP_C T_INT [CF_F]"
                          " | supply_step LOG STEP_FROM STEP_TO | wake DIR RELEASE END [RELEASE END ...] | rails TABLE SKIP_FROM SKIP_TO [SKIP_FROM SKIP_TO ...]"
                          " | report typ|testmode|wake POST_LOG CORNER")
     kind = argv[0]
@@ -610,8 +615,8 @@ def main(argv):
         _supply_step(argv[1], float(argv[2]), float(argv[3]))
     elif kind == "rails" and len(argv) >= 4 and len(argv) % 2 == 0:
         _rails(argv[1], _pairs(argv[2:]))
-    elif kind == "noise" and len(argv) == 4:
-        _noise(argv[1], float(argv[2]), float(argv[3]))
+    elif kind == "noise" and len(argv) in (4, 5):
+        _noise(argv[1], float(argv[2]), float(argv[3]), *(float(word) for word in argv[4:]))
     elif kind == "report" and len(argv) == 4 and argv[1] in REPORTS:
         _report(argv[1], argv[2], argv[3])
     else:

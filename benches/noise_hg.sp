@@ -1,0 +1,5 @@
+SHIPRO high-gain noise bench, .noise while integrating
+
+.param gain_level={vddl}
+.include benches/noise.spice
+.end
