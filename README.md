@@ -8,7 +8,8 @@ SHIPRO is a readout channel for one duty-cycled, uncooled pyroelectric (PVDF) el
  clk ──► sequencer ─ pd,rst,sh1,sh2,tst,arm,hg ─► lvl_shift x7 ┬─► bias ──► vbp vbcp vbcn vbsf vref vth vtl
  frame ─►  (rtl)   ─ busy, valid        |                    ├─► rst ──────────┐
  test ──►                               |                    ├─► tst, arm ─► test_drive ─► plA plB
-                                        |                    ├─► hg hgb ─► gain switches of ctia_core
+ gain ──►                               |                    ├─► hg hgb ─► gain switches of ctia_core, vth tap of bias
+ short ─►                               |                    │
                                         |                    └─► sh1 sh2 ─────────────────┐
                          ┌──────────────── ctia_core ─────────────────────────┐         │
   detector      inA ─────┤ Ctest_A ─ inA ─┬─ Cf_A ─┬─ ota A ── outA ──────────┼─► cds_sample RA, SA ─► outRA outSA
@@ -112,7 +113,7 @@ Two more pins on VDDL set the mode of each frame. The sequencer synchronises the
 | short | input | high for a short frame, which integrates for 82 periods in place of 165 |
 | hg | output | the latched gain, held from one wake to the next and low after reset |
 
-A test frame keeps its own timing whatever short is. hg reaches the core through a seventh level shifter as hg and hgb on VDDA. The channel benches tie gain and short low, and the benches that drive the channel without the sequencer hold hg_l low.
+A test frame keeps its own timing whatever short is. hg reaches the core through a seventh level shifter as hg and hgb on VDDA. The channel benches tie gain and short low, except the high-gain benches (`*_hg.sp`), which hold gain high, and the short-frame bench, which holds short high. The benches that drive the channel without the sequencer set hg_l directly.
 
 ### High gain
 
@@ -128,7 +129,7 @@ Cf1, Cf2 and Ctest of one side share the centroid of the MIM array: Cf1 holds th
 | Cf2 (inX to farX) | 4 | 1.54 fF | 50.02 fF |
 | Ctest (plX to inX) | 4 | 1.66 fF | 50.14 fF |
 
-In a test frame in high gain all four Ctest units step by half the default step, so the ideal test gain is 2·Ctest/Cf1 = 2.0 V/V. The `core_gain_hg` bench of `signoff/ctia_core.toml` runs the core bench in that mode, and no row judges it yet.
+In a test frame in high gain all four Ctest units step by half the default step, so the ideal test gain is 2·Ctest/Cf1 = 2.0 V/V. The `core_gain_hg` bench of `signoff/ctia_core.toml` runs the core bench in that mode, with the half step from its own plate sources, and no row of the core judges it. The channel's rows `signal_hg`, `test_gain_hg`, `dark_hg`, `cmrr_hg` and `noise_hg` judge the high gain on all five extractions, with the bias block's half step on vth.
 
 | Figure | tt | ss_0C | ff_70C |
 |---|---|---|---|

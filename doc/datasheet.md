@@ -122,7 +122,7 @@ A tester pulses the test pin and keeps it high. The sequencer wakes for 15 perio
 
 ### Half step
 
-The bias block can drive vth from the midpoint of the step resistor, which halves the test step for a later high-gain mode. Rt2 is drawn as two halves of three equal 30.67 um rhigh units with mid_tap between them, and a transmission gate selects high_tap or mid_tap ahead of the vth hold switch, so the vth pad always carries the step in use. The channel ties hg to vssa and hgb to vdda, which keeps the full step.
+The bias block drives vth from the midpoint of the step resistor in high gain, which halves the test step. Rt2 is drawn as two halves of three equal 30.67 um rhigh units with mid_tap between them, and a transmission gate selects high_tap or mid_tap ahead of the vth hold switch, so the vth pad always carries the step in use. The channel drives hg and hgb from the seventh level shifter, the one that also sets the core's gain, so the test step follows the gain that the sequencer latched.
 
 | Port of the bias block | Level | Description |
 |---|---|---|
@@ -201,7 +201,7 @@ The other blocks are drawn with the kit's device generators, each in its own Mag
 |---|---|---|
 | inA, inB | input | detector terminals, the inverting inputs of the two CTIAs |
 | ibias | input | 1 uA reference current, opened in power-down |
-| pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l | input | sequencer controls on VDDL |
+| pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l, hg_l | input | sequencer controls on VDDL, hg_l high for high gain |
 | outRA, outSA, outRB, outSB | output | follower outputs for a 5 pF load with no DC path to ground (at least 100 MOhm), because they sit at VDDA in power-down |
 | vth, vtl | output | test-step levels, brought to pads |
 | vdda, vddl, vssa | supply | analog supply, logic supply, ground |
@@ -220,13 +220,17 @@ One clock period is 10 us. The control levels of each phase are in the README's 
 
 ## Tester's procedure
 
-1. Supply VDDA and VDDL, feed 1 uA into ibias, run the clock at 100 kHz and release rst_n with test and frame low.
+Run one test frame in each gain. The sequencer latches the gain pin at the wake of every frame, including a test frame that starts from the hold, so the second test frame needs no power-down between.
+
+1. Supply VDDA and VDDL, feed 1 uA into ibias, run the clock at 100 kHz and release rst_n with test, frame, gain and short low.
 2. Connect a meter of at least 10 MOhm to the vth and vtl pads.
 3. Raise test and keep it high. The sequencer runs one test frame and then holds the bias on with the CTIAs in reset.
 4. While valid is high, read outRA, outSA, outRB and outSB, and form (outSA − outRA) − (outSB − outRB).
 5. During the hold, read vth − vtl at DC on the pads.
 6. Divide the CDS output by vth − vtl. The result must lie within 2% of 1.0, which is 2·Ctest/Cf.
-7. Lower test. The sequencer returns to power-down on the third clock edge after it.
+7. Raise gain, then lower test and raise it again at least three clock periods later. The sequencer runs a test frame in high gain, in which the vth pad carries the half step.
+8. Repeat steps 4 to 6. The result must lie within 2% of 2.0, which is 2·Ctest/Cf1. A gain switch held in either state reads a factor of 2 off in one of the two frames.
+9. Lower test and gain. The sequencer returns to power-down on the third clock edge after test falls.
 
 ## Sequencer
 
