@@ -411,15 +411,20 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
      - With hg halving both Cf and Ctest, the test gain is 1.0 V/V in either state, so a stuck
        gain switch passes the test.
      - serious
-     - Not built yet. In high gain all four Ctest units step by half the step, so the ideal
-       is 2.0 V/V against 1.0 V/V.
-     - ``test_gain_hg`` row and a planted stuck gain switch (not built).
+     - Built. In high gain the bias block puts the midpoint of the step resistor on vth, so all
+       four Ctest units of each side step by half and the vth pad carries that level; the
+       ideal is 2.0 V/V against 1.0 V/V.
+     - ``test_gain_hg`` row (10 samples at every corner). The planted gain switch held in the
+       default state is not built and stands in ``signoff/pending``.
    * - R44
      - The high-gain test budget sums to about 2.4% against 2%.
      - serious
-     - Not built yet. Equal 4-unit groups for Ctest and Cf1, Cf1 balanced against Ctest on
-       the extraction, and the budget drawn up from ``core_gain`` in high gain.
-     - ``test_gain_hg`` and ``core_gain`` in high gain (not built).
+     - Built in part. Ctest and Cf1 are equal 4-unit groups on one centroid, and widening the
+       plA strap over Ctest from 2.44 to 3.56 um took the extracted Cf1 against Ctest from
+       +0.77% to +0.26%. ``core_gain_hg`` gives −0.30%, −0.30% and −0.34% without mismatch and
+       −0.84% to +0.19% at 3 sigma at tt. The budget is not yet drawn up term by term, because
+       the model gives the default gain only.
+     - ``test_gain_hg`` row and the ``core_gain_hg`` bench of ``signoff/ctia_core.toml``.
    * - R45
      - With 8 mismatch samples at tt, a 50 mV supply step moves the output 0.032 to 0.246
        mV, against 0.001 mV without mismatch, because vref is a share of VDDA.

@@ -182,3 +182,11 @@ KLU's frames hold to about 0.01 mV under every change; Sparse's dark frame moves
 
 The drift follows the drawn core's side B and its wiring capacitance. The two sides' extracted devices and capacitors agree except for source and drain naming and a few capacitors that differ by at most 7 aF, and a change of 6.5 aF (0.04%) on a virtual-ground node moves the figure by 0.46 mV, which no physical current of that capacitor explains. The one-sided dark output is therefore the simulation's sensitivity at the 0.5 to 1 mV level to the extraction's small differences, not a leak drawn into side B. The same sensitivity limits how far the cmrr bench can resolve a common-mode residue of 0.13 mV (55 dB). Not mended.
 
+## Modes
+
+**Cf1 read 0.77% above Ctest in the first drawing of the split.** The take-off wiring of outA lies across Cf1 only, so the high-gain test gain read −0.80% at tt on the core alone. The plA strap over Ctest is drawn 3.56 um wide in place of 2.44 um, the widest that the TopMetal1 spacing to the dummy straps allows, which brings Cf1 to +0.26% of Ctest and the error to −0.30%.
+
+**The bias bench read 33 pA more power-down current with the half-step tap.** The bench puts 1 TOhm from every node to ground for its operating point, and ten internal nodes of the new selector devices sit at VDDA, 3.3 pA each. One selector PMOS leaks about 0.36 pA on its own, and the channel's power bench, which has no such shunt, did not move.
+
+**A test-mode bench could not read the gain pins.** The bench saves only the vectors that it names, so its measures of v(xchan.hg) and v(xchan.hgb), which pick the ideal gain, found no vector. Both are saved now.
+
