@@ -13,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl core layout test typ testmode wake linearity-sweep sim block logic flow model signoff plots clean
+.PHONY: all netlists rtl core layout test typ testmode wake linearity-sweep cmrr-tail sim block logic flow model signoff plots clean
 
 all: netlists rtl core layout
 
@@ -95,6 +95,16 @@ POINTS ?= 12
 linearity-sweep: all
 	@LINEARITY_POINTS=$(POINTS) signoff sim signoff/shipro.toml linearity --corner $(CORNER) | tee build/linearity-sweep-$(CORNER).log
 	@cat build/signoff/shipro.sim.linearity/spec/linearity/$(CORNER)/linearity.txt
+
+# Common-mode rejection on 32 mismatch samples at every corner in both gains, for the datasheet
+TAIL_SAMPLES ?= 32
+cmrr-tail: all
+	@for bench in cmrr cmrr_hg; do for corner in tt ss_0C ff_70C; do \
+	  echo "cmrr tail: $$bench at $$corner, $(TAIL_SAMPLES) samples"; \
+	  signoff sim signoff/shipro.toml $$bench --corner $$corner --samples $(TAIL_SAMPLES) > build/cmrr-tail-$$bench-$$corner.log 2>&1 \
+	    || { tail -5 build/cmrr-tail-$$bench-$$corner.log; exit 1; }; \
+	  grep -h 'cmrr_db' build/signoff/shipro.sim.$$bench/spec/$$bench/$${corner}_sample_*/post.log | sort -t= -k2 -g | head -3; \
+	done; done
 
 # Sequencer bench and reset test in Icarus
 logic:

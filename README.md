@@ -185,6 +185,7 @@ It runs the tests of the measurements and the model with pytest. `bash .ci/run` 
 | `make testmode CORNER=ss_0C` | runs the test frame and prints the gain per volt of step against 2·Ctest/Cf |
 | `make wake CORNER=ff_70C` | runs the wake bench and prints the settling time |
 | `make linearity-sweep CORNER=tt POINTS=12` | runs the linearity bench with POINTS currents spaced in logarithm from 0.5 pA below full scale, and full scale, and prints the table |
+| `make cmrr-tail` | runs the cmrr and cmrr_hg benches on 32 mismatch samples at every corner (`TAIL_SAMPLES`), about 4 CPU hours, and prints the three lowest figures of each |
 | `make sim BENCH=noise CORNER=tt` | runs any bench of `signoff/shipro.toml` at one corner |
 | `make block BENCH=cds_sample_dc CORNER=ss_0C` | runs a block bench of `benches/blocks/` on the schematic outside signoff, at a signoff corner or a crossing of `doc/crossings.md` |
 | `make signoff` | runs `signoff run` on every configuration, and prints the CPU and wall time of each run after its verdict |
