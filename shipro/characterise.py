@@ -213,9 +213,10 @@ def mim_sigma(header):
     return _value(found.group(1))
 
 
-def characterise(run_dir, header, netlist):
-    """Simulate the blocks and write their parameter file."""
-    core = model_lines(simulate(DECKS / "core.sp", run_dir, header, netlist))
+def core_ports(run_dir, header, netlist, high_gain=0):
+    """Levels, port admittances and side parameters of the core in one gain."""
+    name = "core_hg" if high_gain else "core"
+    core = model_lines(simulate(DECKS / "core.sp", run_dir, header, netlist, {"high_gain": high_gain}, name))
     levels = scalars(core)
     for key in ("vref", "vth", "vtl", "leak_a", "leak_b"):
         if key not in levels:
@@ -229,6 +230,12 @@ def characterise(run_dir, header, netlist):
         side["transfer_out"] = level.tolist()
         side["transfer_error"] = error.tolist()
         sides[f"side_{name}"] = side
+    return levels, y, sides
+
+
+def characterise(run_dir, header, netlist):
+    """Simulate the blocks and write their parameter file."""
+    levels, y, sides = core_ports(run_dir, header, netlist)
 
     simulate(DECKS / "core_noise.sp", run_dir, header, netlist)
     noise = table(run_dir / "noise_ota.txt", 2)
@@ -264,9 +271,22 @@ def characterise(run_dir, header, netlist):
     return path
 
 
-def transistor_gain(run_dir, header, netlist):
+def high_gain_parameters(run_dir, header, netlist, path):
+    """Parameter file of the high gain: the core's ports with hg high and the half test step."""
+    levels, y, sides = core_ports(run_dir, header, netlist, high_gain=1)
+    parameters = json.loads(Path(path).read_text())
+    parameters.update(sides)
+    parameters["c_between"] = -y[("vina", "vinb")].imag / OMEGA
+    # The bias block puts the midpoint of its step resistor on vth in high gain.
+    parameters["vth"] = parameters["vtl"] + 0.5 * (parameters["vth"] - parameters["vtl"])
+    path = run_dir / "parameters_hg.json"
+    path.write_text(json.dumps(parameters, indent=1))
+    return path
+
+
+def transistor_gain(run_dir, header, netlist, deck="testmode.sp"):
     """Test gain of the whole channel on transistors, from its test frame."""
-    text = simulate(ROOT / "benches" / "testmode.sp", run_dir, header, netlist)
+    text = simulate(ROOT / "benches" / deck, run_dir, header, netlist)
     _, _, gain, _ = extract.testmode_gain(extract.read_figures(text))
     return gain
 
@@ -286,7 +306,8 @@ def command_bench(argv, program):
 
 def main(argv):
     run_dir, header, netlist = command_bench(argv, "shipro.characterise")
-    params = model.load_parameters(characterise(run_dir, header, netlist))
+    path = characterise(run_dir, header, netlist)
+    params = model.load_parameters(path)
     predicted, lines = model.gain_report(params)
     print("\n".join(lines))
     measured = transistor_gain(run_dir, header, netlist)
@@ -294,6 +315,15 @@ def main(argv):
     print(f"transistor_gain_vv = {measured:.6f}")
     print(f"model_test_gain_err_pct = {100 * (predicted / model.IDEAL_TEST_GAIN - 1):.4f}")
     print(f"gain_dev_pct = {abs(100 * (predicted / measured - 1)):.4f}")
+
+    # Compare the high gain, whose ideal is 2 Ctest/Cf1
+    params_hg = model.load_parameters(high_gain_parameters(run_dir, header, netlist, path))
+    predicted_hg = model.test_gain(params_hg)
+    measured_hg = transistor_gain(run_dir, header, netlist, "testmode_hg.sp")
+    print(f"model_gain_hg_vv = {predicted_hg:.6f}")
+    print(f"transistor_gain_hg_vv = {measured_hg:.6f}")
+    print(f"model_test_gain_hg_err_pct = {100 * (predicted_hg / extract.IDEAL_TEST_GAIN_HG - 1):.4f}")
+    print(f"gain_dev_hg_pct = {abs(100 * (predicted_hg / measured_hg - 1)):.4f}")
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ def sweep_currents(count, top):
 
 def full_scale(run_dir, header, netlist):
     """Full-scale charge, the side that sets it and each side's linear swing, from the drawn core."""
-    core = characterise.model_lines(characterise.simulate(CORE_DECK, run_dir, header, netlist))
+    core = characterise.model_lines(characterise.simulate(CORE_DECK, run_dir, header, netlist, {"high_gain": 0}))
     y = characterise.admittances(core)
     swing = {}
     cf = {}

@@ -15,8 +15,9 @@ xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
 * source's current is that port's admittance. The levels are set to the bias block's vref
 * and vtl once it has settled. Reset is open, as while integrating.
 vrst rst 0 0
-vhg hg 0 0
-vhgb hgb 0 {vdd}
+* gain pins from the bench's high_gain parameter
+vhg hg 0 {high_gain*vdd}
+vhgb hgb 0 {(1-high_gain)*vdd}
 xcore inA inB outA outB vref rst plA plB vbp vbcp vbcn hg hgb vdda 0 ctia_core
 vlevelRef level_ref 0 dc 1.1
 vlevelTl level_tl 0 dc 0.6
