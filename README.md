@@ -226,8 +226,8 @@ The CPU times are user and system time of `signoff sim CONFIG BENCH --corner tt 
 | `layout/` | the Magic scripts that draw ctia_core, bias, cds_sample, test_drive and lvl_shift |
 | `rtl/` | the sequencer |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings and constraints |
-| `benches/` | channel benches, the harness, the two-frame body of the frame, dark and linearity benches (`frames.spice`), block benches in `benches/blocks/`, the model's block decks in `benches/model/`, the linearity bench's frame deck in `benches/linearity/` and the sequencer's testbenches in `benches/logic/` |
+| `benches/` | channel benches, the harness, the two-frame body of the frame, dark and linearity benches (`frames.spice`), the bodies that each bench shares with its high-gain deck (`testmode.spice`, `cmrr.spice`, `noise.spice`, `core_gain.spice`; the high-gain decks end in `_hg.sp`), block benches in `benches/blocks/`, the model's block decks in `benches/model/`, the linearity bench's frame deck in `benches/linearity/` and the sequencer's testbenches in `benches/logic/` |
 | `shipro/` | the measurement code (`extract.py`), the model (`model.py`), the model bench (`characterise.py`) and the linearity bench (`linearity.py`) |
 | `tests/` | tests of the measurements and the model, and the planted faults in `tests/faults/` |
 | `signoff/` | the channel's configuration (`shipro.toml`), one for each drawn block (`ctia_core.toml`, `bias.toml`, `cds_sample.toml`, `test_drive.toml`, `lvl_shift.toml`), the locked limits (`blocks.limits.toml` holds the kind, kit and corners that the blocks other than the core share) and the pending list |
-| `doc/` | the datasheet, the design review table and the design failures |
+| `doc/` | the datasheet, the design review table, the design failures, and the range proposal under review (`range_plan.md`) |
