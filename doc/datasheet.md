@@ -114,6 +114,8 @@ The stability bench instances the core and drives its vref port through a series
 
 ![Loop gain and phase](plots/loop.png)
 
+The bench reads the default gain, whose margin is the smaller. In high gain Cf2 hangs from the input to vref, so the feedback factor falls and the loop crosses lower. The bench's deck at ff_70C, rerun with hg high, gave 88.9 deg in reset against 87.7 deg in the default gain.
+
 The differential loop can't be reached at the core's ports and is not measured. On the schematic at tt, a probe inside a copy of the core gave up to 6 deg less than this method (review finding R26 in `doc/design_review.rst`).
 
 ## Test mode
