@@ -20,8 +20,9 @@ vtst tst_s 0 0
 varm arm_s 0 0
 
 * Gear integration here: with the trapezoidal rule Newton fails on the pd edge of the
-* second release (a failure note in doc/failures.md).
-.option method=gear reltol=1e-4
+* second release (a failure note in doc/failures.md). At a reltol of 1e-4 the bench
+* reference's gate (refg) stopped the third release at ff_70C.
+.option method=gear reltol=3e-5
 
 .control
 set num_threads=1
