@@ -190,3 +190,7 @@ The drift follows the drawn core's side B and its wiring capacitance. The two si
 
 **A test-mode bench could not read the gain pins.** The bench saves only the vectors that it names, so its measures of v(xchan.hg) and v(xchan.hgb), which pick the ideal gain, found no vector. Both are saved now.
 
+**The supply step read 0.39 mV at tt on the redrawn core.** A 50 mV VDDA step in mid-integration moves each side's signal sample by about 18 mV, a common response that the sides cancel. With the core redrawn for the high gain, side B moves 18.60 mV and side A 18.20 mV in the frame without mismatch, so the row (0.3 mV) is missed at tt (0.185 mV at ff_70C, 0.005 mV at ss_0C). The same deck with the core's schematic gives 0.004 mV. The extracted wiring of the two sides to the inputs, outputs, far plates and gain-switch gates agrees to a few aF, so this looks like the sensitivity of the dark output above (R39), and it is listed in `signoff/pending`.
+
+**The wake bench stopped on the bench reference at ff_70C.** With the high-gain core and its seventh level shifter, `timestep too small` on refg stopped the third release at ff_70C at a reltol of 1e-4. A 1 pF capacitor on refg did not help, and a reltol of 3e-5 did: 4.62 us of wake and 13.6 mV of rail excursion on that deck, and 5.16 and 5.53 us at tt and ss_0C.
+
