@@ -265,6 +265,21 @@ def test_core_gain_default_pins_keep_default_ideal():
     assert error == pytest.approx(0.0, abs=1e-9)
 
 
+def test_testmode_gain_ideal_follows_gain_pins():
+    frame = {"held_ra": 1.0, "held_sa": 1.25, "held_rb": 1.0, "held_sb": 0.75, "t_sh1": 1e-4, "t_sh2": 2e-4}
+    default = dict(frame, vth_pad=1.1, vtl_pad=0.6, hg_level=0.0, hgb_level=3.3)
+    _, _, gain, error = extract.testmode_gain(default)
+    assert gain == pytest.approx(1.0)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    high = dict(frame, vth_pad=0.85, vtl_pad=0.6, hg_level=3.3, hgb_level=0.0)
+    _, _, gain, error = extract.testmode_gain(high)
+    assert gain == pytest.approx(2.0)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    stuck = dict(high, held_sa=1.125, held_sb=0.875)
+    _, _, _, error = extract.testmode_gain(stuck)
+    assert error == pytest.approx(-50.0)
+
+
 # Excursions beyond the rails
 
 def _pulse(width, height, step=1e-9, length=1e-6):
