@@ -26,60 +26,66 @@ All five analog blocks are drawn in Magic (`layout/`), and every channel bench s
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
-| CDS output, 2 pA for 1.65 ms (typical), both frames | 62.7 to 69.3 mV | 65.814 and 65.816 mV | tt | extraction | met |
-| CDS output, every corner, both frames | 56.1 to 75.9 mV | 60.199 to 73.848 mV | all | extraction | met |
-| Test-mode gain error, mean ± 3 sigma of 10 mismatch samples | ±2% | −1.03% to +0.33% | all | extraction | met |
-| Dark output at 70 C, no mismatch, both frames | at most 40 mV | 1.262 mV | ff_70C | extraction | met |
-| Common-mode rejection, 8 mismatch samples | at least 30 dB | 46.1 dB | ff_70C | extraction | met |
-| Input-referred noise at 70 C (estimate from .noise) | at most 250 e | 122.9 e | tt | extraction | met |
-| Wake-up to 1 mV of the reset level | at most 20 us | 4.66 to 5.24 us | all | extraction | met |
+| CDS output, 2 pA for 1.65 ms (typical), both frames | 62.7 to 69.3 mV | 65.717 and 65.720 mV | tt | extraction | met |
+| CDS output, every corner, both frames | 56.1 to 75.9 mV | 60.322 to 73.088 mV | all | extraction | met |
+| Test-mode gain error, mean ± 3 sigma of 10 mismatch samples | ±2% | −0.80% to +0.51% | all | extraction | met |
+| Dark output at 70 C, no mismatch, both frames | at most 40 mV | 0.585 mV | ff_70C | extraction | met |
+| Common-mode rejection, 8 mismatch samples | at least 30 dB | 41.6 dB | ff_70C | extraction | met |
+| Input-referred noise at 70 C (estimate from .noise) | at most 250 e | 122.8 e | tt | extraction | met |
+| Wake-up to 1 mV of the reset level | at most 20 us | 4.62 to 5.53 us | all | extraction | met |
 | Active power | at most 150 uW | 52.0 uW | tt | extraction | met |
-| Power-down current at 70 C, larger of early and leaked | at most 200 nA | 36.7 nA | ff_70C | extraction | met |
+| Power-down current at 70 C, larger of early and leaked | at most 200 nA | 37.4 nA | ff_70C | extraction | met |
 | Smallest CTIA phase margin (common-mode loop, port-level AC) | at least 60 deg | 87.7 deg | ff_70C | extraction | met |
-| Test-mode gain error of the core alone (`core_test_gain`), mean ± 3 sigma of 10 samples | ±2% | −0.62% to +0.51% | all | extracted core | met |
-| Supply step, 50 mV on VDDA in mid-integration (project row) | at most 0.3 mV | 0.097 mV | ff_70C | extraction | met |
-| CDS output, 2 pA in a short frame of 82 periods, both frames (project row `signal_short`) | 27.9 to 37.7 mV | 29.922 to 36.704 mV (32.713 mV at tt) | all | extraction | met |
-| Bias and follower nodes beyond the rails for over 10 ns (project row) | at most 100 mV | 19.9 mV | all | extraction | met |
-| First frame after a leaked idle against the second, 2 pA to full scale (project row `frame_history`) | at most 0.1% of the reading | 0.0033% | ss_0C | extraction | met |
-| Departure from the line through the second frames, 0.5 pA to full scale (project row `linearity`) | at most 0.1% of full scale | 0.0106% | ss_0C | extraction | met |
-| Full-scale signal sample left unsettled as its hold opens (project row `signal_settling`) | at most 0.05% of its step | 0.0214% | ss_0C | extraction | met |
-| Common-mode rejection in every mismatch sample (project row `cmrr_55db`) | at least 55 dB | 46.1 dB (14 of 24 samples below 55 dB) | ff_70C | extraction | missed, listed in `signoff/pending` |
-| Model against transistors on test-mode gain (`gain_dev_pct`) | at most 1% | 0.013% to 0.132% | all | model and extraction | met |
-| Model's test-mode gain error from block parameters alone (project row) | ±2% | −0.42% to −0.34% | all | model | met |
+| Test-mode gain error of the core alone (`core_test_gain`), mean ± 3 sigma of 10 samples | ±2% | −0.41% to +0.31% | all | extracted core | met |
+| Supply step, 50 mV on VDDA in mid-integration (project row) | at most 0.3 mV | 0.394 mV | tt | extraction | missed, listed in `signoff/pending` |
+| CDS output, 2 pA in a short frame of 82 periods, both frames (project row `signal_short`) | 27.9 to 37.7 mV | 29.981 to 36.327 mV | all | extraction | met |
+| Bias and follower nodes beyond the rails for over 10 ns (project row) | at most 100 mV | 20.0 mV | ss_0C | extraction | met |
+| First frame after a leaked idle against the second, 2 pA to full scale (project row `frame_history`) | at most 0.1% of the reading | 0.0050% | ss_0C | extraction | met |
+| Departure from the line through the second frames, 0.5 pA to full scale (project row `linearity`) | at most 0.1% of full scale | 0.0224% | ss_0C | extraction | met |
+| Full-scale signal sample left unsettled as its hold opens (project row `signal_settling`) | at most 0.05% of its step | 0.0211% | ss_0C | extraction | met |
+| Common-mode rejection in every mismatch sample (project row `cmrr_55db`) | at least 55 dB | 41.6 dB (14 of 24 samples below 55 dB) | ff_70C | extraction | missed, listed in `signoff/pending` |
+| Model against transistors on test-mode gain (`gain_dev_pct`) | at most 1% | 0.013% to 0.130% | all | model and extraction | met |
+| Model against transistors on the high-gain test gain (project row `model_test_gain_hg`) | at most 1% | 0.029% to 0.090% | all | model and extraction | met |
+| CDS output in high gain, 2 pA for 1.65 ms, both frames (project row `signal_hg`) | 112.2 to 151.8 mV | 120.22 to 145.70 mV (131.05 mV at tt) | all | extraction | met |
+| Test-mode gain error in high gain against 2.0 V/V, mean ± 3 sigma of 10 samples (project row `test_gain_hg`) | ±2% | −1.04% to +0.29% | all | extraction | met |
+| Dark output at 70 C in high gain, no mismatch (project row `dark_hg`) | at most 40 mV | 1.215 mV | ff_70C | extraction | met |
+| Common-mode rejection in high gain, 8 mismatch samples (project row `cmrr_hg`) | at least 30 dB | 40.9 dB | ff_70C | extraction | met |
+| Input-referred noise at 70 C in high gain (project row `noise_hg`) | at most 115 e | 100.4 e | tt | extraction | met |
+| Model's test-mode gain error from block parameters alone (project row) | ±2% | −0.054% to −0.037% | all | model | met |
 | Failures of the sequencer's self-checking testbench | 0 | 0 of 28,583 period checks | Icarus | RTL | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
 | Worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 7998.97 ns | routed | OpenROAD flow | met |
 | Worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.111 ns | routed | OpenROAD flow | met |
 | Routing, antenna and open-net violations | 0 | 0 | routed | OpenROAD flow | met |
-| Noise stretch | at most 150 e | 122.9 e | tt | extraction | met (stretch) |
-| Wake-up stretch | at most 8 us | 5.24 us | ss_0C | extraction | met (stretch) |
+| Noise stretch | at most 150 e | 122.8 e | tt | extraction | met (stretch) |
+| Wake-up stretch | at most 8 us | 5.53 us | ss_0C | extraction | met (stretch) |
 
-Full scale is the largest input charge for which both CTIA outputs stay within the OTA's linear swing at that corner. The linear swing is the output range over which the OTA's open-loop DC gain stays within 6 dB of its peak, read from the drawn core with its ports held at the bias block's vref, and side A, which rises for a positive input, meets its edge first. The `linearity` bench finds it at each corner from the extracted Cf: 38.1 fC (23.1 pA for 1.65 ms, 760 mV of CDS output) at tt, 51.5 fC (940 mV) at ss_0C and 22.7 fC (501 mV) at ff_70C. At ff_70C the 20 pA point lies beyond full scale and is not run.
+Full scale is the largest input charge for which both CTIA outputs stay within the OTA's linear swing at that corner. The linear swing is the output range over which the OTA's open-loop DC gain stays within 6 dB of its peak, read from the drawn core with its ports held at the bias block's vref, and side A, which rises for a positive input, meets its edge first. The `linearity` bench finds it at each corner from the extracted Cf: 38.1 fC (23.1 pA for 1.65 ms, 760 mV of CDS output) at tt, 51.5 fC (941 mV) at ss_0C and 22.7 fC (501 mV) at ff_70C. At ff_70C the 20 pA point lies beyond full scale and is not run.
 
 Each drawn block has its own configuration of kind analog, with the kit's KLayout DRC, an LVS match and one row on the block alone. The figures come from `signoff run signoff/BLOCK.toml` in the clean-clone run above. The core's row was run again with `signoff run signoff/ctia_core.toml` after its feedback split (see High gain).
 
 | Block | Size | Area | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|---|---|---|
-| ctia_core | 79.6 × 74.1 um | 5,896 um2 | `core_test_gain`, 3 sigma of 10 samples | ±2% | | | | met, −0.62% to +0.51% |
+| ctia_core | 79.6 × 74.1 um | 5,896 um2 | `core_test_gain`, 3 sigma of 10 samples | ±2% | | | | met, −0.41% to +0.31% |
 | bias | 105.6 × 121.1 um | 12,786 um2 | `bias_wake` | at most 6 us | 6.55 us | 8.64 us | 4.69 us | missed, listed in `signoff/pending` |
 | cds_sample | 60.7 × 27.0 um | 1,636 um2 | `follower_gain` | at least 0.999 | 0.99988 | 0.99989 | 0.99986 | met |
 | test_drive | 8.9 × 8.2 um | 73 um2 | `plate_step` | at most 0.05% | 4.0e-6% | 2.4e-6% | 5.7e-7% | met |
 | lvl_shift | 12.0 × 13.5 um | 162 um2 | `shift_delay` | at most 20 ns | 4.46 ns | 5.10 ns | 4.11 ns | met |
 
-The pictures are in `doc/plots/` (`BLOCK_layout.png`). The bias block alone misses its wake row, because vref and vbcp recharge from 0 V through about 1 MOhm of ladder into the vref capacitor, which stays because a bare vref is kicked 0.26 V below ground at power-down entry. The channel's own wake, at the CTIA outputs, is 5.2 us at ss_0C. Four planted faults are caught in the clean-clone run: a follower drawn with its n-well on VDDA in its schematic and layout (row `model_test_gain`, −27.8%), the test-level ladder left on in power-down in the bias schematic and layout (row `pd_current`, 1085 nA), a capacitor strap one row short in the core's layout script (LVS of the core) and a test-edge flag cleared for the whole test wake (row `logic_bench`, 725 failures).
+The pictures are in `doc/plots/` (`BLOCK_layout.png`). The bias block alone misses its wake row, because vref and vbcp recharge from 0 V through about 1 MOhm of ladder into the vref capacitor, which stays because a bare vref is kicked 0.26 V below ground at power-down entry. The channel's own wake, at the CTIA outputs, is 5.5 us at ss_0C. Five planted faults are caught in the clean-clone run: a follower drawn with its n-well on VDDA in its schematic and layout (row `model_test_gain`, −27.6%), the test-level ladder left on in power-down in the bias schematic and layout (row `pd_current`, 1085 nA), the core's gain switches held in the default gain in its schematic and layout (row `test_gain_hg`, −50.5%), a capacitor strap one row short in the core's layout script (LVS of the core) and a test-edge flag cleared for the whole test wake (row `logic_bench`, 2955 failures).
 
-The whole `.ci/run` in that clean clone took 15.1 minutes on 8 cores (904 s, build and tests included), within the 30-minute aim, while one other simulation job shared the machine. A run of the same project before the bias block's half-step tap and the short frame took 12.1 minutes with the machine to itself. `make signoff` prints each configuration's time after its verdict; in the run of the table above:
+The whole `.ci/run` in that clean clone took 29.6 minutes on 8 cores (1,775 s, build and tests included), just within the 30-minute aim. The high-gain benches, the model's high-gain comparison and the fourth planted fault, whose row runs 30 test frames in high gain, took it from the 12 to 15 minutes of the runs before them. `make signoff` prints each configuration's time after its verdict; in that run:
 
 | Configuration | CPU time (user + system) | Wall time |
 |---|---|---|
-| bias | 96 s | 31 s |
-| cds_sample | 31 s | 7 s |
-| ctia_core, with its fault | 146 s | 24 s |
-| lvl_shift | 21 s | 6 s |
-| shipro, with its three faults | 5,382 s (90 minutes) | 805 s |
-| test_drive | 74 s | 22 s |
+| bias | 109 s | 35 s |
+| cds_sample | 33 s | 9 s |
+| ctia_core, with its fault | 171 s | 27 s |
+| lvl_shift | 27 s | 7 s |
+| shipro, with its four faults | 10,290 s (172 minutes) | 1,664 s |
+| test_drive | 77 s | 23 s |
 
-An earlier run, on ngspice's Sparse solver, took 76 minutes and 432 CPU minutes: Magic extracts each rhigh body of the bias ladders as a floating node coupled to its neighbours, and Sparse's ordering filled in around them, so a frame factorised its matrix for 92 of its 137 CPU seconds. On KLU the same frame takes 33 s. The change of solver also moved the figures that rest on a fraction of a millivolt: the dark output at ff_70C went from 0.54 to 1.27 mV and the worst common-mode rejection from 55.2 to 42.0 dB, and on one sample's deck KLU held its figure under tighter tolerances and another pivot threshold while Sparse's dark frame moved with its pivot threshold (`doc/failures.md`). The project row `cmrr_55db` is therefore listed as missed. The bias block's half-step tap then renumbered the mismatch draws (R38), and the worst sample moved to 46.1 dB.
+An earlier run, on ngspice's Sparse solver, took 76 minutes and 432 CPU minutes: Magic extracts each rhigh body of the bias ladders as a floating node coupled to its neighbours, and Sparse's ordering filled in around them, so a frame factorised its matrix for 92 of its 137 CPU seconds. On KLU the same frame takes 33 s. The change of solver also moved the figures that rest on a fraction of a millivolt: the dark output at ff_70C went from 0.54 to 1.27 mV and the worst common-mode rejection from 55.2 to 42.0 dB, and on one sample's deck KLU held its figure under tighter tolerances and another pivot threshold while Sparse's dark frame moved with its pivot threshold (`doc/failures.md`). The project row `cmrr_55db` is therefore listed as missed. The bias block's half-step tap and the core's redraw then renumbered the mismatch draws (R38), and the worst sample moved to 46.1 dB and then 41.6 dB.
 
 ## Frame
 
