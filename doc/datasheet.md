@@ -2,7 +2,7 @@
 
 SHIPRO reads one PVDF pyroelectric element placed between the inverting inputs of two CTIAs, so the detector current gives a differential CDS output of 2·I·T/Cf and leakage common to both inputs cancels. With Cf = 100 fF, 2 pA integrated for 1.65 ms gives 66 mV. The channel runs on a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply from 0 to 70 C.
 
-Every analog block is drawn in Magic: the dual CTIA core (both OTAs, the 16 Cf and 8 Ctest MIM units with their dummy ring, and the reset switches), the bias network, the CDS sample cell, the test drive and the level shifter. The channel figures of the README's results table are simulated with Magic's extraction of all five. The rows of the electrical table marked extraction and the modes section come from the last clean-clone `.ci/run` of 2026-12-23, on all five extractions with the core redrawn for the high gain and ngspice's KLU solver. The signal margins and the noise parts come from the first clean-clone run of that day on KLU, before the core's redraw. The rows marked model, and the later sections unless they name that run, were taken before the four blocks beyond the core were drawn, with those blocks on their schematics with junction areas and estimated wire loads, and on the Sparse solver. Figures marked model come from `python -m shipro.model`, whose parameters are simulated at the same corner from block decks on the same cells (`benches/model/`). The figures come from `signoff run signoff/shipro.toml` and `signoff run signoff/ctia_core.toml` on 2026-12-23, at the corners tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C), unless a line names another run.
+Every analog block is drawn in Magic: the dual CTIA core (both OTAs, the 16 Cf and 8 Ctest MIM units with their dummy ring, and the reset switches), the bias network, the CDS sample cell, the test drive and the level shifter. The channel figures of the README's results table are simulated with Magic's extraction of all five. The rows of the electrical table marked extraction and the modes section come from the last clean-clone `.ci/run` of 2026-12-23, on all five extractions with the core redrawn for the high gain and ngspice's KLU solver. The signal margins and the noise parts come from the first clean-clone run of that day on KLU, before the core's redraw. The other rows marked model, and the later sections where they name no run, were taken before the four blocks beyond the core were drawn, with those blocks on their schematics and on the Sparse solver. The rows marked model, and the later sections unless they name that run, were taken before the four blocks beyond the core were drawn, with those blocks on their schematics with junction areas and estimated wire loads, and on the Sparse solver. Figures marked model come from `python -m shipro.model`, whose parameters are simulated at the same corner from block decks on the same cells (`benches/model/`). The figures come from `signoff run signoff/shipro.toml` and `signoff run signoff/ctia_core.toml` on 2026-12-23, at the corners tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C), unless a line names another run.
 
 ## Electrical characteristics
 
