@@ -303,12 +303,11 @@ def core_test_gain(figures):
     if step <= 0:
         raise ExtractError(f"plate step {step:.4g} V is not positive (plate B must rise, plate A fall)")
     gain = (delta["out_a"] - delta["out_b"]) / step
-    ideal = IDEAL_TEST_GAIN_HG if high_gain(figures) else IDEAL_TEST_GAIN
-    return step, gain, 100.0 * (gain / ideal - 1.0)
+    return step, gain, 100.0 * (gain / test_ideal(figures) - 1.0)
 
 
 def high_gain(figures):
-    """True when a core bench printed its gain pins with hg above hgb."""
+    """True when a bench printed the core's gain pins with hg above hgb."""
     if "hg_level" not in figures and "hgb_level" not in figures:
         return False
     levels = require(figures, ["hg_level", "hgb_level"])
