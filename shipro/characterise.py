@@ -279,6 +279,7 @@ def high_gain_parameters(run_dir, header, netlist, path):
     parameters["c_between"] = -y[("vina", "vinb")].imag / OMEGA
     # The bias block puts the midpoint of its step resistor on vth in high gain.
     parameters["vth"] = parameters["vtl"] + 0.5 * (parameters["vth"] - parameters["vtl"])
+    parameters["high_gain"] = 1
     path = run_dir / "parameters_hg.json"
     path.write_text(json.dumps(parameters, indent=1))
     return path
@@ -318,7 +319,9 @@ def main(argv):
 
     # Compare the high gain, whose ideal is 2 Ctest/Cf1
     params_hg = model.load_parameters(high_gain_parameters(run_dir, header, netlist, path))
-    predicted_hg = model.test_gain(params_hg)
+    predicted_hg, lines = model.gain_report(params_hg)
+    print("high gain")
+    print("\n".join(lines))
     measured_hg = transistor_gain(run_dir, header, netlist, "testmode_hg.sp")
     print(f"model_gain_hg_vv = {predicted_hg:.6f}")
     print(f"transistor_gain_hg_vv = {measured_hg:.6f}")

@@ -163,16 +163,26 @@ def swing_window(level, error, drop_db=6.0):
     return float(level[low]), float(level[high])
 
 
-def full_scale_charge(cf_a, high_a, cf_b, low_b):
-    """Largest input charge that keeps both CTIA outputs in their linear swing, and the side that sets it.
+def full_scale_charge(cf, swing, sign=1):
+    """Largest input charge of one sign that keeps both CTIA outputs in their linear swing, and the side that sets it.
 
-    A positive charge raises side A's output by Q/Cf and lowers side B's.
+    cf maps each side to its Cf and swing to its (low, high) ends about the reset level. A positive
+    charge raises side A's output by Q/Cf and lowers side B's, and a negative charge does the reverse.
     """
-    if not all(math.isfinite(value) for value in (cf_a, high_a, cf_b, low_b)):
+    if sign not in (1, -1):
+        raise ExtractError("the sign of a full-scale charge is +1 or -1")
+    try:
+        values = [float(cf[side]) for side in "ab"] + [float(end) for side in "ab" for end in swing[side]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ExtractError(f"full-scale inputs need Cf and both swing ends of sides a and b ({error})")
+    if not all(math.isfinite(value) for value in values):
         raise ExtractError("full-scale inputs are not finite")
-    if cf_a <= 0 or cf_b <= 0 or high_a <= 0 or low_b >= 0:
-        raise ExtractError("each side needs a positive Cf and a swing on its own side of the reset level")
-    charges = {"a": cf_a * high_a, "b": cf_b * -low_b}
+    for side in "ab":
+        low, high = swing[side]
+        if cf[side] <= 0 or low >= 0 or high <= 0:
+            raise ExtractError(f"side {side} needs a positive Cf and a swing on both sides of its reset level")
+    rising, falling = ("a", "b") if sign == 1 else ("b", "a")
+    charges = {rising: cf[rising] * swing[rising][1], falling: cf[falling] * -swing[falling][0]}
     side = min(charges, key=charges.get)
     return charges[side], side
 
@@ -189,10 +199,10 @@ def _frame_points(points, least=2):
 def frame_history(points, least_current=2e-12):
     """Largest difference of the first and second frame as a percentage of the second, and its current.
 
-    points holds (current, first frame output, second frame output); currents below least_current
-    are left out.
+    points holds (current, first frame output, second frame output) for currents of either sign;
+    currents smaller in magnitude than least_current are left out.
     """
-    chosen = [point for point in _frame_points(points, 1) if point[0] >= least_current]
+    chosen = [point for point in _frame_points(points, 1) if abs(point[0]) >= least_current]
     if not chosen:
         raise ExtractError("no point at or above the least current")
     if any(second == 0 for _, _, second in chosen):
@@ -202,22 +212,29 @@ def frame_history(points, least_current=2e-12):
     return differences[current], current
 
 
-def linearity_error(points, full_scale):
+def linearity_error(points, full_scale, negative_full_scale=None):
     """Largest departure of either frame from the line through the second frames, in percent of full scale.
 
     points holds (current, first frame output, second frame output) up to full_scale, the full-scale
-    current. The line is fitted by least squares and read at full scale.
+    current, and down to negative_full_scale where the sweep runs both signs. The line is fitted by
+    least squares through every second frame and read at each full scale, and the smaller of those
+    outputs is the one that the departure is taken against.
     """
     points = _frame_points(points, 3)
     current = np.array([point[0] for point in points])
+    ends = [full_scale] if negative_full_scale is None else [full_scale, negative_full_scale]
+    if negative_full_scale is not None and not negative_full_scale < 0 < full_scale:
+        raise ExtractError("a sweep of both signs needs a negative and a positive full scale")
     if current.max() > full_scale * (1 + 1e-9):
         raise ExtractError("a point lies beyond full scale")
+    if negative_full_scale is not None and current.min() < negative_full_scale * (1 + 1e-9):
+        raise ExtractError("a point lies beyond the negative full scale")
     if np.unique(current).size < 2:
         raise ExtractError("the line needs two different currents")
     first = np.array([point[1] for point in points])
     second = np.array([point[2] for point in points])
     slope, offset = np.polyfit(current, second, 1)
-    full_output = slope * full_scale + offset
+    full_output = min((slope * end + offset for end in ends), key=abs)
     if full_output == 0:
         raise ExtractError("the line reads zero at full scale")
     line = slope * current + offset

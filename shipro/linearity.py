@@ -23,7 +23,7 @@ def sweep_currents(count, top):
 
 
 def full_scale(run_dir, header, netlist):
-    """Full-scale charge, the side that sets it and each side's linear swing, from the drawn core."""
+    """Full-scale charge and the side that sets it for each sign, each side's linear swing and Cf, from the drawn core."""
     core = characterise.model_lines(characterise.simulate(CORE_DECK, run_dir, header, netlist, {"high_gain": 0}))
     y = characterise.admittances(core)
     swing = {}
@@ -32,13 +32,13 @@ def full_scale(run_dir, header, netlist):
         level, error = characterise.static_error(run_dir / f"transfer_{side}.txt")
         swing[side] = extract.swing_window(level, error)
         cf[side] = -y[(f"vin{side}", f"vout{side}")].imag / characterise.OMEGA
-    charge, side = extract.full_scale_charge(cf["a"], swing["a"][1], cf["b"], swing["b"][0])
-    return charge, side, swing, cf
+    charges = {sign: extract.full_scale_charge(cf, swing, sign) for sign in (1, -1)}
+    return charges, swing, cf
 
 
 def frame_pair(run_dir, header, netlist, current):
     """First and second frame outputs in volts at one detector current, and the frames' figures."""
-    name = f"frame_{1e12 * current:.3f}pA".replace(".", "p")
+    name = f"frame_{'minus_' if current < 0 else ''}{1e12 * abs(current):.3f}pA".replace(".", "p")
     text = characterise.simulate(FRAME_DECK, run_dir, header, netlist, {"iin": current}, name)
     figures = extract.read_figures(text)
     return extract.cds_output(figures), extract.cds_output(figures, "_2"), figures
@@ -47,41 +47,50 @@ def frame_pair(run_dir, header, netlist, current):
 def main(argv):
     run_dir, header, netlist = characterise.command_bench(argv, "shipro.linearity")
 
-    # Find full scale on the drawn core
-    charge, side, swing, cf = full_scale(run_dir, header, netlist)
-    top = charge / extract.T_INT_S
+    # Find full scale of each sign on the drawn core
+    charges, swing, cf = full_scale(run_dir, header, netlist)
     for name in "ab":
         print(f"swing_{name}: {1e3 * swing[name][0]:.1f} to {1e3 * swing[name][1]:+.1f} mV about reset,"
               f" cf {1e15 * cf[name]:.2f} fF")
-    print(f"full scale set by side {side}")
-    print(f"full_scale_fc = {1e15 * charge:.3f}")
-    print(f"full_scale_pa = {1e12 * top:.3f}")
+    tops = {}
+    for sign, label in ((1, "positive"), (-1, "negative")):
+        charge, side = charges[sign]
+        tops[sign] = sign * charge / extract.T_INT_S
+        print(f"full scale of {label} current set by side {side}: {1e15 * charge:.3f} fC, {1e12 * tops[sign]:+.3f} pA")
+        print(f"full_scale_{label}_fc = {1e15 * charge:.3f}")
+    print(f"full_scale_fc = {1e15 * min(charge for charge, _ in charges.values()):.3f}")
 
-    # Run the frame pairs up to full scale
+    # Run the frame pairs of both signs up to full scale
     # LINEARITY_POINTS asks for a finer sweep than CI runs (make linearity-sweep).
-    chosen = CURRENTS_A
-    if os.environ.get("LINEARITY_POINTS"):
-        chosen = sweep_currents(int(os.environ["LINEARITY_POINTS"]), top)
-        print(f"sweep of {len(chosen)} points below full scale")
-    currents = sorted({*(current for current in chosen if current < top), top})
-    beyond = [current for current in chosen if current >= top]
-    for current in beyond:
-        print(f"{1e12 * current:g} pA lies beyond full scale at this corner and is not run")
+    currents = []
+    for sign, top in tops.items():
+        chosen = CURRENTS_A
+        if os.environ.get("LINEARITY_POINTS"):
+            chosen = sweep_currents(int(os.environ["LINEARITY_POINTS"]), abs(top))
+            print(f"sweep of {len(chosen)} points below full scale, sign {sign:+d}")
+        for current in chosen:
+            if current >= abs(top):
+                print(f"{1e12 * sign * current:+g} pA lies beyond full scale at this corner and is not run")
+        currents += sorted({*(sign * current for current in chosen if current < abs(top)), top})
+    currents.sort()
     # Run the frames side by side, one ngspice process to a core, because each takes minutes on the
     # extracted blocks.
     with ThreadPoolExecutor(max_workers=min(len(currents), os.cpu_count() or 1)) as pool:
         pairs = list(pool.map(lambda current: frame_pair(run_dir, header, netlist, current), currents))
     points = []
+    settling = []
     for current, (first, second, figures) in zip(currents, pairs):
         points.append((current, first, second))
-        print(f"point {1e12 * current:.3f} pA: first {1e3 * first:.4f} mV, second {1e3 * second:.4f} mV", flush=True)
-        if current == top:
-            settle_pct, input_move = extract.sample_settling(figures)
+        print(f"point {1e12 * current:+.3f} pA: first {1e3 * first:.4f} mV, second {1e3 * second:.4f} mV", flush=True)
+        if current in tops.values():
+            settling.append(extract.sample_settling(figures))
+    settle_pct = max(settle for settle, _ in settling)
+    input_move = max(move for _, move in settling)
 
     # Judge history, line and settling
     history, worst_history = extract.frame_history(points)
-    linearity, worst_line, output = extract.linearity_error(points, top)
-    print(f"worst history at {1e12 * worst_history:.3f} pA, worst departure at {1e12 * worst_line:.3f} pA")
+    linearity, worst_line, output = extract.linearity_error(points, tops[1], tops[-1])
+    print(f"worst history at {1e12 * worst_history:+.3f} pA, worst departure at {1e12 * worst_line:+.3f} pA")
     print(f"full_scale_mv = {1e3 * output:.3f}")
     print(f"frame_history_pct = {history:.5f}")
     print(f"linearity_pct = {linearity:.5f}")

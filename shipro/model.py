@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from shipro.extract import (CF_F, CTEST_F, IDEAL_TEST_GAIN, K_B, Q_E, cds_noise_variance, full_scale_charge,
+from shipro.extract import (CF1_F, CF_F, CTEST_F, IDEAL_TEST_GAIN, IDEAL_TEST_GAIN_HG, UNIT_F, K_B, Q_E, cds_noise_variance, full_scale_charge,
                             swing_window)
 
 # MIM unit of 2.79 um by 2.79 um
@@ -76,6 +76,15 @@ class Parameters:
     noise_freq: np.ndarray = field(repr=False, default=None)
     noise_density: np.ndarray = field(repr=False, default=None)   # one OTA, V/sqrt(Hz)
     cap_sigma_um: float = 0.01  # relative MIM sigma of 1 um2
+    high_gain: bool = False     # Cf1 alone and the half test step
+
+    @property
+    def cf_nominal(self):
+        return CF1_F if self.high_gain else CF_F
+
+    @property
+    def ideal_test_gain(self):
+        return IDEAL_TEST_GAIN_HG if self.high_gain else IDEAL_TEST_GAIN
 
     @property
     def kelvin(self):
@@ -157,7 +166,11 @@ def parameters_from_dict(data):
     for key in ("hold_noise_v2", "follower_noise_v2", "cap_sigma_um"):
         if top[key] < 0:
             raise ModelError(f"parameter {key} must not be negative")
-    return Parameters(corner=corner, sides=sides, **{k: v for k, v in top.items()}, **curves)
+    high_gain = data.get("high_gain", 0)
+    if high_gain not in (0, 1) or isinstance(high_gain, float):
+        raise ModelError(f"parameter high_gain must be 0 or 1: {high_gain!r}")
+    return Parameters(corner=corner, sides=sides, **{k: v for k, v in top.items()}, **curves,
+                      high_gain=bool(high_gain))
 
 
 def load_parameters(path):
@@ -189,7 +202,7 @@ class Terms:
 def _side_caps(params, name, terms):
     """Cf, Ctest, the strays and the whole input capacitance of one side under terms."""
     side = params.sides[name]
-    cf, ctest = (side.cf, side.ctest) if terms.ratio else (CF_F, CTEST_F)
+    cf, ctest = (side.cf, side.ctest) if terms.ratio else (params.cf_nominal, CTEST_F)
     ctest *= 1.0 + (terms.mismatch if name == "a" else -terms.mismatch)
     stray, cross, between = side.cstray, side.cout_other, params.c_between
     cself = side.cself - side.cf - side.ctest + cf + ctest
@@ -298,39 +311,44 @@ def test_gain_terms(params):
     parts = {}
     for name in ("ratio", "gain", "stray", "follower", "dark"):
         without = test_gain(params, Terms(**{name: False}))
-        parts[name] = 100.0 * (full - without) / IDEAL_TEST_GAIN
+        parts[name] = 100.0 * (full - without) / params.ideal_test_gain
     return full, parts
 
 
 def mismatch_sigma(params):
     """Relative sigma of the differential test gain from random MIM mismatch.
 
-    Each unit of w x l um2 carries sigma/sqrt(area). Ctest has 4 units and Cf 8 in each side,
-    and the two sides average.
+    Each unit of w x l um2 carries sigma/sqrt(area). Ctest has 4 units and Cf 8 in each side (Cf1
+    alone 4 in high gain), and the two sides average.
     """
     unit = params.cap_sigma_um / math.sqrt(UNIT_AREA_UM2)
-    side = unit * math.sqrt(1 / 4 + 1 / 8)
+    side = unit * math.sqrt(1 / 4 + UNIT_F / params.cf_nominal)
     return side / math.sqrt(2)
 
 
 def full_scale(params, t_int, points=200):
-    """Full-scale input charge, the output there and the linearity up to it.
+    """Full-scale input charge, the output there and the linearity up to it, over both signs.
 
-    Full scale is the largest charge for which both CTIA outputs stay in the OTA's linear swing,
-    where its DC gain is within 6 dB of its peak; side A rises by Q/Cf and side B falls.
-    Linearity is the largest departure from the least-squares line through the transfer, in
-    percent of that line's full-scale output.
+    Full scale is the largest charge of either sign for which both CTIA outputs stay in the OTA's
+    linear swing, where its DC gain is within 6 dB of its peak; a positive charge raises side A by
+    Q/Cf and lowers side B, and a negative charge does the reverse. Linearity is the largest
+    departure from the least-squares line through the transfer from the negative to the positive
+    full scale, in percent of that line's output at the smaller of the two.
     """
     swing = {name: swing_window(side.transfer_out, side.transfer_error)
              for name, side in params.sides.items()}
-    q_full, _ = full_scale_charge(params.sides["a"].cf, swing["a"][1], params.sides["b"].cf, swing["b"][0])
-    grid = np.linspace(0, q_full, points)
-    values = np.array([signal_output(params, q / t_int, t_int, Terms(dark=False)) if q > 0 else 0.0
+    cf = {name: side.cf for name, side in params.sides.items()}
+    q_positive, _ = full_scale_charge(cf, swing, 1)
+    q_negative, _ = full_scale_charge(cf, swing, -1)
+    grid = np.linspace(-q_negative, q_positive, points)
+    values = np.array([signal_output(params, q / t_int, t_int, Terms(dark=False)) if q != 0 else 0.0
                        for q in grid])
     slope, offset = np.polyfit(grid, values, 1)
     line = slope * grid + offset
-    linearity = 100.0 * np.max(np.abs(values - line)) / abs(line[-1])
-    return q_full, values[-1], linearity, grid, values
+    linearity = 100.0 * np.max(np.abs(values - line)) / min(abs(line[0]), abs(line[-1]))
+    q_full = min(q_positive, q_negative)
+    v_full = values[-1] if q_positive <= q_negative else values[0]
+    return q_full, v_full, linearity, grid, values
 
 
 # Noise
@@ -497,9 +515,11 @@ def snr_report(params, current, t_int, frames=10000, seed=1):
 
 def gain_report(params):
     full, parts = test_gain_terms(params)
-    lines = [f"test gain: {full:.5f} V/V against 2 Ctest/Cf = {IDEAL_TEST_GAIN:.5f} "
-             f"({100 * (full / IDEAL_TEST_GAIN - 1):+.3f}%)"]
-    labels = {"ratio": "Ctest/Cf as extracted", "gain": "finite OTA gain", "stray": "plate and input strays",
+    ideal = params.ideal_test_gain
+    feedback = "Cf1" if params.high_gain else "Cf"
+    lines = [f"test gain: {full:.5f} V/V against 2 Ctest/{feedback} = {ideal:.5f} "
+             f"({100 * (full / ideal - 1):+.3f}%)"]
+    labels = {"ratio": f"Ctest/{feedback} as extracted", "gain": "finite OTA gain", "stray": "plate and input strays",
               "follower": "follower gain", "dark": "dark charge in the 40 us window"}
     for name, value in parts.items():
         lines.append(f"  {labels[name]:<32}{value:+.3f}%")

@@ -457,13 +457,34 @@ def test_swing_window_open_at_an_end_fails():
 
 
 def test_full_scale_takes_the_narrower_side():
-    assert extract.full_scale_charge(100e-15, 0.4, 100e-15, -0.6) == (pytest.approx(40e-15, rel=1e-9, abs=0), "a")
-    assert extract.full_scale_charge(100e-15, 0.6, 100e-15, -0.4) == (pytest.approx(40e-15, rel=1e-9, abs=0), "b")
+    cf = {"a": 100e-15, "b": 100e-15}
+    assert extract.full_scale_charge(cf, {"a": (-0.6, 0.4), "b": (-0.6, 0.6)}) == (pytest.approx(40e-15, rel=1e-9, abs=0), "a")
+    assert extract.full_scale_charge(cf, {"a": (-0.6, 0.6), "b": (-0.4, 0.6)}) == (pytest.approx(40e-15, rel=1e-9, abs=0), "b")
 
 
-def test_full_scale_wrong_sign_fails():
+def test_full_scale_of_each_sign_uses_the_other_ends():
+    # A positive charge raises side A and lowers side B, and a negative charge the reverse, so the
+    # narrow top of side A sets the positive full scale and the narrow bottom of side A the negative.
+    cf = {"a": 90e-15, "b": 110e-15}
+    swing = {"a": (-0.3, 0.25), "b": (-0.5, 0.45)}
+    assert extract.full_scale_charge(cf, swing, 1) == (pytest.approx(22.5e-15, rel=1e-9, abs=0), "a")
+    assert extract.full_scale_charge(cf, swing, -1) == (pytest.approx(27e-15, rel=1e-9, abs=0), "a")
+    swapped = {"a": swing["b"], "b": swing["a"]}
+    cf_swapped = {"a": cf["b"], "b": cf["a"]}
+    assert extract.full_scale_charge(cf_swapped, swapped, 1) == (pytest.approx(27e-15, rel=1e-9, abs=0), "b")
+    assert extract.full_scale_charge(cf_swapped, swapped, -1) == (pytest.approx(22.5e-15, rel=1e-9, abs=0), "b")
+
+
+def test_full_scale_wrong_or_missing_input_fails():
+    cf = {"a": 100e-15, "b": 100e-15}
     with pytest.raises(extract.ExtractError):
-        extract.full_scale_charge(100e-15, 0.4, 100e-15, 0.6)
+        extract.full_scale_charge(cf, {"a": (-0.6, 0.4), "b": (0.1, 0.6)})
+    with pytest.raises(extract.ExtractError):
+        extract.full_scale_charge(cf, {"a": (-0.6, 0.4)})
+    with pytest.raises(extract.ExtractError):
+        extract.full_scale_charge({"a": 100e-15, "b": float("nan")}, {"a": (-0.6, 0.4), "b": (-0.6, 0.6)})
+    with pytest.raises(extract.ExtractError):
+        extract.full_scale_charge(cf, {"a": (-0.6, 0.4), "b": (-0.6, 0.6)}, 0)
 
 
 def test_frame_history_known_answer_both_orders():
@@ -479,6 +500,13 @@ def test_frame_history_known_answer_both_orders():
 def test_frame_history_without_points_fails():
     with pytest.raises(extract.ExtractError):
         extract.frame_history([(0.5e-12, 0.0165, 0.0160)])
+
+
+def test_frame_history_takes_both_signs():
+    points = [(-20e-12, -0.6630, -0.6600), (-2e-12, -0.0661, -0.0660), (0.5e-12, 0.0170, 0.0160),
+              (2e-12, 0.0661, 0.0660), (20e-12, 0.6606, 0.6600)]
+    for order in (points, points[::-1]):
+        assert extract.frame_history(order) == (pytest.approx(0.45455, abs=1e-4), -20e-12)
 
 
 def test_linearity_known_answer_both_orders():
@@ -501,12 +529,31 @@ def test_linearity_known_answer_both_orders():
     assert error == pytest.approx(100 * 0.004 * (1 - 0.3607) / output, rel=1e-3)
 
 
+def test_linearity_of_both_signs_against_the_smaller_full_scale():
+    slope = 33e9
+    currents = [-15e-12, -6e-12, -0.5e-12, 0.5e-12, 6e-12, 20e-12]
+    points = [(current, slope * current, slope * current) for current in currents]
+    points[1] = (-6e-12, slope * -6e-12 - 0.000495, slope * -6e-12)
+    for order in (points, points[::-1]):
+        error, current, output = extract.linearity_error(order, 20e-12, -15e-12)
+        assert error == pytest.approx(0.1, abs=1e-9)
+        assert current == -6e-12
+        assert output == pytest.approx(-0.495)
+    # Read against the positive end alone the same departure is 0.075%.
+    assert extract.linearity_error(points, 20e-12)[0] == pytest.approx(0.075, abs=1e-9)
+
+
 def test_linearity_point_beyond_full_scale_fails():
     points = [(current, 33e9 * current, 33e9 * current) for current in (0.5e-12, 2e-12, 20e-12)]
     with pytest.raises(extract.ExtractError):
         extract.linearity_error(points, 10e-12)
     with pytest.raises(extract.ExtractError):
         extract.linearity_error(points[:2], 20e-12)
+    both = [(-20e-12, -0.66, -0.66)] + points
+    with pytest.raises(extract.ExtractError):
+        extract.linearity_error(both, 20e-12, -10e-12)
+    with pytest.raises(extract.ExtractError):
+        extract.linearity_error(both, 20e-12, 10e-12)
 
 
 SETTLE = {"lag_ra": -150e-6, "lag_rb": -300e-6, "lag_sa": 60e-6, "lag_sb": -20e-6,

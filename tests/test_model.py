@@ -100,6 +100,52 @@ def test_mismatch_sigma_of_unit_capacitors():
     assert model.mismatch_sigma(build()) == pytest.approx(expected, rel=1e-9)
 
 
+def high_gain(**options):
+    data = synthetic(**options)
+    for name in "ab":
+        data[f"side_{name}"]["cf"] = CF / 2
+    data["vth"] = data["vtl"] + 0.25
+    data["high_gain"] = 1
+    return model.parameters_from_dict(data)
+
+
+def test_high_gain_terms_are_read_against_two_ctest_over_cf1():
+    params = high_gain(follower_gain=0.99)
+    assert model.test_gain(params) == pytest.approx(2 * CTEST / (CF / 2) * 0.99, rel=1e-6)
+    full, parts = model.test_gain_terms(params)
+    # The ratio term compares the extracted Cf1 with its nominal 50 fF, not with the 100 fF of Cf.
+    assert parts["ratio"] == pytest.approx(0.0, abs=1e-6)
+    assert parts["follower"] == pytest.approx(-1.0, abs=1e-3)
+    full, lines = model.gain_report(params)
+    assert "2 Ctest/Cf1 = 2.00000" in lines[0]
+
+
+def test_mismatch_sigma_of_the_high_gain():
+    unit = 0.01 / 2.79
+    expected = unit * math.sqrt(1 / 4 + 1 / 4) / math.sqrt(2)
+    assert model.mismatch_sigma(high_gain()) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", [2, 0.5, "yes"])
+def test_bad_high_gain_flag_fails(value):
+    data = synthetic()
+    data["high_gain"] = value
+    with pytest.raises(model.ModelError):
+        model.parameters_from_dict(data)
+
+
+def test_full_scale_of_both_signs_takes_the_narrower():
+    # A transfer that bends 0.3 V below its reset level and 0.5 V above it limits the negative
+    # sign on side A's bottom and the positive sign on side B's bottom alike, so both give 0.3 Cf.
+    params = build(a0=1e4, cubic=1e-4 / (3 * 0.4 ** 2))
+    for side in params.sides.values():
+        bend = np.where(side.transfer_out < 0, 1e-4 / (3 * 0.3 ** 2), 1e-4 / (3 * 0.5 ** 2))
+        side.transfer_error = -side.transfer_out / 1e4 - bend * side.transfer_out ** 3
+    charge, volts, linearity, grid, _ = model.full_scale(params, 1.65e-3)
+    assert 0.29 * CF * (1 - 1e-9) <= charge <= 0.3 * CF * (1 + 1e-9)
+    assert grid[0] < 0 < grid[-1]
+
+
 def test_full_scale_of_a_cubic_output_stage():
     # With A0 = 1e4 the OTA's gain halves 0.4 V either side of its reset level, and the
     # transfer's 10 mV grid puts the edge of the swing at 0.39 V or 0.4 V.

@@ -1,75 +1,39 @@
 bias block wake and power-down bench
 .include $ROOT/build/xschem/bias.spice
 
-* load the bias lines as the channel does, and feed the reference
-.subckt bias_loads ibias vbp vbcp vbcn vbsf vref vth vtl tst tstb pdb bench_supply load_supply
+.include $ROOT/build/xschem/ota.spice
+.include $ROOT/build/xschem/cds_sample.spice
+.include $ROOT/build/xschem/test_drive.spice
+
+* load the bias lines with the channel's own blocks, and feed the reference
+.subckt bias_loads ibias vbp vbcp vbcn vbsf vref vth vtl arm armb tst tstb pd pdb bench_supply load_supply
 Iref ref_gate 0 1u
 XMref ref_gate ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 XMout ibias ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 
-* hang the tails of two OTAs on vbp, four 4u/4u units each
-Vtail tail_drain 0 1.8
-Vunit_p tail_drain unit_p 0
-XMtail1 unit_p vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
-XMtail2 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
-XMtail3 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
-XMtail4 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
-XMtail5 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
-XMtail6 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
-XMtail7 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
-XMtail8 tail_drain vbp load_supply load_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
+* hold both OTAs as followers on vref, as the CTIAs sit in reset
+Vota_a load_supply ota_supply_a 0
+xotaA vref outA outA vbp vbcp vbcn ota_supply_a 0 ota
+xotaB vref outB outB vbp vbcp vbcn load_supply 0 ota
 
-* hang the loads of four sample cells on vbsf, each a 14u/14u source under a 40u/1u cascode
-* The cascode sources are pulled to the supply in power-down, as in the sample cell.
-Vfollow follow_drain 0 2.0
-Vunit_s follow_drain unit_s 0
-XMfollow1 cas1 vbsf load_supply load_supply sg13_hv_pmos w=14u l=14u ng=1 m=1
-XMfollow2 cas2 vbsf load_supply load_supply sg13_hv_pmos w=14u l=14u ng=1 m=1
-XMfollow3 cas3 vbsf load_supply load_supply sg13_hv_pmos w=14u l=14u ng=1 m=1
-XMfollow4 cas4 vbsf load_supply load_supply sg13_hv_pmos w=14u l=14u ng=1 m=1
-XMcasf1 unit_s vbsf cas1 cas1 sg13_hv_pmos w=40u l=1u ng=1 m=1
-XMcasf2 follow_drain vbsf cas2 cas2 sg13_hv_pmos w=40u l=1u ng=1 m=1
-XMcasf3 follow_drain vbsf cas3 cas3 sg13_hv_pmos w=40u l=1u ng=1 m=1
-XMcasf4 follow_drain vbsf cas4 cas4 sg13_hv_pmos w=40u l=1u ng=1 m=1
-XMkill1 cas1 pdb load_supply load_supply sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMkill2 cas2 pdb load_supply load_supply sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMkill3 cas3 pdb load_supply load_supply sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMkill4 cas4 pdb load_supply load_supply sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+* track the outputs with the four sample cells, whose loads hang on vbsf
+Vsample_a load_supply sample_supply_a 0
+xcdsRA outA heldRA pdb pd vbsf pdb load_supply sample_supply_a 0 cds_sample
+xcdsSA outA heldSA pdb pd vbsf pdb load_supply load_supply 0 cds_sample
+xcdsRB outB heldRB pdb pd vbsf pdb load_supply load_supply 0 cds_sample
+xcdsSB outB heldSB pdb pd vbsf pdb load_supply load_supply 0 cds_sample
 
-* hang the OTA inputs on vref and the PMOS cascodes on vbcp, with their bulks on the tail
-Vchannel channel 0 2.2
-XMpair1 channel vref channel channel sg13_hv_pmos w=10u l=2u ng=1 m=1
-XMpair2 channel vref channel channel sg13_hv_pmos w=10u l=2u ng=1 m=1
-XMcasp1 channel vbcp channel channel sg13_hv_pmos w=20u l=1u ng=2 m=1
-XMcasp2 channel vbcp channel channel sg13_hv_pmos w=20u l=1u ng=2 m=1
-XMcasp3 channel vbcp channel channel sg13_hv_pmos w=20u l=1u ng=2 m=1
-XMcasp4 channel vbcp channel channel sg13_hv_pmos w=20u l=1u ng=2 m=1
-
-* bias the four NMOS cascodes of two OTAs from vbcn at 2 uA each, over their 4u/6u mirror
-Vcasn casn_drain 0 1.5
-Isink load_supply sink_gate 2u
-XMsink sink_gate sink_gate 0 0 sg13_hv_nmos w=4u l=6u ng=1 m=1
-XMcasn1 casn_drain vbcn casn1 0 sg13_hv_nmos w=20u l=2u ng=2 m=1
-XMcasn2 casn_drain vbcn casn2 0 sg13_hv_nmos w=20u l=2u ng=2 m=1
-XMcasn3 casn_drain vbcn casn3 0 sg13_hv_nmos w=20u l=2u ng=2 m=1
-XMcasn4 casn_drain vbcn casn4 0 sg13_hv_nmos w=20u l=2u ng=2 m=1
-XMsink1 casn1 sink_gate 0 0 sg13_hv_nmos w=4u l=6u ng=1 m=1
-XMsink2 casn2 sink_gate 0 0 sg13_hv_nmos w=4u l=6u ng=1 m=1
-XMsink3 casn3 sink_gate 0 0 sg13_hv_nmos w=4u l=6u ng=1 m=1
-XMsink4 casn4 sink_gate 0 0 sg13_hv_nmos w=4u l=6u ng=1 m=1
-
-* switch two 60 fF test plates between vth and vtl
+* switch the test plates between vth and vtl onto four Ctest units each
 Vinput input 0 1.1
-XCplate_a plate_a input cap_cmim w=6.3u l=6.3u m=1
-XCplate_b plate_b input cap_cmim w=6.3u l=6.3u m=1
-XNah plate_a tstb vth 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XPah plate_a tst vth load_supply sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XNal plate_a tst vtl 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XPal plate_a tstb vtl load_supply sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XNbh plate_b tst vth 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XPbh plate_b tstb vth load_supply sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XNbl plate_b tstb vtl 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XPbl plate_b tst vtl load_supply sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+xdrive arm armb tst tstb vth vtl plate_a plate_b load_supply 0 test_drive
+XCa1 plate_a input cap_cmim w=2.79u l=2.79u m=1
+XCa2 plate_a input cap_cmim w=2.79u l=2.79u m=1
+XCa3 plate_a input cap_cmim w=2.79u l=2.79u m=1
+XCa4 plate_a input cap_cmim w=2.79u l=2.79u m=1
+XCb1 plate_b input cap_cmim w=2.79u l=2.79u m=1
+XCb2 plate_b input cap_cmim w=2.79u l=2.79u m=1
+XCb3 plate_b input cap_cmim w=2.79u l=2.79u m=1
+XCb4 plate_b input cap_cmim w=2.79u l=2.79u m=1
 .ends
 
 * set supplies and controls
@@ -86,7 +50,7 @@ Vpda apd 0 pwl(0 0 10u 0 10.01u {vdd} 220u {vdd} 220.01u 0)
 Vpdba apdb 0 pwl(0 {vdd} 10u {vdd} 10.01u 0 220u 0 220.01u {vdd})
 Vina aref aibias 0
 Xa aibias apd 0 adda avbp avbcp avbcn avbsf avref avth avtl adda 0 bias
-Xla aref avbp avbcp avbcn avbsf avref avth avtl low high apdb bench_supply load_supply bias_loads
+Xla aref avbp avbcp avbcn avbsf avref avth avtl high low low high apd apdb bench_supply load_supply bias_loads
 
 * wake copy b at 10 us from the power-down operating point, held nodes at 0 V
 Vddb bdda 0 {vdd}
@@ -94,13 +58,13 @@ Vpdb bpd 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
 Vpdbb bpdb 0 pwl(0 0 10u 0 10.01u {vdd})
 Vinb bref bibias 0
 Xb bibias bpd 0 bdda bvbp bvbcp bvbcn bvbsf bvref bvth bvtl bdda 0 bias
-Xlb bref bvbp bvbcp bvbcn bvbsf bvref bvth bvtl tst tstb bpdb bench_supply load_supply bias_loads
+Xlb bref bvbp bvbcp bvbcn bvbsf bvref bvth bvtl tstb tst tst tstb bpd bpdb bench_supply load_supply bias_loads
 
 * wake copy c at 10 us with held nodes at the rail their junctions leak to
 Vddc cdda 0 {vdd}
 Vinc cref cibias 0
 Xc cibias bpd 0 cdda cvbp cvbcp cvbcn cvbsf cvref cvth cvtl cdda 0 bias
-Xlc cref cvbp cvbcp cvbcn cvbsf cvref cvth cvtl low high bpdb bench_supply load_supply bias_loads
+Xlc cref cvbp cvbcp cvbcn cvbsf cvref cvth cvtl high low low high bpd bpdb bench_supply load_supply bias_loads
 .ic v(cvref)=0 v(cvbcp)=0 v(cvth)=0 v(cvtl)=0 v(cvbcn)=0 v(xc.hold_p)={vdd} v(xc.hold_s)={vdd}
 
 * Add a 1 TOhm shunt on every node so that the operating point with floating held nodes converges.
@@ -112,7 +76,7 @@ set num_threads=1
 save v(avref) v(avbcp) v(avbcn) v(avth) v(avtl) v(avbp) v(avbsf)
 save v(bvref) v(bvbcp) v(bvbcn) v(bvth) v(bvtl) v(bvbp) v(bvbsf)
 save v(cvref) v(cvbcp) v(cvbcn) v(cvth) v(cvtl) v(cvbp) v(cvbsf)
-save i(vdda) i(vina) i(v.xla.vunit_p) i(v.xla.vunit_s) v(xla.casn1)
+save i(vdda) i(vina) i(v.xla.vota_a) i(v.xla.vsample_a) v(xla.xotaa.m2)
 echo running the power-down and wake transient
 tran 20n 280u 0 50n
 
@@ -124,12 +88,12 @@ meas tran vbcn avg v(avbcn) from=270u to=280u
 meas tran vth avg v(avth) from=270u to=280u
 meas tran vtl avg v(avtl) from=270u to=280u
 meas tran vbp avg v(avbp) from=270u to=280u
-meas tran vcasn_source avg v(xla.casn1) from=270u to=280u
-meas tran unit_p avg i(v.xla.vunit_p) from=270u to=280u
-meas tran unit_s avg i(v.xla.vunit_s) from=270u to=280u
+meas tran vcasn_source avg v(xla.xotaa.m2) from=270u to=280u
+meas tran unit_p avg i(v.xla.vota_a) from=270u to=280u
+meas tran unit_s avg i(v.xla.vsample_a) from=270u to=280u
 let vref_minus_vbcp = vref - vbcp
 let step = vth - vtl
-let unit_vbp_ua = abs(unit_p)*1e6
+let unit_vbp_ua = abs(unit_p)*1e6/4
 let unit_vbsf_ua = abs(unit_s)*1e6
 print vref vbcp vref_minus_vbcp vbcn vcasn_source vth vtl step vbp unit_vbp_ua unit_vbsf_ua
 

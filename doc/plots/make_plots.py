@@ -55,7 +55,7 @@ def plot_linearity(spec_dir, params, out_dir):
         charge = data[:, 0] * extract.T_INT_S
         slope, offset = np.polyfit(data[:, 0], data[:, 2], 1)
         line = slope * data[:, 0] + offset
-        full = line[-1]
+        full = min(abs(line[0]), abs(line[-1]))
         shown = top.plot(charge * 1e15, data[:, 2] * 1e3, "o-", label=f"{corner}, second frame")
         top.plot(charge * 1e15, data[:, 1] * 1e3, "x", color=shown[0].get_color())
         bottom.plot(charge * 1e15, 100 * (data[:, 2] - line) / full, "o-", color=shown[0].get_color())
@@ -63,7 +63,7 @@ def plot_linearity(spec_dir, params, out_dir):
     model_charge, model_volts, _, grid, values = model.full_scale(params, extract.T_INT_S)
     top.plot(grid * 1e15, values * 1e3, "k:", lw=0.8, label=f"model, {params.corner}")
     top.set_ylabel("CDS output (mV)")
-    top.set_title("Transfer to full scale, extracted core (linearity bench)")
+    top.set_title("Transfer to full scale of both signs, extracted core (linearity bench)")
     top.legend(fontsize=7)
     bottom.set_xlabel("input charge (fC)")
     bottom.set_ylabel("departure (% of full scale)")
