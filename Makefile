@@ -97,13 +97,21 @@ linearity-sweep: all
 	@cat build/signoff/shipro.sim.linearity/spec/linearity/$(CORNER)/linearity.txt
 
 # Common-mode rejection on 32 mismatch samples at every corner in both gains, for the datasheet
+# A missed row makes signoff sim exit non-zero, and cmrr_55db is expected to miss here, so the
+# loop goes on and fails only when a sample gave no figure.
 TAIL_SAMPLES ?= 32
 cmrr-tail: all
+	@mkdir -p build/cmrr-tail
 	@for bench in cmrr cmrr_hg; do for corner in tt ss_0C ff_70C; do \
 	  echo "cmrr tail: $$bench at $$corner, $(TAIL_SAMPLES) samples"; \
-	  signoff sim signoff/shipro.toml $$bench --corner $$corner --samples $(TAIL_SAMPLES) > build/cmrr-tail-$$bench-$$corner.log 2>&1 \
-	    || { tail -5 build/cmrr-tail-$$bench-$$corner.log; exit 1; }; \
-	  grep -h 'cmrr_db' build/signoff/shipro.sim.$$bench/spec/$$bench/$${corner}_sample_*/post.log | sort -t= -k2 -g | head -3; \
+	  signoff sim signoff/shipro.toml $$bench --corner $$corner --samples $(TAIL_SAMPLES) > build/cmrr-tail/$$bench-$$corner.log 2>&1; \
+	  grep '^row' build/cmrr-tail/$$bench-$$corner.log; \
+	  grep -H 'cmrr_db' build/signoff/shipro.sim.$$bench/spec/$$bench/$${corner}_sample_*/post.log \
+	    | sed 's|.*/\([^/]*\)/post.log:cmrr_db = |\1 |' > build/cmrr-tail/$$bench-$$corner.txt; \
+	  found=$$(wc -l < build/cmrr-tail/$$bench-$$corner.txt); \
+	  test "$$found" -eq $(TAIL_SAMPLES) || { echo "only $$found of $(TAIL_SAMPLES) samples gave cmrr_db"; \
+	    tail -5 build/cmrr-tail/$$bench-$$corner.log; exit 1; }; \
+	  echo "lowest three:"; sort -k2 -g build/cmrr-tail/$$bench-$$corner.txt | head -3; \
 	done; done
 
 # Sequencer bench and reset test in Icarus

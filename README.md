@@ -67,7 +67,7 @@ Each drawn block has its own configuration of kind analog, with the kit's KLayou
 | Block | Size | Area | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|---|---|---|
 | ctia_core | 79.6 × 74.1 um | 5,896 um2 | `core_test_gain`, 3 sigma of 10 samples | ±2% | | | | met, −0.41% to +0.31% |
-| bias | 105.6 × 121.1 um | 12,786 um2 | `bias_wake` | at most 6 us | 6.55 us | 8.64 us | 4.69 us | missed, listed in `signoff/pending` |
+| bias | 105.6 × 121.1 um | 12,786 um2 | `bias_wake` | at most 6 us | 4.64 us | 5.38 us | 4.66 us | met, with the channel's own blocks as its loads since 2026-12-24 |
 | cds_sample | 60.7 × 27.0 um | 1,636 um2 | `follower_gain` | at least 0.999 | 0.99988 | 0.99989 | 0.99986 | met |
 | test_drive | 8.9 × 8.2 um | 73 um2 | `plate_step` | at most 0.05% | 4.0e-6% | 2.4e-6% | 5.7e-7% | met |
 | lvl_shift | 12.0 × 13.5 um | 162 um2 | `shift_delay` | at most 20 ns | 4.46 ns | 5.10 ns | 4.11 ns | met |

@@ -20,7 +20,7 @@ The deck, with the corner's models, temperature and supplies written in after it
 
 ## Bias
 
-Run with `make block BENCH=bias_wake CORNER=X` on 2026-12-23, on the bias schematic as drawn (the second vbsf sink unit and diode half, Cn at 0.25 pF, Ct and Cl at 0.125 pF, Cr at 0.25 pF). The testbench loads the lines with the channel's own devices: four follower loads of 14u/14u with their 40u/1u cascodes, and the OTAs' tails, input pairs and cascodes.
+Run with `make block BENCH=bias_wake CORNER=X` on 2026-12-23, on the bias schematic as drawn (the second vbsf sink unit and diode half, Cn at 0.25 pF, Ct and Cl at 0.125 pF, Cr at 0.25 pF). The testbench loads the lines with the channel's own blocks: both OTAs as followers on vref, the four sample cells tracking their outputs, and the test drive with four Ctest units on each plate. The vbp, vbsf, current, wake and step rows were rerun on 2026-12-24 after the testbench took these blocks in place of copies of their devices.
 
 | Figure | tt | ss_0C_hi | ff_70C_lo | ss_bcs | ff_wcs | Channel need |
 |---|---|---|---|---|---|---|
@@ -29,13 +29,13 @@ Run with `make block BENCH=bias_wake CORNER=X` on 2026-12-23, on the bias schema
 | current of one vbp unit (uA) | 0.986 | 0.985 | 0.989 | 0.981 | 0.993 | 1 uA |
 | current of one vbsf unit (uA) | 0.925 | 0.921 | 0.934 | 0.919 | 0.936 | 1 uA |
 | block current, reference included (uA) | 4.18 | 3.95 | 4.63 | 4.36 | 4.14 | about 4 uA |
-| power-down current (nA) | 0.29 | 0.31 | 0.29 | 0.26 | 0.36 | 20 nA |
-| wake to 1 mV after 210 us of power-down (us) | 4.53 | 5.93 | 3.82 | 3.72 | 5.26 | at most 20 us, stretch 8 us |
-| wake to 1 mV from the leaked state (us) | 6.31 | 8.29 | 4.67 | 5.09 | 7.31 | at most 20 us, stretch 8 us |
-| vth dip when both plates step (mV) | 128.1 | 146.7 | 111.3 | 106.9 | 152.7 | recovered within one 10 us period |
+| power-down current (nA) | 0.32 | 0.35 | 0.33 | 0.29 | 0.42 | 20 nA |
+| wake to 1 mV after 210 us of power-down (us) | 3.64 | 3.98 | 3.78 | 3.72 | 3.73 | at most 20 us, stretch 8 us |
+| wake to 1 mV from the leaked state (us) | 4.61 | 5.00 | 4.69 | 4.66 | 4.72 | at most 20 us, stretch 8 us |
+| vth dip when both plates step (mV) | 117.4 | 131.1 | 108.7 | 96.4 | 149.9 | recovered within one 10 us period |
 | vth and vtl error 10 us after the step (mV) | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | below 1 mV |
 
-The bias block alone wakes within 8.3 us everywhere, and its worst case is the leaked wake at ss_0C_hi, where vref and vbcp recharge from 0 V through about 1 MOhm of ladder into the vref capacitor. The channel's own wake, which the wake row judges at the CTIA outputs, is shorter (5.2 us at ss_0C), because the OTAs settle to 1 mV of their reset level before vref has settled to 1 mV of its own final level. vref leaves the 1.0 to 1.2 V window at every crossing, from 0.939 V at ff_70C_lo to 1.250 V at ss_0C_hi. The divider takes a share of VDDA and the injected current a share of the resistor corner, and these shares cancel only when VDDA and the resistors move together, as at the signoff corners. The test step follows vref, from 0.427 V to 0.569 V. No row depends on the window itself. The test gain is taken per volt of the step measured on the pads, and the OTA section below gives the gain at the output levels that these vref values lead to. The vbsf unit carries 0.925 uA at tt with the real 14u/14u load, where the earlier 4 um loads of this testbench read 0.986 uA.
+The bias block alone wakes within 5.0 us everywhere, and its worst case is the leaked wake at ss_0C_hi, where vref and vbcp recharge from 0 V through about 1 MOhm of ladder into the vref capacitor. With copies of the load devices in place of the blocks the same testbench gave 6.31 us at tt and 8.29 us at ss_0C_hi. The channel's own wake, which the wake row judges at the CTIA outputs, is shorter (5.2 us at ss_0C), because the OTAs settle to 1 mV of their reset level before vref has settled to 1 mV of its own final level. vref leaves the 1.0 to 1.2 V window at every crossing, from 0.939 V at ff_70C_lo to 1.250 V at ss_0C_hi. The divider takes a share of VDDA and the injected current a share of the resistor corner, and these shares cancel only when VDDA and the resistors move together, as at the signoff corners. The test step follows vref, from 0.427 V to 0.569 V. No row depends on the window itself. The test gain is taken per volt of the step measured on the pads, and the OTA section below gives the gain at the output levels that these vref values lead to. The vbsf unit carries 0.925 uA at tt with the real 14u/14u load, where the earlier 4 um loads of this testbench read 0.986 uA.
 
 Note that at ff_wcs the operating point needs more than the default 100 Newton iterations. The testbench allows 500, because with fewer ngspice falls back to a transient operating point and the leaked copy does not start from 0 V.
 
@@ -75,7 +75,7 @@ Run with `make block BENCH=cds_sample_dc CORNER=X` on 2026-12-23, after the cell
 | output settling to 1 mV, 0.3 V rise (us) | 3.59 | 6.18 | 2.58 | 2.64 | 4.90 | within one 10 us period |
 | output settling to 1 mV, 0.3 V fall (us) | 4.36 | 6.38 | 2.46 | 2.92 | 5.57 | within one 10 us period |
 | supply current (uA) | 0.940 | 0.938 | 0.946 | 0.938 | 0.946 | 1 uA |
-| power-down current (nA) | 0.010 | < 0.001 | 0.19 | < 0.001 | 0.50 | small against 200 nA for the channel |
+| power-down current (nA) | 0.32 | 0.35 | 0.33 | 0.29 | 0.42 | 20 nA |
 
 The switch opens straight onto the hold, so its pedestal moves with level by up to 0.9 mV/V, which on a 0.25 V test output per side is under 0.1% of test gain. The bottom of the range is the start of the sweep (0.005 V at ff_wcs), so the range reaches to ground. The spread is the largest minus the smallest of the three printed pedestals. The worst case is ss_0C_hi, where the output settles in 6.4 us, which still leaves 3.6 us of the period. In power-down the hold node and the output sit at VDDA, and the power-down current is the leakage of the open switches and the follower.
 

@@ -140,6 +140,8 @@ With the kept changes every run of `signoff run signoff/shipro.toml` completes a
 
 **The bias without its vref capacitor kicked vref below ground.** In the channel's wake bench at ss_0C the third attempt above gave vref and vbcp 0.26 V below ground at power-down entry, and the bias mirror nodes 0.24 V below ground at wake (rail_excursion 257 mV against 100 mV). This is the fault that Cr was added for. Cr (0.25 pF) is back, which brings the excursion to 19.6 mV and the channel's wake to 5.2 us at ss_0C, and the bias alone to 6.54, 8.64 and 4.70 us. The block's own 6 us row is therefore listed as pending. Going further needs about twice the ladder current or a timed wake boost.
 
+**The bias wake bench loaded the lines with hand-copied devices.** Its loads were copies of the OTAs' tails, input pairs and cascodes and of the sample cells' follower loads, with the pairs' and PMOS cascodes' drains, sources and bulks tied to a fixed 2.2 V and the NMOS cascodes fed from an ideal 2 uA sink, so they did not follow a change to the blocks. The testbench now instances the two OTAs as followers on vref, the four sample cells tracking their outputs and the test drive with four Ctest units on each plate. With these loads the extracted bias wakes in 4.64, 5.38 and 4.66 us at tt, ss_0C and ff_70C (`signoff run signoff/bias.toml`), against 6.55, 8.64 and 4.69 us with the copies, so the block's 6 us row is met. The difference was not taken apart. It lies in the leaked wake, where every line starts from 0 V, and the channel's own wake of 5.2 us at ss_0C agrees with the new figure better than with the old one.
+
 **The wake bench stopped on the bench reference without Cr.** With the third attempt's bias, `timestep too small` on the bench mirror's gate (refg) stopped the wake bench at the power-down edge at ss_0C. Either 1 pF on refg or a reltol of 1e-4 let it run. Neither was kept, because with Cr back the bench runs as it was.
 
 **A fault drawn in the layout alone stops at LVS.** The follower well tied to VDDA and the test ladder left on in power-down were first planted in the layout scripts only. The channel then had no extraction to simulate, so no row could catch them. Each is now planted in the schematic and the layout alike, as a slip that was drawn as designed, and the rows `model_test_gain` and `pd_current` catch them.
