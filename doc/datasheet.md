@@ -59,7 +59,7 @@ Two pins on VDDL set the mode of each frame, and the sequencer latches both at t
 | input-referred noise at 70 C, high gain | | 100.4 e | | 115 e | noise_hg |
 | model against transistors, high-gain test gain | 0.090% | 0.029% | 0.053% | 1% | model |
 
-All come from the last clean-clone run on the extractions. The noise in high gain is referred to the input through Cf1, and comes out lower than the plan's estimate of 111 e. The full scale for both signs and the range in dB are not built, because the outputs still start at vref (`doc/range_plan.md`, review rows R46 to R53), and the high-gain test budget is not yet drawn up term by term.
+All come from the last clean-clone run on the extractions. The noise in high gain is referred to the input through Cf1, and comes out lower than the plan's estimate of 111 e. The full scale for both signs and the range in dB are not built yet, because the outputs still start at vref (`doc/range_plan.md`, review rows R46 to R53).
 
 ## Noise
 
@@ -164,18 +164,33 @@ The half step must be within 0.2% of half the full step. With hg high the bias a
 
 The model gives the test gain from the capacitances, the OTA's static error and the follower's transfer of the block decks, and leaves each term out in turn to show its share. The extracted Ctest/Cf ratio dominates, because Magic's plate fringe weighs a little more on 4 units than on 8.
 
-| Term (model, no mismatch) | tt | ss_0C | ff_70C |
+| Term (model, no mismatch), default gain | tt | ss_0C | ff_70C |
 |---|---|---|---|
-| Ctest/Cf as extracted | −0.356% | −0.325% | −0.394% |
-| finite OTA gain | −0.015% | −0.012% | −0.022% |
+| Ctest/Cf as extracted | −0.022% | −0.020% | −0.026% |
+| finite OTA gain | −0.015% | −0.012% | −0.023% |
 | plate and input strays | +0.007% | +0.006% | +0.007% |
-| follower gain | −0.012% | −0.011% | −0.014% |
-| dark charge in the 40 us window | 0.000% | 0.000% | 0.000% |
-| test gain error | −0.377% | −0.343% | −0.423% |
-| transistor test frame, same cells | −0.370% | −0.449% | −0.363% |
+| follower gain | −0.013% | −0.012% | −0.014% |
+| dark charge in the 40 us window | 0.000% | +0.001% | +0.001% |
+| test gain error | −0.044% | −0.037% | −0.054% |
+| transistor test frame, same cells | −0.056% | −0.167% | −0.012% |
 | MIM mismatch, 3 sigma | ±0.466% | ±0.466% | ±0.466% |
 
-The mismatch line uses the kit's MIM area sigma of 1% for 1 um2, so a 2.79 um unit holds 0.36%, and the two sides average. The channel's own 10 mismatch samples at each corner spread less than this, and every one lies within ±2%.
+In high gain the ideal is 2 Ctest/Cf1 = 2.0 V/V, and the budget below is read against it. Ctest and Cf1 are equal groups of 4 units, and the take-off and OTA wiring now lies across Cf1 alone, so the extracted ratio is the largest term, as in the default gain before Cf1 was balanced against Ctest.
+
+| Term (model, no mismatch), high gain | tt | ss_0C | ff_70C |
+|---|---|---|---|
+| Ctest/Cf1 as extracted | −0.267% | −0.242% | −0.299% |
+| finite OTA gain | −0.030% | −0.025% | −0.045% |
+| plate and input strays | 0.000% | 0.000% | 0.000% |
+| follower gain | −0.012% | −0.011% | −0.014% |
+| dark charge in the 40 us window | −0.001% | +0.002% | +0.002% |
+| test gain error | −0.311% | −0.278% | −0.354% |
+| transistor test frame, same cells | −0.282% | −0.367% | −0.301% |
+| MIM mismatch, 3 sigma | ±0.538% | ±0.538% | ±0.538% |
+
+Both tables come from the model bench (`signoff sim signoff/shipro.toml model --corner X --samples 0`, run on 2026-12-24 on the five extracted blocks), which prints each term and then runs the test frame of each gain on the same cells. The terms and the 3-sigma mismatch sum to at most 0.89% in high gain, against the ±2% of the `test_gain_hg` row.
+
+The mismatch line uses the kit's MIM area sigma of 1% for 1 um2, so a 2.79 um unit holds 0.36%, and the two sides average. With 4 units of Ctest against 8 of Cf that is 0.155% at 1 sigma, and against the 4 units of Cf1 in high gain 0.179%. The channel's own 10 mismatch samples at each corner spread less than this, and every one lies within ±2%.
 
 ![Test-gain spread](plots/test_gain.png)
 
