@@ -1,5 +1,6 @@
-SHIPRO common-mode bench, dark, differential and common-mode frames
+SHIPRO common-mode bench, dark, differential, common-mode and opposite common-mode frames
 
 .param gain_level=0
+.param opposite_frame=1
 .include benches/cmrr.spice
 .end

@@ -95,8 +95,8 @@ def wake_report(figures, corner):
     return [f"wake-up to within 1 mV of the reset level: {wake:.2f} us (limit 20 us) at {corner}"]
 
 
-def cds_output(samples, suffix=""):
-    """Differential CDS output in volts.
+def side_outputs(samples, suffix=""):
+    """Each side's signal sample less its reset sample, in volts, as (side A, side B).
 
     samples holds held_ra, held_sa, held_rb, held_sb (the four outputs read during
     read-out) and t_sh1, t_sh2 (the falling edges that took them), each name followed by
@@ -111,6 +111,12 @@ def cds_output(samples, suffix=""):
     side_b = held["held_sb"] - held["held_rb"]
     if held["t_sh2"] < held["t_sh1"]:
         side_a, side_b = -side_a, -side_b
+    return side_a, side_b
+
+
+def cds_output(samples, suffix=""):
+    """Differential CDS output in volts, side A less side B."""
+    side_a, side_b = side_outputs(samples, suffix)
     return side_a - side_b
 
 
@@ -123,6 +129,55 @@ def cmrr_db(dark, differential, common):
     if wanted == 0 or unwanted == 0:
         raise ExtractError("a frame gave exactly the dark output, so the ratio is undefined")
     return 20.0 * math.log10(abs(wanted) / abs(unwanted))
+
+
+# frames in which each cmrr output rises and falls
+SIDE_DIRECTIONS = {
+    "a": {"rise": ("diff", "ocm"), "fall": ("cm",)},
+    "b": {"rise": ("ocm",), "fall": ("diff", "cm")},
+}
+
+
+def side_symmetry(responses):
+    """Worst mismatch of one side's rising and falling responses, in percent of their mean.
+
+    responses maps (side, frame) to that side's response in volts, dark frame already
+    subtracted, for the sides and frames of SIDE_DIRECTIONS. Returns the figure and the
+    worst (side, rising frame, falling frame).
+    """
+    worst, worst_pair = None, None
+    for side, frames in SIDE_DIRECTIONS.items():
+
+        # check every response is there
+        for frame in (*frames["rise"], *frames["fall"]):
+            if (side, frame) not in responses:
+                raise ExtractError(f"no response of side {side} in the {frame} frame")
+            if not math.isfinite(responses[side, frame]):
+                raise ExtractError(f"the response of side {side} in the {frame} frame is not finite")
+
+        # compare every rise with every fall
+        for rise in frames["rise"]:
+            for fall in frames["fall"]:
+                up, down = responses[side, rise], responses[side, fall]
+                if not up > 0 or not down < 0:
+                    raise ExtractError(f"side {side} moved the wrong way: {up:+.6g} V in the {rise} frame,"
+                                       f" {down:+.6g} V in the {fall} frame")
+                mean = (abs(up) + abs(down)) / 2
+                percent = 100 * abs(abs(up) - abs(down)) / mean
+                if worst is None or percent > worst:
+                    worst, worst_pair = percent, (side, rise, fall)
+    return worst, worst_pair
+
+
+def side_responses(figures, frames=("diff", "cm", "ocm")):
+    """Each side's response in each frame, its signal less reset sample less the dark frame's."""
+    dark_a, dark_b = side_outputs(figures, "_dark")
+    responses = {}
+    for frame in frames:
+        side_a, side_b = side_outputs(figures, "_" + frame)
+        responses["a", frame] = side_a - dark_a
+        responses["b", frame] = side_b - dark_b
+    return responses
 
 
 def _curve(x, y, what, least=4):
@@ -485,12 +540,22 @@ def _supply_step(log_path, step_from, step_to):
     print(f"supply_step_mv = {abs(1e3 * (stepped - reference)):.4f}")
 
 
-def _cmrr(log_path):
+def _cmrr(log_path, sides=False):
     figures = _log_figures(log_path)
     outputs = {name: cds_output(figures, "_" + name) for name in ("dark", "diff", "cm")}
     for name, volts in outputs.items():
         print(f"{name}_mv = {1e3 * volts:.4f}")
     print(f"cmrr_db = {cmrr_db(outputs['dark'], outputs['diff'], outputs['cm']):.3f}")
+    if not sides:
+        return
+
+    # judge each side's rises against its falls
+    responses = side_responses(figures)
+    for (side, frame), volts in responses.items():
+        print(f"side_{side}_{frame}_mv = {1e3 * volts:.4f}")
+    percent, (side, rise, fall) = side_symmetry(responses)
+    print(f"worst pair: side {side}, rising in the {rise} frame against falling in the {fall} frame")
+    print(f"side_symmetry_pct = {percent:.4f}")
 
 
 def _stability(log_path):
@@ -592,7 +657,7 @@ def _pairs(words):
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python -m shipro.extract frame|dark|cmrr|testmode|stability|core_gain LOG | noise DIR TEMP_C T_INT [CF_F]"
+        raise SystemExit("usage: python -m shipro.extract frame|dark|cmrr|cmrr_sides|testmode|stability|core_gain LOG | noise DIR TEMP_C T_INT [CF_F]"
                          " | supply_step LOG STEP_FROM STEP_TO | wake DIR RELEASE END [RELEASE END ...] | rails TABLE SKIP_FROM SKIP_TO [SKIP_FROM SKIP_TO ...]"
                          " | report typ|testmode|wake POST_LOG CORNER")
     kind = argv[0]
@@ -602,6 +667,8 @@ def main(argv):
         _dark(argv[1])
     elif kind == "cmrr":
         _cmrr(argv[1])
+    elif kind == "cmrr_sides":
+        _cmrr(argv[1], sides=True)
     elif kind == "testmode":
         _testmode(argv[1])
     elif kind == "stability":

@@ -155,6 +155,100 @@ def test_cmrr_undefined_fails():
         extract.cmrr_db(0.002, 0.068, 0.002)
 
 
+# Side symmetry
+
+# side outputs in mV: dark, then responses of 33.0, -32.0, 33.5 (side A) and -33.0, -33.2, 33.1 (side B)
+SIDE_MV = {"dark": (1.0, -0.5), "diff": (34.0, -33.5), "cm": (-31.0, -33.7), "ocm": (34.5, 32.6)}
+
+
+def _side_log(outputs=SIDE_MV):
+    lines = []
+    for frame, (side_a, side_b) in outputs.items():
+        lines += [f"t_sh1_{frame} = 4.0e-05", f"t_sh2_{frame} = 1.69e-03",
+                  f"held_ra_{frame} = 1.0", f"held_sa_{frame} = {1.0 + side_a / 1e3!r}",
+                  f"held_rb_{frame} = 1.1", f"held_sb_{frame} = {1.1 + side_b / 1e3!r}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_side_responses_subtract_dark():
+    responses = extract.side_responses(extract.read_figures(_side_log()))
+    expected = {("a", "diff"): 33.0, ("a", "cm"): -32.0, ("a", "ocm"): 33.5,
+                ("b", "diff"): -33.0, ("b", "cm"): -33.2, ("b", "ocm"): 33.1}
+    assert {key: 1e3 * volts for key, volts in responses.items()} == pytest.approx(expected, abs=1e-9)
+
+
+def test_side_symmetry_known_answer():
+    responses = extract.side_responses(extract.read_figures(_side_log()))
+    percent, pair = extract.side_symmetry(responses)
+    # side A, 33.5 mV up against 32.0 mV down: 1.5 over a mean of 32.75
+    assert percent == pytest.approx(100 * 1.5 / 32.75, rel=1e-6)
+    assert pair == ("a", "ocm", "cm")
+
+
+def _responses(a_diff=33.0, a_cm=-33.0, a_ocm=33.0, b_diff=-33.0, b_cm=-33.0, b_ocm=33.0):
+    values = {("a", "diff"): a_diff, ("a", "cm"): a_cm, ("a", "ocm"): a_ocm,
+              ("b", "diff"): b_diff, ("b", "cm"): b_cm, ("b", "ocm"): b_ocm}
+    return {key: value / 1e3 for key, value in values.items()}
+
+
+@pytest.mark.parametrize("changes, pair, expected", [
+    ({"a_diff": 34.0, "b_cm": -33.5}, ("a", "diff", "cm"), 100 / 33.5),
+    ({"a_diff": 33.5, "b_cm": -34.0}, ("b", "ocm", "cm"), 100 / 33.5),
+    ({"b_diff": -32.0, "a_ocm": 33.5}, ("b", "ocm", "diff"), 100 / 32.5),
+    ({"b_diff": -32.5, "a_ocm": 32.0}, ("a", "ocm", "cm"), 100 / 32.5),
+])
+def test_side_symmetry_picks_worst_in_either_order(changes, pair, expected):
+    percent, worst = extract.side_symmetry(_responses(**changes))
+    assert worst == pair
+    assert percent == pytest.approx(expected, rel=1e-6)
+
+
+def test_side_symmetry_equal_sides_read_zero():
+    assert extract.side_symmetry(_responses())[0] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["a_diff", "a_cm", "b_ocm", "b_diff"])
+def test_side_symmetry_wrong_direction_fails(name):
+    value = _responses()[name[0], name[2:]]
+    with pytest.raises(extract.ExtractError):
+        extract.side_symmetry(_responses(**{name: -1e3 * value}))
+
+
+def test_side_symmetry_missing_or_garbled_response_fails():
+    responses = _responses()
+    del responses["b", "ocm"]
+    with pytest.raises(extract.ExtractError):
+        extract.side_symmetry(responses)
+    with pytest.raises(extract.ExtractError):
+        extract.side_symmetry(_responses(a_cm=float("nan")))
+
+
+def test_cmrr_sides_prints_figure_and_keeps_cmrr(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(_side_log())
+    extract.main(["cmrr", str(log)])
+    plain = extract.read_figures(capsys.readouterr().out)
+    extract.main(["cmrr_sides", str(log)])
+    out = capsys.readouterr().out
+    sides = extract.read_figures(out)
+    assert sides["cmrr_db"] == plain["cmrr_db"]
+    assert sides["side_symmetry_pct"] == pytest.approx(100 * 1.5 / 32.75, abs=1e-4)
+    assert sides["side_b_ocm_mv"] == pytest.approx(33.1, abs=1e-4)
+    assert "side a, rising in the ocm frame against falling in the cm frame" in out
+
+
+def test_cmrr_sides_without_fourth_frame_fails(tmp_path):
+    log = tmp_path / "run.log"
+    outputs = {frame: value for frame, value in SIDE_MV.items() if frame != "ocm"}
+    log.write_text(_side_log(outputs))
+    extract.main(["cmrr", str(log)])
+    with pytest.raises(extract.ExtractError):
+        extract.main(["cmrr_sides", str(log)])
+    log.write_text(_side_log() + "held_sb_ocm failed\n")
+    with pytest.raises(extract.ExtractError):
+        extract.main(["cmrr_sides", str(log)])
+
+
 def _exponential(tau, release=20e-6, end=150e-6, step=0.2):
     time = np.linspace(0, end, 15001)
     value = np.where(time < release, 0.0, 1.1 - step * np.exp(-(time - release) / tau))

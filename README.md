@@ -44,6 +44,7 @@ All five analog blocks are drawn in Magic (`layout/`), and every channel bench s
 | Departure from the line through the second frames, 0.5 pA to full scale (project row `linearity`) | at most 0.1% of full scale | 0.0224% | ss_0C | extraction | met |
 | Full-scale signal sample left unsettled as its hold opens (project row `signal_settling`) | at most 0.05% of its step | 0.0211% | ss_0C | extraction | met |
 | Common-mode rejection in every mismatch sample (project row `cmrr_55db`) | at least 55 dB | 41.6 dB (14 of 24 samples below 55 dB) | ff_70C | extraction | missed, listed in `signoff/pending` |
+| Rising against falling response of each side, 2 pA, 8 mismatch samples (project row `side_symmetry`) | at most 0.1% | 2.79% (23 of 24 samples above 0.1%) | tt | extraction | missed |
 | Model against transistors on test-mode gain (`gain_dev_pct`) | at most 1% | 0.013% to 0.130% | all | model and extraction | met |
 | Model against transistors on the high-gain test gain (project row `model_test_gain_hg`) | at most 1% | 0.029% to 0.090% | all | model and extraction | met |
 | CDS output in high gain, 2 pA for 1.65 ms, both frames (project row `signal_hg`) | 112.2 to 151.8 mV | 120.22 to 145.70 mV (131.05 mV at tt) | all | extraction | met |
@@ -59,6 +60,8 @@ All five analog blocks are drawn in Magic (`layout/`), and every channel bench s
 | Routing, antenna and open-net violations | 0 | 0 | routed | OpenROAD flow | met |
 | Noise stretch | at most 150 e | 122.8 e | tt | extraction | met (stretch) |
 | Wake-up stretch | at most 8 us | 5.53 us | ss_0C | extraction | met (stretch) |
+
+The `side_symmetry` row was added after that run, and its figure comes from `signoff sim signoff/shipro.toml cmrr --corner CORNER --samples 8` at each of the three corners (worst 2.79% at tt, 1.58% at ss_0C and 1.65% at ff_70C). The cmrr figures of those runs agree with the clean-clone run (41.6 dB at ff_70C).
 
 Full scale is the largest input charge for which both CTIA outputs stay within the OTA's linear swing at that corner. The linear swing is the output range over which the OTA's open-loop DC gain stays within 6 dB of its peak, read from the drawn core with its ports held at the bias block's vref, and side A, which rises for a positive input, meets its edge first. The `linearity` bench finds it at each corner from the extracted Cf: 38.1 fC (23.1 pA for 1.65 ms, 760 mV of CDS output) at tt, 51.5 fC (941 mV) at ss_0C and 22.7 fC (501 mV) at ff_70C. At ff_70C the 20 pA point lies beyond full scale and is not run.
 
@@ -208,7 +211,7 @@ Each bench is a plain ngspice deck in `benches/`. They share `benches/harness.sp
 |---|---|---|---|---|
 | frame | shipro | signal_mv (two frames) | 3 | 41 s |
 | dark | shipro | dark_mv (two frames) | 3 | 52 s |
-| cmrr | shipro | cmrr_db (dark, differential and common-mode frames after a settling frame) | 24 | 73 s (ff_70C) |
+| cmrr | shipro | cmrr_db (dark, differential and common-mode frames after a settling frame), side_symmetry_pct (with an opposite common-mode frame) | 24 | 97 s (ff_70C) |
 | testmode | shipro | gain_err_pct, zero_mv | 30 | 34 s |
 | wake | shipro | wake_us, rail_excursion_mv | 3 | 18 s |
 | power | shipro | active_uw, pd_na | 3 | 27 s |
@@ -221,7 +224,7 @@ Each bench is a plain ngspice deck in `benches/`. They share `benches/harness.sp
 | logic | shipro | failures, unknown_outputs | 1 | 2 s |
 | flow | shipro | setup_slack_ns, hold_slack_ns, violations | 1 | 85 s |
 
-The CPU times are user and system time of `signoff sim CONFIG BENCH --corner tt --samples 0` on 2026-12-23 with all five blocks extracted and the KLU solver, but for cmrr, whose figure is the mean of its 8 samples at ff_70C (`--samples 8`), and for logic and flow, which run no ngspice and were timed before the blocks were drawn. The frame, dark, linearity and wake benches start from a leaked power-down, in which bench switches pull every held node to the rail that its junctions leak to (`benches/leak.spice`). The sample cells pull the CTIA outputs down in power-down, against the leak of their open switches from holds at VDDA, so those outputs leak to ground too.
+The CPU times are user and system time of `signoff sim CONFIG BENCH --corner tt --samples 0` on 2026-12-23 with all five blocks extracted and the KLU solver, but for cmrr, whose figure is the mean of its 8 samples in `signoff sim signoff/shipro.toml cmrr --corner ff_70C --samples 8` with its opposite common-mode frame, and for logic and flow, which run no ngspice and were timed before the blocks were drawn. The frame, dark, linearity and wake benches start from a leaked power-down, in which bench switches pull every held node to the rail that its junctions leak to (`benches/leak.spice`). The sample cells pull the CTIA outputs down in power-down, against the leak of their open switches from holds at VDDA, so those outputs leak to ground too.
 
 ## Files
 

@@ -18,6 +18,7 @@ Every analog block is drawn in Magic: the dual CTIA core (both OTAs, the 16 Cf a
 | Test-mode gain error of the core alone | opposite 0.5 V plate steps, mean ± 3 sigma of 10 samples | −0.41% (ff_70C) | | +0.31% | ±2% | core_gain | extraction |
 | Dark differential output | no signal, 70 C, no mismatch | | 0.26 mV (tt) | 0.585 mV (ff_70C) | 40 mV | dark | extraction |
 | Common-mode rejection | 2 pA common against 2 pA differential, 8 mismatch samples | 41.6 dB (ff_70C) | | 79.0 dB | at least 30 dB, and 55 dB in every sample (project, missed) | cmrr | extraction |
+| Rising against falling response of each side | 2 pA, dark frame subtracted, 8 mismatch samples | 0.07% (ss_0C) | 0.29% (tt, no mismatch) | 2.79% (tt) | 0.1% (project, missed) | cmrr | extraction |
 | Input-referred noise | tt, 70 C, estimate | | 122.8 e rms | | 250 e | noise | extraction |
 | Wake-up to 1 mV of the reset level | from a leaked power-down | 4.62 us (ff_70C) | 5.16 us (tt) | 5.53 us (ss_0C) | 20 us | wake | extraction |
 | Active power | tt, 3.3 V | | 52.0 uW | | 150 uW | power | extraction |
@@ -33,6 +34,8 @@ Every analog block is drawn in Magic: the dual CTIA core (both OTAs, the 16 Cf a
 | SNR gain over one CTIA | the same detector on one CTIA with its own CDS | 1.24 dB (ff_70C) | 1.27 dB (tt) | 1.38 dB (ss_0C) | | model | model |
 
 The dark row has no mismatch samples. Without mismatch the two sides cancel to tens of microvolts at tt and ss_0C. At ff_70C, in the clean-clone run before the bias block's half-step tap, each side's signal sample fell below its reset sample over the integration, side A by 1.03 mV and side B by 2.31 mV, alike in both frames, so the dark output was 1.27 mV (1.26 mV with the tap); on the Sparse solver the two sides were 0.54 mV apart. The cause of the one-sided drift is not isolated (R39; the design failures record what was tried).
+
+The side-symmetry row takes each side's response in a frame as its signal sample less its reset sample, less the same in the dark frame. Side A rises in the differential and opposite common-mode frames and falls in the common-mode frame, and side B rises in the opposite common-mode frame and falls in the other two. The figure is the largest difference of one side's rise and fall in magnitude, in percent of their mean. Without mismatch (`signoff sim signoff/shipro.toml cmrr --corner tt --samples 0`) both sides rise 32.84 mV and fall 32.93 mV, alike within 0.01 mV, so the row reads 0.29% before any mismatch. Over the 24 samples of `signoff sim signoff/shipro.toml cmrr --corner CORNER --samples 8` at the three corners it runs from 0.07% to 2.79%, and 23 samples exceed 0.1%. The worst (tt sample 1) is also the sample of lowest rejection at tt (42.3 dB), and there side A rises 33.36 mV and falls 32.44 mV. This row was not part of the clean-clone run.
 
 The margins of the signal rows are these, from the clean-clone run. At tt, 65.815 mV lies 3.12 mV above the typical row's 62.7 mV and 3.49 mV below its 69.3 mV, and 0.28% below 66 mV. At ss_0C, 60.199 mV lies 4.10 mV above 56.1 mV and 15.70 mV below 75.9 mV. At ff_70C, 73.847 mV lies 17.75 mV above 56.1 mV and 2.05 mV below 75.9 mV. The MIM capacitance moves about 9% either way with its corner, which sets the spread.
 
