@@ -13,7 +13,7 @@ xrefO ibias refg vbench vbench sg13_hv_pmos w=4u l=4u ng=1 m=1
 
 * bias on, its test levels unused
 vpd pd 0 0
-xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
+xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vctr vdda 0 bias
 
 * Step the plates with opposite sign at 35 us, each source behind 10 kOhm of rhigh with 100 ns
 * edges. The step is 0.5 V in the default gain and half that in high gain, as the bias block's

@@ -17,7 +17,7 @@ rdet inA inB 180g
 * channel under test
 .include spice/ctia_core.spice
 .include spice/channel.spice
-xchan inA inB ibias pd_l rst_l sh1_l sh2_l tst_l arm_l hg_l outRA outSA outRB outSB vth vtl vdda vddl 0 channel
+xchan inA inB ibias pd_l rst_l sh1_l sh2_l tst_l arm_l hg_l ctr_l outRA outSA outRB outSB vth vtl vdda vddl 0 channel
 
 * next stage: 5 pF on each follower output
 cloadRA outRA 0 5p

@@ -16,8 +16,8 @@ vshb shb 0 0
 vtst tst 0 0
 vtstb tstb 0 {vdd}
 
-xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref_bias vth vtl vdda 0 bias
-xdrive tst tstb tst tstb vth vtl plA plB vdda 0 test_drive
+xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref_bias vth vtl vctr vdda 0 bias
+xdrive tst tstb tst tstb vth vtl plA plB 0 vdda vctr vdda 0 test_drive
 
 * Drive both non-inverting inputs from a source in series with vref. Since both OTAs
 * follow in common, the detector carries no current and the loop is the common-mode one,

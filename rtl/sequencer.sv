@@ -17,11 +17,13 @@ module sequencer (
     output logic arm,
     output logic busy,
     output logic valid,
-    output logic hg
+    output logic hg,
+    output logic ctr
 );
 
     // Set phase lengths in periods, less one
     localparam logic [7:0] WAKE_LAST            = 8'd2;
+    localparam logic [7:0] SAMPLE_RESET_LAST    = 8'd1;
     localparam logic [7:0] TEST_WAKE_LAST       = 8'd14;
     localparam logic [7:0] INTEGRATE_LAST       = 8'd163;
     localparam logic [7:0] SHORT_INTEGRATE_LAST = 8'd80;
@@ -109,17 +111,20 @@ module sequencer (
                     test_frame_next = 1'b0;
                 end
             WAKE:
-                if (count == 8'd0)
+                if (count == 8'd0) begin
                     phase_next = SAMPLE_RESET;
-            SAMPLE_RESET: begin
-                phase_next = INTEGRATE;
-                if (test_frame)
-                    count_next = TEST_INTEGRATE_LAST;
-                else if (short_frame)
-                    count_next = SHORT_INTEGRATE_LAST;
-                else
-                    count_next = INTEGRATE_LAST;
-            end
+                    count_next = test_frame ? 8'd0 : SAMPLE_RESET_LAST;
+                end
+            SAMPLE_RESET:
+                if (count == 8'd0) begin
+                    phase_next = INTEGRATE;
+                    if (test_frame)
+                        count_next = TEST_INTEGRATE_LAST;
+                    else if (short_frame)
+                        count_next = SHORT_INTEGRATE_LAST;
+                    else
+                        count_next = INTEGRATE_LAST;
+                end
             INTEGRATE:
                 if (count == 8'd0 && test_frame) begin
                     phase_next = STEP;
@@ -197,7 +202,7 @@ module sequencer (
     // the signal sample starts from the reset level and moves only by the
     // integrated charge. arm moves plate A to vth from the wake of a test
     // frame, before its reset sample, and falls on the edge where tst rises,
-    // so both plates sit on vtl in every other phase and a supply move
+    // so both plates share one level in every other phase and a supply move
     // reaches both sides alike.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -222,5 +227,18 @@ module sequencer (
             busy  <= (phase_next != IDLE) && (phase_next != HOLD);
             valid <= (phase_next == READ_OUT) && (count_next != READ_OUT_LAST);
         end
+
+    // Step the idle plates to the centre level
+    // ctr is taken on the falling clock edge, so it rises half a period
+    // after reset opens, and a normal frame samples its reset level two
+    // periods after reset opens, so the outputs have 15 us to settle from
+    // the step. ctr falls half a period after read-out, with reset closed,
+    // and never rises in a test frame, whose plates need vtl.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            ctr <= 1'b0;
+        else
+            ctr <= !test_frame && ((phase == SAMPLE_RESET) || (phase == INTEGRATE)
+                                   || (phase == SAMPLE_SIGNAL) || (phase == READ_OUT));
 
 endmodule

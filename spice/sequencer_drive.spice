@@ -1,7 +1,7 @@
 * Sequencer drive
 
 .subckt sequencer_drive frame_a test_a rstn_a gain_a short_a pd_l rst_l sh1_l sh2_l tst_l arm_l busy_l valid_l
-+ hg_l vddl vssa
++ hg_l ctr_l vddl vssa
 
 * Generate the bench clock
 * The control input of d_osc is grounded, which fixes it at 100 kHz. The
@@ -16,7 +16,7 @@ abridge [frame_a test_a rstn_a gain_a short_a] [frame test rst_n gain short] seq
 
 * Run the RTL in Icarus
 * The model sequencer_rtl is written by the build into build/rtl/sequencer_cosim.spice
-aseq [clk rst_n frame test gain short] [pd rst sh1 sh2 tst arm busy valid hg] sequencer_rtl
+aseq [clk rst_n frame test gain short] [pd rst sh1 sh2 tst arm busy valid hg ctr] sequencer_rtl
 
 * Start the bench in reset
 * d_cosim starts every output at zero before Icarus has run. While the bench
@@ -32,7 +32,7 @@ aforce_sh2 [sh2 ~rst_n] sh2_held sequencer_force
 .model sequencer_force d_or rise_delay=1e-12 fall_delay=1e-12
 
 * Drive to the logic level
-adrive [pd_held rst_held sh1_held sh2_held tst arm busy valid] [pd_d rst_d sh1_d sh2_d tst_d arm_d busy_d valid_d] sequencer_level
+adrive [pd_held rst_held sh1_held sh2_held tst arm busy valid ctr] [pd_d rst_d sh1_d sh2_d tst_d arm_d busy_d valid_d ctr_d] sequencer_level
 .model sequencer_level dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=5n t_fall=5n
 
 * Buffer every output through a kit cell
@@ -44,6 +44,7 @@ xbuf_tst tst_l tst_d vddl vssa sg13g2_buf_1
 xbuf_arm arm_l arm_d vddl vssa sg13g2_buf_1
 xbuf_busy busy_l busy_d vddl vssa sg13g2_buf_1
 xbuf_valid valid_l valid_d vddl vssa sg13g2_buf_1
+xbuf_ctr ctr_l ctr_d vddl vssa sg13g2_buf_1
 
 * Bring hg out without a kit buffer
 * hg drives nothing until its level shifter is added, and a buffer here would

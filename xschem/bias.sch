@@ -15,6 +15,7 @@ C {opin.sym} -300 280 0 0 {name=p6 lab=vbsf}
 C {opin.sym} -300 320 0 0 {name=p7 lab=vref}
 C {opin.sym} -300 360 0 0 {name=p8 lab=vth}
 C {opin.sym} -300 400 0 0 {name=p9 lab=vtl}
+C {opin.sym} -300 520 0 0 {name=p14 lab=vctr}
 C {iopin.sym} -300 440 0 0 {name=p10 lab=vdda}
 C {iopin.sym} -300 480 0 0 {name=p11 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Minvp w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -41,13 +42,13 @@ C {lab_pin.sym} 380 220 0 1 {name=l14 lab=pdb}
 C {lab_pin.sym} 420 250 0 0 {name=l15 lab=vbcn}
 C {lab_pin.sym} 420 220 0 0 {name=l16 lab=vssa}
 T {diode switch, holds vbcn in power-down} 440 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M0a w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M0a w=1u l=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l17 lab=ref_drain}
 C {lab_pin.sym} -20 440 0 1 {name=l18 lab=vbcn}
 C {lab_pin.sym} 20 470 0 0 {name=l19 lab=vssa}
 C {lab_pin.sym} 20 440 0 0 {name=l20 lab=vssa}
-T {reference diode, long so vbcn is 1.07 V and leaves 0.35 V under a W/L=10 cascode at 2 uA} 40 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 440 0 0 {name=M0b w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reference diode, 14 um long so vbcn is 1.0 V at tt; the OTA mirror still keeps 0.11 V over its Vdsat at ff_70C} 40 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 440 0 0 {name=M0b w=1u l=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 410 0 0 {name=l21 lab=ref_drain}
 C {lab_pin.sym} 380 440 0 1 {name=l22 lab=vbcn}
 C {lab_pin.sym} 420 470 0 0 {name=l23 lab=vssa}
@@ -57,7 +58,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 660 0 0 {name=Cn model=cap_cmim w=12.8u l=12.8u m
 C {lab_pin.sym} 400 630 0 0 {name=l25 lab=vbcn}
 C {lab_pin.sym} 400 690 0 0 {name=l26 lab=vssa}
 T {0.25 pF (was 0.5 pF), absorbs cascode gate kick, halved so vbcn and every line after it wakes sooner} 440 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 440 0 0 {name=M1 w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 440 0 0 {name=M1 w=1u l=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 410 0 0 {name=l27 lab=sink_p}
 C {lab_pin.sym} 780 440 0 1 {name=l28 lab=vbcn}
 C {lab_pin.sym} 820 470 0 0 {name=l29 lab=vssa}
@@ -97,13 +98,13 @@ C {lab_pin.sym} 1180 660 0 1 {name=l50 lab=pdb}
 C {lab_pin.sym} 1220 630 0 0 {name=l51 lab=vdda}
 C {lab_pin.sym} 1220 660 0 0 {name=l52 lab=vdda}
 T {pulls vbp to vdda, tails off} 1240 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 440 0 0 {name=M2 w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 440 0 0 {name=M2 w=1u l=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 410 0 0 {name=l53 lab=sink_s}
 C {lab_pin.sym} 1580 440 0 1 {name=l54 lab=vbcn}
 C {lab_pin.sym} 1620 470 0 0 {name=l55 lab=vssa}
 C {lab_pin.sym} 1620 440 0 0 {name=l56 lab=vssa}
 T {same as M1, one of two units for the 1 uA vbsf diode} 1640 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 880 0 0 {name=M2b w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 880 0 0 {name=M2b w=1u l=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 850 0 0 {name=l135 lab=sink_s}
 C {lab_pin.sym} 1580 880 0 1 {name=l136 lab=vbcn}
 C {lab_pin.sym} 1620 910 0 0 {name=l137 lab=vssa}
@@ -201,14 +202,22 @@ C {sg13g2_pr/rhigh.sym} 3200 220 0 0 {name=Rt1 w=0.5u l=1148u model=rhigh body=v
 C {lab_pin.sym} 3200 190 0 0 {name=l109 lab=test_top}
 C {lab_pin.sym} 3200 250 0 0 {name=l110 lab=high_tap}
 T {3.7 M, same split as the vref ladder} 3240 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3200 440 0 0 {name=Rt2a w=0.5u l=92u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3200 440 0 0 {name=Rt2a w=0.5u l=50.6u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 410 0 0 {name=l111 lab=high_tap}
-C {lab_pin.sym} 3200 470 0 0 {name=l112 lab=mid_tap}
-T {upper half of the 0.6 M step resistor, which sets the 0.5 V step as a ratio of vth} 3240 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3200 880 0 0 {name=Rt2b w=0.5u l=92u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 470 0 0 {name=l112 lab=centre_tap}
+C {sg13g2_pr/rhigh.sym} 3200 1100 0 0 {name=Rt2c w=0.5u l=41.4u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 1070 0 0 {name=l163 lab=centre_tap}
+C {lab_pin.sym} 3200 1130 0 0 {name=l164 lab=mid_tap}
+T {centre_tap at 29 of 40 units above vtl; with the reset offset it starts a normal frame at the centre of the ff_70C window} 3240 1140 0 0 0.2 0.2 {}
+T {0.6 M step resistor in four parts, drawn as 40 units of 4.6 um so every tap is a unit ratio} 3240 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3200 880 0 0 {name=Rt2b w=0.5u l=23u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 850 0 0 {name=l145 lab=mid_tap}
-C {lab_pin.sym} 3200 910 0 0 {name=l146 lab=low_tap}
-T {lower half, three units of 30.67 um like Rt2a, so mid_tap halves the step at every corner} 3240 920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3200 910 0 0 {name=l146 lab=half_centre_tap}
+C {sg13g2_pr/rhigh.sym} 3200 1320 0 0 {name=Rt2d w=0.5u l=69u model=rhigh body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 1290 0 0 {name=l165 lab=half_centre_tap}
+C {lab_pin.sym} 3200 1350 0 0 {name=l166 lab=low_tap}
+T {half_centre_tap at 15 units, for high gain, where Ctest/Cf doubles and the reset offset doubles too} 3240 1360 0 0 0.2 0.2 {}
+T {mid_tap stays at 20 of the 40 units, so it halves the step at every corner} 3240 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3200 660 0 0 {name=Rt3 w=0.5u l=220.8u model=rhigh body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 630 0 0 {name=l113 lab=low_tap}
 C {lab_pin.sym} 3200 690 0 0 {name=l114 lab=vssa}
@@ -273,3 +282,37 @@ C {lab_pin.sym} 4380 660 0 1 {name=l160 lab=hgb}
 C {lab_pin.sym} 4420 690 0 0 {name=l161 lab=selected_tap}
 C {lab_pin.sym} 4420 660 0 0 {name=l162 lab=vdda}
 T {same as Mph} 4440 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 0 0 0 {name=Mgc w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -30 0 0 {name=l167 lab=centre_tap}
+C {lab_pin.sym} 4780 0 0 1 {name=l168 lab=hgb}
+C {lab_pin.sym} 4820 30 0 0 {name=l169 lab=centre_select}
+C {lab_pin.sym} 4820 0 0 0 {name=l170 lab=vssa}
+T {centre select in the default gain, same as Mgh} 4840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 220 0 0 {name=Mpc w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 190 0 0 {name=l171 lab=centre_tap}
+C {lab_pin.sym} 4780 220 0 1 {name=l172 lab=hg}
+C {lab_pin.sym} 4820 250 0 0 {name=l173 lab=centre_select}
+C {lab_pin.sym} 4820 220 0 0 {name=l174 lab=vdda}
+T {same as Mph} 4840 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 440 0 0 {name=Mgk w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 410 0 0 {name=l175 lab=half_centre_tap}
+C {lab_pin.sym} 4780 440 0 1 {name=l176 lab=hg}
+C {lab_pin.sym} 4820 470 0 0 {name=l177 lab=centre_select}
+C {lab_pin.sym} 4820 440 0 0 {name=l178 lab=vssa}
+T {centre select in high gain, same as Mgm} 4840 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 660 0 0 {name=Mpk w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 630 0 0 {name=l179 lab=half_centre_tap}
+C {lab_pin.sym} 4780 660 0 1 {name=l180 lab=hgb}
+C {lab_pin.sym} 4820 690 0 0 {name=l181 lab=centre_select}
+C {lab_pin.sym} 4820 660 0 0 {name=l182 lab=vdda}
+T {same as Mph} 4840 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5200 0 0 0 {name=Mhv w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -30 0 0 {name=l183 lab=centre_select}
+C {lab_pin.sym} 5180 0 0 1 {name=l184 lab=pdb}
+C {lab_pin.sym} 5220 30 0 0 {name=l185 lab=vctr}
+C {lab_pin.sym} 5220 0 0 0 {name=l186 lab=vssa}
+T {hold switch} 5240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5200 220 0 0 {name=Cv model=cap_cmim w=9.05u l=9.05u m=1 spiceprefix=X}
+C {lab_pin.sym} 5200 190 0 0 {name=l187 lab=vctr}
+C {lab_pin.sym} 5200 250 0 0 {name=l188 lab=vssa}
+T {0.125 pF, same as Cl; it takes the plates' charge when they join vctr in every normal frame} 5240 260 0 0 0.2 0.2 {}

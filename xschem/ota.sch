@@ -72,13 +72,13 @@ C {lab_pin.sym} 380 600 0 0 {name=l38 sig_type=std_logic lab=vbcn}
 C {lab_pin.sym} 420 630 0 0 {name=l39 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 420 600 0 0 {name=l40 sig_type=std_logic lab=vssa}
 T {matched to M5} 440 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M7 w=4u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M7 w=8u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l41 sig_type=std_logic lab=m1}
 C {lab_pin.sym} -20 800 0 0 {name=l42 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 20 830 0 0 {name=l43 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 800 0 0 {name=l44 sig_type=std_logic lab=vssa}
-T {long, low gm against the pair for noise, Vdsat under 0.25 V} 40 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=M8 w=4u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long, low gm against the pair for noise; 8 um wide for a Vdsat near 0.2 V, so vbcn can sit 85 mV lower} 40 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=M8 w=8u l=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l45 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 380 800 0 0 {name=l46 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 420 830 0 0 {name=l47 sig_type=std_logic lab=vssa}

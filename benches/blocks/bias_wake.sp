@@ -85,7 +85,7 @@ Vdda adda 0 {vdd}
 Vpda apd 0 pwl(0 0 10u 0 10.01u {vdd} 220u {vdd} 220.01u 0)
 Vpdba apdb 0 pwl(0 {vdd} 10u {vdd} 10.01u 0 220u 0 220.01u {vdd})
 Vina aref aibias 0
-Xa aibias apd 0 adda avbp avbcp avbcn avbsf avref avth avtl adda 0 bias
+Xa aibias apd 0 adda avbp avbcp avbcn avbsf avref avth avtl avctr adda 0 bias
 Xla aref avbp avbcp avbcn avbsf avref avth avtl low high apdb bench_supply load_supply bias_loads
 
 * wake copy b at 10 us from the power-down operating point, held nodes at 0 V
@@ -93,13 +93,13 @@ Vddb bdda 0 {vdd}
 Vpdb bpd 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
 Vpdbb bpdb 0 pwl(0 0 10u 0 10.01u {vdd})
 Vinb bref bibias 0
-Xb bibias bpd 0 bdda bvbp bvbcp bvbcn bvbsf bvref bvth bvtl bdda 0 bias
+Xb bibias bpd 0 bdda bvbp bvbcp bvbcn bvbsf bvref bvth bvtl bvctr bdda 0 bias
 Xlb bref bvbp bvbcp bvbcn bvbsf bvref bvth bvtl tst tstb bpdb bench_supply load_supply bias_loads
 
 * wake copy c at 10 us with held nodes at the rail their junctions leak to
 Vddc cdda 0 {vdd}
 Vinc cref cibias 0
-Xc cibias bpd 0 cdda cvbp cvbcp cvbcn cvbsf cvref cvth cvtl cdda 0 bias
+Xc cibias bpd 0 cdda cvbp cvbcp cvbcn cvbsf cvref cvth cvtl cvctr cdda 0 bias
 Xlc cref cvbp cvbcp cvbcn cvbsf cvref cvth cvtl low high bpdb bench_supply load_supply bias_loads
 .ic v(cvref)=0 v(cvbcp)=0 v(cvth)=0 v(cvtl)=0 v(cvbcn)=0 v(xc.hold_p)={vdd} v(xc.hold_s)={vdd}
 

@@ -16,7 +16,7 @@ iref ref_gate 0 1u
 xrefDiode ref_gate ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 xrefOut ibias ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 
-xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
+xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vctr vdda 0 bias
 
 * OTA in open loop, its inverting input offset from vref
 vdiff inn vref dc 0 ac 0

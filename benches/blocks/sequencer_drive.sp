@@ -18,7 +18,7 @@ vtest test_a 0 pwl(0 0 500u 0 500.001u {vddl} 500.2u {vddl} 500.201u 0)
 vgain gain_a 0 0
 vshort short_a 0 0
 
-xseq frame_a test_a rstn_a gain_a short_a pd_l rst_l sh1_l sh2_l tst_l arm_l busy_l valid_l hg_l vddl vssa
+xseq frame_a test_a rstn_a gain_a short_a pd_l rst_l sh1_l sh2_l tst_l arm_l busy_l valid_l hg_l ctr_l vddl vssa
 + sequencer_drive
 
 * Load each output like a level shifter input

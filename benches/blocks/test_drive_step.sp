@@ -19,7 +19,7 @@ iref ref_gate 0 1u
 xrefDiode ref_gate ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 xrefOut ibias ref_gate bench_supply bench_supply sg13_hv_pmos w=4u l=4u ng=1 m=1
 
-xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
+xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vctr vdda 0 bias
 
 * Drop arm and raise tst at 20 us on the same edge, as the sequencer does in a test frame.
 varm arm_src 0 pwl(0 {vddl} 20u {vddl} 20.001u 0)
@@ -29,7 +29,7 @@ xbufTst tst_l tst_src vddl 0 sg13g2_buf_1
 xshiftArm arm_l arm armb vddl vdda 0 lvl_shift
 xshiftTst tst_l tst tstb vddl vdda 0 lvl_shift
 
-xdut arm armb tst tstb vth vtl plA plB drive_supply 0 test_drive
+xdut arm armb tst tstb vth vtl plA plB 0 drive_supply vctr drive_supply 0 test_drive
 
 * four test units to the held inverting input, and the plate route
 vinput input 0 1.1

@@ -16,7 +16,7 @@ module reset_tb;
     sequencer dut (
         .clk(clk), .rst_n(rst_n), .frame(frame), .test(test), .gain(gain), .short(short),
         .pd(pd), .rst(rst), .sh1(sh1), .sh2(sh2), .tst(tst), .arm(arm),
-        .busy(busy), .valid(valid), .hg(hg)
+        .busy(busy), .valid(valid), .hg(hg), .ctr()
     );
 
     always #(HALF) clk = ~clk;

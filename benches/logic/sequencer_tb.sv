@@ -42,7 +42,7 @@ module sequencer_tb;
     sequencer dut (
         .clk(clk), .rst_n(rst_n), .frame(frame), .test(test), .gain(gain), .short(short),
         .pd(pd), .rst(rst), .sh1(sh1), .sh2(sh2), .tst(tst), .arm(arm),
-        .busy(busy), .valid(valid), .hg(hg)
+        .busy(busy), .valid(valid), .hg(hg), .ctr()
     );
 
     always #(HALF) clk = ~clk;
@@ -52,7 +52,7 @@ module sequencer_tb;
         case (row)
             ROW_WAKE:          return is_test ? 14 : 2;
             ROW_RESET:         return 1;
-            ROW_SAMPLE_RESET:  return 1;
+            ROW_SAMPLE_RESET:  return is_test ? 1 : 2;
             ROW_INTEGRATE:     return is_test ? 1 : (is_short ? 81 : 164);
             ROW_STEP:          return is_test ? 2 : 0;
             ROW_SAMPLE_SIGNAL: return 1;

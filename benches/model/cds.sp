@@ -9,7 +9,7 @@ xrefO ibias refg vbench vbench sg13_hv_pmos w=4u l=4u ng=1 m=1
 
 * bias on
 vpd pd 0 0
-xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
+xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vctr vdda 0 bias
 
 * one sampler tracking a source at vref, reset open, followers on, 5 pF load
 * The source is set to the bias block's vref once it has settled, and does not follow it,

@@ -9,7 +9,7 @@ xrefO ibias refg vbench vbench sg13_hv_pmos w=4u l=4u ng=1 m=1
 
 * bias on
 vpd pd 0 0
-xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
+xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vctr vdda 0 bias
 
 * Hold every signal port of the core at its operating level through a source, so each
 * source's current is that port's admittance. The levels are set to the bias block's vref

@@ -9,7 +9,7 @@ xrefO ibias refg vbench vbench sg13_hv_pmos w=4u l=4u ng=1 m=1
 
 * bias on, plates on vtl
 vpd pd 0 0
-xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vdda 0 bias
+xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref vth vtl vctr vdda 0 bias
 eplA plA 0 vtl 0 1
 eplB plB 0 vtl 0 1
 

@@ -96,7 +96,7 @@ One clock period is 10 us. The integration time runs from the falling edge of sh
 | power-down | until a frame or test request | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
 | wake | 2 (14 in a test frame) | 0 | 1 | 1 | 1 | 0 | test frame | 1 | 0 |
 | reset | 1 | 0 | 1 | 1 | 1 | 0 | test frame | 1 | 0 |
-| sample reset level | 1 | 0 | 0 | 1 | 1 | 0 | test frame | 1 | 0 |
+| sample reset level | 2 (1 in a test frame) | 0 | 0 | 1 | 1 | 0 | test frame | 1 | 0 |
 | integrate | 164 (81 in a short frame, 1 in a test frame) | 0 | 0 | 0 | 0 | 0 | test frame | 1 | 0 |
 | step (test frame only) | 2 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 |
 | sample signal level | 1 | 0 | 0 | 0 | 1 | test frame | 0 | 1 | 0 |
@@ -105,7 +105,7 @@ One clock period is 10 us. The integration time runs from the falling edge of sh
 
 Sample all four outputs while valid is high. The followers are off in power-down, with their outputs pulled to VDDA, so a reading taken after valid falls is not valid.
 
-The test plates follow arm and tst. Plate A is on vth while arm is high and plate B while tst is high, and both sit on vtl otherwise. In a normal frame both plates stay on vtl, so a move of VDDA reaches both sides alike and cancels in the difference. In a test frame plate A moves to vth as the frame wakes, while reset is still closed, and arm falls on the clock edge where tst rises, so plate A falls from vth as plate B rises to it.
+The test plates follow arm, tst and ctr. Plate A is on vth while arm is high and plate B while tst is high. Otherwise both sit on vtl, or on vctr while ctr is high. ctr is registered on the falling clock edge. In a normal frame it rises half a period after rst falls and falls half a period after read-out, so both plates step together to vctr 15 us before the reset sample and each output starts near the centre of its OTA's window (`doc/range_plan.md`). Both plates always share one level, so a move of VDDA reaches both sides alike and cancels in the difference. ctr stays low in a test frame. In a test frame plate A moves to vth as the frame wakes, while reset is still closed, and arm falls on the clock edge where tst rises, so plate A falls from vth as plate B rises to it.
 
 A rising edge on test sets a flag that needs no clock, so a pulse shorter than a period is not lost. A test frame wakes for 15 periods in place of 3, because a tester's meter on the vth and vtl pads drains them in power-down and they recharge through about 1 MOhm of bias string. In a test frame tst rises one period after sh1 falls and sh2 falls 30 us after the step, so the test integration is 40 us. tst stays high through read-out. While the test pin stays high after its test frame, the sequencer holds pd = 0, rst = 1 and tst = 0, so the bias stays on and a tester can measure vth − vtl on the two pads at DC. In that hold the outputs track the reset level and frame is ignored, so read the test result while valid is high.
 

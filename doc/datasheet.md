@@ -236,10 +236,10 @@ One clock period is 10 us. The control levels of each phase are in the README's 
 | Phase | Normal frame | Test frame |
 |---|---|---|
 | wake and reset, from pd falling to rst falling | 30 us | 150 us |
-| reset sample, to sh1 falling | 10 us | 10 us |
+| reset sample, to sh1 falling | 20 us | 10 us |
 | integration, sh1 falling to sh2 falling | 1.65 ms | 40 us, with the plate step 10 us after sh1 falls |
 | read-out, valid high for the last 30 us | 40 us | 40 us |
-| whole frame, pd low | 1.73 ms | 240 us |
+| whole frame, pd low | 1.74 ms | 240 us |
 
 ## Tester's procedure
 

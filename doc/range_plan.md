@@ -1,66 +1,176 @@
-# Centring the CTIA outputs in the OTA's window
+# Output range of the CTIAs
 
-This is a proposal. Its prototype exists on the schematic only (branch block/range_study) and is not built into the channel, and the review rows R46 to R53 of `doc/design_review.rst` hold what a reading of it found open, the falling side's room at the low-vref crossing first.
+Each CTIA starts a normal frame near the centre of its OTA's window, and the window is wider at the bottom than before. Two changes give this.
 
-In this proposal each CTIA starts its integration at vbcp, not at vref. During reset the far plates of Cf are parked on vbcp while the reset switch holds the OTA as a follower on vref, so Cf charges to vref − vbcp. When reset opens, the park switches open and series switches join the far plates to the output again. The OTA then holds its input at vref, and the output settles to vbcp plus the reset switch's own charge over Cf. vbcp is 0.864 of vref, about 0.95 V at every signoff corner, and it lies about 5 mV below the centre of the OTA's 6 dB window at ff_70C, where the window is narrowest. The top of the window is set by the PMOS cascode and moves with vbcp, so a start level tied to vbcp keeps its room above it whatever vref does.
+1. The OTA's mirror (M7, M8) is twice as wide and the bias's vbcn diode and its sinks are shorter, so vbcn sits 80 to 85 mV lower and the bottom of the window comes down by 55 to 61 mV.
+2. After reset opens, the test sequencer steps both idle test plates together from vtl to a new line, vctr, which the bias takes from a tap of the test step resistor. Each output falls by Ctest/Cf times the step, which puts it at the centre of the ff_70C window. The step comes before the reset sample, so CDS removes it, and it is common to both sides, so it also cancels in the difference.
 
-The higher input-pair threshold and the cascodes of lower overdrive were not taken. At ff_70C the input pair already sits at a drain-source voltage of 0.19 V against a saturation voltage of 0.17 V, so the window cannot grow without a new ladder ratio for vbcp, and a lower cascode overdrive lowers the top of the window rather than raising it.
-
-## Circuit
-
-Cf of each side is split into two groups of 4 units (Cf1 and Cf2), and each group has its own far plate (farA1, farA2, farB1, farB2). Every far plate has a park switch to vbcp, gated by rst, and a series switch to its output, gated by integrate. A skewed inverter inside the core makes integrate from rst, so the core keeps its ports. For the later high-gain mode, the park switch of Cf2 can be steered to vref and its series switch held open, with no new node. No switch junction touches inA or inB beyond the reset switch that is there today.
-
-| Device | Connection | Size (W/L) | Reason |
-|---|---|---|---|
-| xparkA1 to xparkB2 | far plate to vbcp, gate rst | 0.3u/0.45u | minimum size, since its released charge lands on the far plate, which the loop sets again |
-| xseriesA1 to xseriesB2 | output to far plate, gate integrate | 1u/0.45u | keeps its resistance with Cf far above the 2 MHz loop, with about 0.5 V of overdrive at 1.36 V and VDDA = 3.0 V |
-| xdelayP | integrate to VDDA, gate rst | 0.3u/10u | weak pull-up, closes the series switches 5.5 to 7.6 ns after the park switches open (2.0 V on both gates, 2 ns fall of rst) |
-| xdelayN | integrate to ground, gate rst | 1u/0.45u | strong pull-down, opens the series switches before rst can close the park switches |
-
-The park switches sit on a source about 0.15 V below that of the reset switches, so on a falling rst they open after the reset switch has fixed the charge on inA. The order of the three switches is therefore reset, park, series, and it needs no new control from the sequencer.
-
-The new port levels are these:
-
-| Node | Reset | Integrate | Level |
-|---|---|---|---|
-| integrate | 0 | VDDA | inverse of rst |
-| far plates | vbcp | output | 0.944 to 0.946 V in reset |
-| outA, outB | vref | from vbcp + 2.5 to 3.4 mV | see the table below |
+The core keeps its ports and its switches. The scheme needs no new node on inA or inB and puts no charge on vbcp or vref. This is a study on the schematics. The drawn OTA, bias and test drive are not redrawn, so LVS of ctia_core, bias and test_drive fails on this branch, and every figure below comes from the schematics.
 
 ## Full scale
 
-The window is the OTA's output range with its DC gain within 6 dB of its peak, from `make block BENCH=ota_dc CORNER=X`. The start level is read 9 us after reset opens, from the new testbench `make block BENCH=ctia_range CORNER=X`, which runs the bias, the core and four CDS cells on their schematics and ramps 40 fC into the detector, once for each sign. Full scale is the extracted Cf of the present drawn core times the smaller of the two rooms, because with a positive input side A rises and side B falls, and with a negative input the other way round.
+Full scale is Cf times the smaller room that a CTIA output has, from its start level to the nearer edge of the OTA's window. The window is the output range over which the open-loop DC gain stays within 6 dB of its peak. A positive input raises side A and lowers side B, and a negative input does the reverse, so the full scale of each sign is set by the rising side's room above and the falling side's room below.
 
-| Corner | vref (V) | Window (V) | Start level (V) | Room above (mV) | Room below (mV) | Extracted Cf (fF) | Full scale, positive input (fC) | Full scale, negative input (fC) | Today (fC) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.0936 | 0.542 to 1.475 | 0.9476 | 527 | 406 | 100.14 | 40.6 (side B) | 40.6 (side A) | 37.1 |
-| ss_0C | 1.0929 | 0.537 to 1.573 | 0.9473 | 626 | 410 | 109.47 | 44.9 (side B) | 44.9 (side A) | 51.5 |
-| ff_70C | 1.0956 | 0.557 to 1.346 | 0.9487 | 397 | 391 | 90.82 | 35.5 (side B) | 35.5 (side A) | 22.7 |
+The testbench `benches/blocks/ctia_range.sp` runs the bias, test drive, core and four CDS cells on their schematics through one normal frame for each sign, in both gains, and runs a second OTA on a bias of its own open-loop for the window. It reads the start level just before the reset sample, Cf from the move between a quarter and a half of a 45 fC ramp (22.5 fC in high gain), and the loop gain of each side at 35 fC (17.5 fC in high gain). You run it with `make block BENCH=ctia_range CORNER=X`.
 
-The two signs agree to 0.1 mV at every corner, because the two sides are alike and start at the same level. The side named in brackets is the one that falls and sets full scale. Today's figure is the linearity bench's in the clean-clone run, where the rising side sets full scale for either sign.
+The table gives the default gain, from `make block BENCH=ctia_range CORNER=X` at each corner. The two sides start within 1 uV of each other, so both signs give the same figures. The extracted Cf is that of the present drawn core, whose feedback array this scheme does not change.
 
-Note that the full-scale charges are estimates. The window and the start level are simulated on the schematics, but the Cf is that of the drawn array before the split, whose wiring adds 3.47 fF per side. On the schematic Cf alone (97.2, 106.5 and 87.8 fF, read from the 35 fC output move) full scale is 39.4, 43.7 and 34.4 fC, so ff_70C then misses 35 fC. The testbench shows the same thing: at 35 fC on the schematic the falling side reaches 0.550 V at ff_70C and its incremental gain is 79.2 dB, 7.1 dB below the peak. The margin at ff_70C is 0.5 fC on the drawn Cf, and you should treat the target as met only once the redrawn core's extracted Cf is at least 89.5 fF at ff_70C. The window at ff_70C is 788 mV, and 35 fC on both sides of a centred start needs 771 mV at 90.82 fF, so centring alone leaves about 2%. Moving the start 2.8 mV up to the exact centre would gain 0.25 fC.
+| Corner | vref (V) | Window (V) | Start level (V) | Room above (mV) | Room below (mV) | Cf, schematic (fF) | Full scale, schematic Cf, each sign (fC) | Cf, extracted (fF) | Full scale, extracted Cf, each sign (fC) | Before (fC) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.0942 | 0.4853 to 1.4784 | 0.9199 | 558.5 | 434.5 | 97.00 | 42.1 | 100.14 | 43.5 | 38.1 |
+| ss_0C | 1.0935 | 0.4823 to 1.5756 | 0.9176 | 658.0 | 435.4 | 106.33 | 46.3 | 109.47 | 47.7 | 51.5 |
+| ff_70C | 1.0961 | 0.4969 to 1.3488 | 0.9235 | 425.3 | 426.6 | 87.67 | 37.3 | 90.82 | 38.6 | 22.7 |
+| ff_70C_lo | 0.9394 | 0.4785 to 1.1972 | 0.7910 | 406.2 | 312.5 | 87.69 | 27.4 | 90.82 (ff_70C's) | 28.4 | 23.3 |
 
-The CDS path does not limit full scale. The follower keeps a gain of at least 0.999 from 0 V to 2.33 V of hold level at tt, 1.965 V at ss_0C and 2.49 V at ff_70C (`make block BENCH=cds_sample_dc CORNER=X`), and the hold levels at 40 fC span 0.49 to 1.41 V.
+The "Before" column is the linearity bench's full scale in the last clean-clone run on the extraction, where the rising side sets it for either sign. At ff_70C_lo it is the room above vref on the old window (256 mV, `make block BENCH=ota_dc CORNER=ff_70C_lo` on main) times 90.82 fF.
+
+At tt and ss_0C the falling side sets full scale. At ff_70C the start sits 0.6 mV above the centre, so the rising side sets it by 1.3 mV. At 35 fC on the schematic Cf, the limiting side's loop gain is 5.1 dB below the peak at tt and 4.9 dB at ff_70C, and the rising side's is 3.3 dB below it at ss_0C, so every signoff corner holds 35 fC inside the window.
+
+In high gain (hg high, Cf1 alone) the same bench gives the start levels 0.9204, 0.9164 and 0.9262 V and full scale 21.1, 23.1 and 18.5 fC on the schematic Cf at tt, ss_0C and ff_70C. The high-gain start lies within 3 mV of the default's. Its reset offset is twice as large, because the reset switch's released charge lands on half the Cf, and half_centre_tap sits half a unit above half of centre_tap to take that up.
+
+The scheme misses at the crossing ff_70C_lo. vref there is 0.939 V, and the step follows vref, so the start falls to 0.791 V while the bottom of the window stays near 0.48 V. Centring alone cannot fix it, because the window there is only 719 mV wide and 35 fC needs 770 to 800 mV. A start exactly at the centre would give 31.5 fC on the schematic Cf. Full scale at this crossing needs a vref that follows neither VDDA nor the resistor corner, which was not studied.
+
+### Margin at ff_70C
+
+35 fC needs 385.4 mV of room on the extracted Cf and 399.2 mV on the schematic Cf. The budget below is for the smaller room at ff_70C.
+
+| Term | mV | Source |
+|---|---|---|
+| room, smaller side | 425.3 | `make block BENCH=ctia_range CORNER=ff_70C` |
+| 35 fC on the extracted Cf (90.82 fF) | −385.4 | |
+| dark drift of the falling side over 1.65 ms | −2.3 | side B in the datasheet's dark section, ff_70C |
+| mismatch of the two window edges, 3 sigma | −5 | estimate from the sizes of M4 and M6, not simulated |
+| spread of the start offset (reset switch charge, step ratio, test drive switch) | −3 | estimate, 30% of the 8.5 mV reset offset and 0.3% of the 173 mV shift |
+| centring error | 0 | inside the measured room |
+| left on the extracted Cf | 29.6 | 2.7 fC, 7.7% of 35 fC |
+| left on the schematic Cf | 15.8 | 1.4 fC |
+
+The wiring of the redrawn core only enters through the OTA's output nodes, because the feedback array is not touched. With the budget spent, 35 fC still fits if the extracted Cf at ff_70C stays at 84.3 fF or more.
+
+## Circuit
+
+### OTA and vbcn
+
+The bottom of the window is the output level where the NMOS cascode M6 leaves saturation, which is about vbcn less the threshold of M6. Every other size of M5 and M6 raises it, because a narrower cascode's saturation voltage grows as fast as its gate-source voltage and a wider one lifts its own source. The narrow cascodes widen the window only at the top, by losing peak gain. Only a lower vbcn lowers it. vbcn in turn is limited by the mirror M8, whose drain sits at vbcn less the gate-source voltage of M6. A mirror twice as wide has a saturation voltage 49 mV lower, which lets vbcn come down 80 to 85 mV with 0.11 V still left over it at every corner.
+
+| Device | Before | Now | Reason |
+|---|---|---|---|
+| M7, M8 (OTA mirror, both OTAs) | 4u/6u | 8u/6u | Vdsat 0.250 to 0.202 V at ff_70C, so the mirror drain can sit 67 mV lower and still keep 0.11 V over it |
+| M5, M6 (OTA cascodes) | 20u/2u, ng=2 | unchanged | every other size tried raises the bottom of the window (table below) |
+| M0a, M0b (vbcn diode) | 1u/20u | 1u/14u | vbcn 1.080 to 0.998 V at tt, 1.013 to 0.928 V at ff_70C |
+| M1, M2, M2b (vbcn sinks) | 1u/20u | 1u/14u | same length as the diode, so each sink still copies half the reference |
+
+The lever was chosen from these runs of `make block BENCH=ota_dc CORNER=ff_70C` on modified copies of the OTA and bias netlists. The vbcn shifts are ideal sources in series with the cascode gates. "Margin" is the mirror drain less the Vdsat of M8.
+
+| Variant at ff_70C | Window (V) | Width (mV) | Peak gain (dB) | Margin of M8 (V) |
+|---|---|---|---|---|
+| before | 0.557 to 1.346 | 788 | 86.3 | 0.128 |
+| M5, M6 10u/2u | 0.562 to 1.364 | 802 | 84.3 | 0.094 |
+| M5, M6 5u/2u | 0.586 to 1.390 | 803 | 80.9 | 0.052 |
+| M5, M6 20u/4u | 0.560 to 1.339 | 779 | 87.4 | 0.105 |
+| M5, M6 10u/4u | 0.573 to 1.363 | 790 | 84.7 | 0.061 |
+| M5, M6 40u/2u | 0.563 to 1.332 | 769 | 87.7 | 0.157 |
+| vbcn 40 mV lower | 0.536 to 1.356 | 820 | 85.3 | 0.097 |
+| vbcn 100 mV lower | 0.511 to 1.377 | 866 | 82.4 | 0.050 |
+| diode and sinks 1u/14u | 0.516 to 1.372 | 856 | 83.3 | 0.061 |
+| M7, M8 8u/6u | 0.549 to 1.336 | 787 | 87.3 | 0.178 |
+| M7, M8 8u/6u, diode and sinks 1u/16u | 0.515 to 1.343 | 828 | 86.7 | 0.134 |
+| M7, M8 8u/6u, diode and sinks 1u/14u (chosen) | 0.497 to 1.349 | 852 | 86.0 | 0.111 |
+
+Note that a lower vbcn on the old mirror also raises the top of the window, but only because the peak gain falls and the 6 dB limit falls with it. With the wider mirror the peak gain stays within 0.6 dB of before, and the top moves by 3.4 mV or less.
+
+### Centring step
+
+The test step resistor Rt2 (0.6 MOhm between high_tap and low_tap) is drawn as 40 units of 4.6 um and carries two new taps. centre_tap sits 29 units above vtl and half_centre_tap 15 units above it. A select pair like the one for vth puts centre_tap on vctr in the default gain and half_centre_tap in high gain, where Ctest/Cf is 1 in place of 0.5. A hold switch and a 0.125 pF capacitor keep vctr in power-down, as for vtl.
+
+In the test drive the idle level of both plates is now a node of its own (low), which a transmission gate puts on vtl while ctr is low and on vctr while ctr is high. The plates of a test frame still go between vth and vtl, through one more gate in series.
+
+| Device | Block | Size (W/L) | Reason |
+|---|---|---|---|
+| Rt2a, Rt2c, Rt2b, Rt2d | bias | 0.5u/50.6u, 41.4u, 23u, 69u | 11, 9, 5 and 15 units of 4.6 um, mid_tap stays at 20 of 40, so vth in high gain is unchanged |
+| Mgc, Mgk | bias | 1u/1u NMOS | centre select on hgb and hg, as Mgh and Mgm |
+| Mpc, Mpk | bias | 1u/1u PMOS | PMOS halves, as Mph and Mpm |
+| Mhv | bias | 1u/1u NMOS | hold switch on pdb, as Mhl |
+| Cv | bias | 9.05u × 9.05u cap_cmim, 0.125 pF | takes the plates' charge at the step and holds vctr in power-down, as Cl |
+| MLN, MLP | test drive | 1u/0.45u NMOS, 2u/0.45u PMOS | low level on vtl while ctr is low, the size of the plate gates |
+| MCN, MCP | test drive | 1u/0.45u NMOS, 2u/0.45u PMOS | low level on vctr while ctr is high |
+| xlsCtr | channel | lvl_shift | ctr from the sequencer's VDDL level |
+
+The tap was set for the exact centre of the ff_70C window, where the room is smallest. The start level there is vref + 8.5 mV − (Ctest/Cf) × (vctr − vtl), where 8.5 mV is the reset switch's released charge over Cf. A tap at 29/40 of the step gives a shift of 172.7 mV, which leaves the start 0.6 mV above the centre.
+
+### Sequencer
+
+The sequencer has a new output, ctr. It is registered on the falling clock edge, so it rises half a period after rst falls. A normal frame now samples its reset level for two periods in place of one, so sh1 falls 15 us after the step. A test frame keeps one period and never raises ctr. ctr falls half a period after read-out ends, with reset closed.
+
+| Phase | Periods, normal frame | Periods, test frame | ctr |
+|---|---|---|---|
+| power-down | until a request | until a request | 0, falls 5 us after read-out |
+| wake and reset | 3 | 15 | 0 |
+| sample reset level | 2 | 1 | 1 from 5 us after rst falls, normal frames only |
+| integrate, sample signal, read out | 164 + 1 + 4 | 1 + 2 + 1 + 4 | 1 in normal frames |
+
+The extra period is needed because the outputs settle slowly after the step. At ss_0C in high gain, an output that steps 5 us before the reset sample still moves 1.8 mV afterwards, and one that steps 9.5 us before still moves 71 uV (modified copy of the ctia_range deck at ss_0C, step moved, no input). With 15 us the move after the reset sample is at most 7.9 uV (`make block BENCH=ctia_range CORNER=X`, all four corners, both gains), and it is common to both sides.
+
+### Levels by phase
+
+From `make block BENCH=ctia_range CORNER=ff_70C`, default gain.
+
+| Node | Reset | After the step | Integrating |
+|---|---|---|---|
+| plates (plA, plB) | vtl, 0.599 V | vctr, 0.961 V | vctr |
+| vctr | 0.961 V | dips 134 mV as the plates join it, then recovers | 0.961 V |
+| outA, outB | vref, 1.096 V, then vref + 8.5 mV as reset opens | 0.9235 V | 0.9235 V ± signal |
+| inA, inB | vref, 1.096 V | vref | vref |
 
 ## Costs
 
-| Figure | Before (schematic) | With the parked far plates (schematic) | Run |
+Both columns come from the schematics, in this tree and in a copy of main, with the same command.
+
+| Figure | Before | Now | Run |
 |---|---|---|---|
-| wake to 1 mV of the reset level, tt | 4.93 us | 6.59 us | `signoff sim signoff/shipro.toml wake --corner tt --samples 0 --schematic` |
-| wake, ss_0C | 5.31 us | 7.50 us | same, `--corner ss_0C` |
-| wake, ff_70C | 4.38 us | 5.55 us | same, `--corner ff_70C` |
-| power-down current, tt | 1.011 nA | 1.016 nA | `signoff sim signoff/shipro.toml power --corner tt --samples 0 --schematic` |
-| power-down current, ff_70C | 38.390 nA | 38.391 nA | same, `--corner ff_70C` |
-| active power, tt | 52.04 uW | 52.04 uW | power, as above |
-| input-referred noise, tt at 70 C | 122.9 e (extraction) | 122.94 e | `signoff sim signoff/shipro.toml noise --corner tt --samples 0 --schematic` |
-| CTIA phase margin, tt | 89.0 deg (extraction) | 90.68 deg | `signoff sim signoff/shipro.toml stability --corner tt --samples 0 --schematic` |
-| CDS output, 2 pA for 1.65 ms, tt | 65.815 mV (extraction) | 68.059 mV | `signoff sim signoff/shipro.toml frame --corner tt --samples 0 --schematic` |
+| OTA peak DC gain, tt / ss_0C / ff_70C (dB) | 88.3 / 89.4 / 86.3 | 87.8 / 88.8 / 86.0 | `make block BENCH=ota_dc CORNER=X` |
+| OTA DC gain at vref, ff_70C (dB) | 85.9 | 85.6 | same, ff_70C |
+| OTA phase margin as a follower, tt / ss_0C / ff_70C (deg) | 84.2 / 84.7 / 83.6 | 82.6 / 83.3 / 82.0 | same |
+| CTIA phase margin, tt / ss_0C / ff_70C (deg) | 90.70 / 92.93 / 89.37 | 89.44 / 91.75 / 88.05 | `signoff sim signoff/shipro.toml stability --corner X --samples 0 --schematic` |
+| CTIA loop gain at low frequency in reset, tt / ss_0C / ff_70C (dB) | 83.5 / 90.5 / 76.6 | 80.2 / 85.4 / 74.3 | same |
+| input-referred noise, tt (e) | 122.94 | 124.18 | `signoff sim signoff/shipro.toml noise --corner tt --samples 0 --schematic` |
+| normal frame, pd low | 1.73 ms | 1.74 ms | frame table |
+| charge into vctr per normal frame | none | 35 fC at the step, 5 us after reset opens | 2 × 48.5 fF × 0.36 V |
+| charge into vtl per normal frame | none | 35 fC, 5 us after read-out, into the held line in power-down | same |
+| charge into vbcp, vref or vbcn | none | none | |
+| static current | | unchanged | no new static path |
 
-The wake is the main cost. In power-down the outputs and inputs are pulled below a threshold while the far plates stay parked, so at wake both inputs rise to vref and kick about 200 fC into vbcp through Cf. The cascodes then recover with the ladder's time constant. The wake still meets its 20 us row everywhere, and the 8 us stretch by 0.5 us at ss_0C on the schematic. The extraction moved the present wake by −0.1 to +0.36 us against the schematic, so the stretch may be lost on the drawn core. If it must be kept, give vrst its own line with its own hold switch and a decoupling capacitor of about 0.25 pF, tapped 1.5 um up into Rr2, which also puts the start at the centre of the ff_70C window. The two taps would be only a few kOhm apart, so the capacitor must take most of the kick. That line is not simulated.
+The noise rises by 1.0% because the wider mirror has more transconductance against the input pair. The lower loop gain in the stability bench is larger than the OTA's own change of peak gain (0.3 to 0.6 dB), and its cause is not isolated. The test frames keep their start at vref and their timing, but their plates now pass one more gate. The noise bench and every bench that drives the channel directly hold ctr low, so they start at vref as before and see only the OTA and bias changes. The plates sit on vctr while integrating, in place of vtl, and vctr has the same hold capacitance and a somewhat higher source resistance (about 0.9 MOhm against 0.6 MOhm, from the ladder's lengths), so its noise and its share of a supply step are common to both sides as before.
 
-The noise does not move, because the park switches are open while integrating and the kT/C that they leave on the far plates is frozen in the reset sample and removed by CDS. The series switches' thermal noise, estimated at 13 nV/√Hz for 10 kOhm behind the 0.2 MHz hold filter, is about 6 e rms over the two samples and adds 0.15 e in power to 122.9 e. The settling onto the start level takes 2.0 us at ff_70C, 2.9 us at tt and 3.8 us at ss_0C to 1 mV, ahead of the reset sample 10 us after reset opens. The start offset of 2.5 to 3.4 mV above vbcp is the reset switch's released charge, as today, and CDS removes it with the reset level. The new devices draw no static current. Their active area is under 10 um², and in the core the split far plates need a second TopMetal1 plate per side and the switch row. The added area is estimated at about 150 um² of the core's 5,896 um², which has not been drawn.
+In power-down the plates return to vtl while it is held, so vtl starts each wake up to about 0.16 V away from its level (estimate, from the plates and Cl alone) and recharges through the ladder. The test frame's 15-period wake already waits for the pads. In a normal frame vtl has recovered long before the step, and a vtl error at the step only moves the start level, which CDS removes.
+
+Area, estimated and not drawn: the two OTAs grow by 96 um² of mirror gate, the bias by one 0.125 pF capacitor (82 um²) and five small switches, the test drive by four switches, and the channel by one level shifter. The vbcn diode and sinks get shorter.
+
+## What the blocks need redrawn
+
+- OTA in the drawn core: M7 and M8 at 8u/6u in both OTAs. The feedback array, the test capacitors and the switches of the core stay as drawn.
+- Bias: the vbcn diode and its three sinks at 1u/14u, Rt2 as 40 units of 4.6 um with the two taps, the four select devices, Mhv, Cv and the vctr output.
+- Test drive: the four low-level devices and the ports ctr, ctrb and vctr.
+- Channel: the ctr level shifter and its input, ctr_l.
+- Sequencer: the flow is to be run again for the new output and its falling-edge register.
+
+## Other levers
+
+| Scheme | Start level | Rooms at ff_70C | Full scale, ff_70C and ff_70C_lo (schematic Cf) | Charge on a bias line | Cost |
+|---|---|---|---|---|---|
+| start at vref (before) | vref | 248 above, 538 below (old window) | 21.8 and 22.5 fC | none | |
+| far plates parked on vbcp through reset (branch block/range_study), on the new window | vbcp + 2.1 to 3.0 mV, 0.949 V at ff_70C, 0.813 V at ff_70C_lo | 400 above, 452 below | 35.0 and 29.4 fC | about 200 fC into vbcp at wake and up to about 40 fC a side at each reset entry (estimate) | split Cf, 12 switches and a skewed inverter in the core, R48 to R53 |
+| far plates parked on their own centre line during the reset period only | the same as the step for a line at the same ratio | the same as the step | the same as the step | up to about 40 fC a side into that line at each park (estimate) | a new core port, park and series switches on every far plate, a new sequencer control |
+| centring step on the test plates (chosen) | vref + 8.5 mV − 0.5 × (vctr − vtl) | 425 above, 427 below | 37.3 and 27.4 fC | 35 fC into vctr at the step, 35 fC into vtl after read-out | one tap line, four drive switches, one period per frame |
+
+The vbcp figures are computed from the vbcp of `make block BENCH=ota_dc CORNER=X` and the window of this scheme, and are not simulated. Parking on vbcp leaves the start 26 mV above the ff_70C centre on the new window, because the bottom moved down and vbcp did not. Every start level that a resistor ladder sets follows vref, so none of these does better at ff_70C_lo than its own window allows. A start line that follows both window edges, for example a midpoint of replicas of the two cascodes, was not studied.
 
 ## What was not run
 
-The linearity bench was not run, because it reads full scale around vref from the held-port core model and would need the start level added to `shipro/linearity.py` first. The layout script of the core is unchanged, so the drawn core no longer matches this schematic and LVS of ctia_core fails on this branch, and every channel figure above comes from the schematics. The crossings, mismatch samples and the test-mode, dark, supply step and common-mode benches were not run with the prototype.
+- Mismatch samples of any bench, so the window-edge and start-offset terms of the budget are estimates.
+- The crossings other than ff_70C_lo, and the ctia_range bench at them.
+- The linearity bench, which reads full scale around vref from the held-port core model, and the full_scale row for both signs.
+- The frame, dark, supply step, common-mode, test-mode and wake benches on this branch. The noise bench ran at tt only.
+- The bias_wake and test_drive_step block benches, whose loads do not yet include vctr.
+- A check of ctr in the sequencer's testbench. `make logic` passes with the two-period reset sample in its frame model, but it does not look at ctr.
+- DRC, LVS and extraction of the changed blocks, which are not redrawn.
