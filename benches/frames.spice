@@ -17,8 +17,8 @@ vshort short_a 0 {short_level}
 
 .control
 set num_threads=1
-save v(outra) v(outsa) v(outrb) v(outsb) v(sh1_l) v(sh2_l) v(valid_l) v(ina) v(inb)
-save v(xchan.outa) v(xchan.outb) v(xchan.xcdsra.hold) v(xchan.xcdssa.hold) v(xchan.xcdsrb.hold) v(xchan.xcdssb.hold)
+save v(outra) v(outsa) v(outrb) v(outsb) v(rst_l) v(sh1_l) v(sh2_l) v(valid_l) v(ina) v(inb)
+save v(xchan.outa) v(xchan.outb) v(xchan.vref) v(xchan.xcdsra.hold) v(xchan.xcdssa.hold) v(xchan.xcdsrb.hold) v(xchan.xcdssb.hold)
 tran 0.5u 3.65m 0 0.5u
 
 * Take each frame's samples at the last falls of sh1 and sh2 before its valid rises, because
@@ -67,4 +67,11 @@ meas tran in_ra_2 find v(ina) at=$&t_sh1_2
 meas tran in_sa_2 find v(ina) at=$&t_sh2_2
 meas tran in_rb_2 find v(inb) at=$&t_sh1_2
 meas tran in_sb_2 find v(inb) at=$&t_sh2_2
+
+* Take each output's start against vref at the second frame's reset sample, and the time from
+* the opening of reset, from which the detector's current already integrates
+meas tran t_open_2 when v(rst_l)=0.5 fall=last from=0 to=$&t_sh1_2
+meas tran start_a find v(xchan.outa) at=$&t_sh1_2
+meas tran start_b find v(xchan.outb) at=$&t_sh1_2
+meas tran vref_start find v(xchan.vref) at=$&t_sh1_2
 .endc

@@ -163,28 +163,47 @@ def swing_window(level, error, drop_db=6.0):
     return float(level[low]), float(level[high])
 
 
-def full_scale_charge(cf, swing, sign=1):
+def full_scale_charge(cf, swing, sign=1, start=None):
     """Largest input charge of one sign that keeps both CTIA outputs in their linear swing, and the side that sets it.
 
-    cf maps each side to its Cf and swing to its (low, high) ends about the reset level. A positive
-    charge raises side A's output by Q/Cf and lowers side B's, and a negative charge does the reverse.
+    cf maps each side to its Cf and swing to its (low, high) ends about the reset level that the
+    held-port core settles to, and start to the level, on the same scale, from which that side
+    integrates (0 for both when a frame starts where the core resets). A positive charge raises
+    side A's output by Q/Cf and lowers side B's, and a negative charge does the reverse.
     """
     if sign not in (1, -1):
         raise ExtractError("the sign of a full-scale charge is +1 or -1")
+    start = {"a": 0.0, "b": 0.0} if start is None else start
     try:
-        values = [float(cf[side]) for side in "ab"] + [float(end) for side in "ab" for end in swing[side]]
+        values = ([float(cf[side]) for side in "ab"] + [float(end) for side in "ab" for end in swing[side]]
+                  + [float(start[side]) for side in "ab"])
     except (KeyError, TypeError, ValueError) as error:
-        raise ExtractError(f"full-scale inputs need Cf and both swing ends of sides a and b ({error})")
+        raise ExtractError(f"full-scale inputs need Cf, both swing ends and the start of sides a and b ({error})")
     if not all(math.isfinite(value) for value in values):
         raise ExtractError("full-scale inputs are not finite")
     for side in "ab":
         low, high = swing[side]
-        if cf[side] <= 0 or low >= 0 or high <= 0:
-            raise ExtractError(f"side {side} needs a positive Cf and a swing on both sides of its reset level")
+        if cf[side] <= 0 or not low < start[side] < high:
+            raise ExtractError(f"side {side} needs a positive Cf and a start inside its swing")
     rising, falling = ("a", "b") if sign == 1 else ("b", "a")
-    charges = {rising: cf[rising] * swing[rising][1], falling: cf[falling] * -swing[falling][0]}
+    charges = {rising: cf[rising] * (swing[rising][1] - start[rising]),
+               falling: cf[falling] * (start[falling] - swing[falling][0])}
     side = min(charges, key=charges.get)
     return charges[side], side
+
+
+def integration_share(figures):
+    """Part of the charge that reaches the outputs between reset opening and the signal sample that CDS reads."""
+    times = require(figures, ["t_open_2", "t_sh1_2", "t_sh2_2"])
+    if not times["t_open_2"] <= times["t_sh1_2"] < times["t_sh2_2"]:
+        raise ExtractError("reset must open before the reset sample, and that before the signal sample")
+    return (times["t_sh2_2"] - times["t_sh1_2"]) / (times["t_sh2_2"] - times["t_open_2"])
+
+
+def start_levels(figures):
+    """Each output's start at the reset sample less vref, in volts, from a frame's printed levels."""
+    values = require(figures, ["start_a", "start_b", "vref_start"])
+    return {side: values[f"start_{side}"] - values["vref_start"] for side in "ab"}
 
 
 def _frame_points(points, least=2):

@@ -1,4 +1,4 @@
-"""Linearity bench: frame pairs from 0.5 pA to full scale"""
+"""Linearity bench: frame pairs of both signs from 0.5 pA to full scale"""
 
 import os
 import sys
@@ -22,8 +22,8 @@ def sweep_currents(count, top):
     return tuple(float(current) for current in np.geomspace(CURRENTS_A[0], top, count + 1)[:-1])
 
 
-def full_scale(run_dir, header, netlist):
-    """Full-scale charge and the side that sets it for each sign, each side's linear swing and Cf, from the drawn core."""
+def core_swing(run_dir, header, netlist):
+    """Each side's linear swing about its reset level and its Cf, from the drawn core with its ports held."""
     core = characterise.model_lines(characterise.simulate(CORE_DECK, run_dir, header, netlist, {"high_gain": 0}))
     y = characterise.admittances(core)
     swing = {}
@@ -32,8 +32,26 @@ def full_scale(run_dir, header, netlist):
         level, error = characterise.static_error(run_dir / f"transfer_{side}.txt")
         swing[side] = extract.swing_window(level, error)
         cf[side] = -y[(f"vin{side}", f"vout{side}")].imag / characterise.OMEGA
-    charges = {sign: extract.full_scale_charge(cf, swing, sign) for sign in (1, -1)}
-    return charges, swing, cf
+    return swing, cf
+
+
+def full_scale(swing, cf, start, share):
+    """Full-scale charge of each sign and the side that sets it.
+
+    Each output integrates from where it starts when reset opens, but CDS reads only share of that
+    charge, so the room from the start holds share of the full-scale charge.
+    """
+    charges = {}
+    for sign in (1, -1):
+        charge, side = extract.full_scale_charge(cf, swing, sign, start)
+        charges[sign] = (share * charge, side)
+    return charges
+
+
+def run_frames(run_dir, header, netlist, currents):
+    """Frame pairs at the given currents, one ngspice process to a core, because each takes minutes."""
+    with ThreadPoolExecutor(max_workers=min(len(currents), os.cpu_count() or 1)) as pool:
+        return list(pool.map(lambda current: frame_pair(run_dir, header, netlist, current), currents))
 
 
 def frame_pair(run_dir, header, netlist, current):
@@ -47,11 +65,25 @@ def frame_pair(run_dir, header, netlist, current):
 def main(argv):
     run_dir, header, netlist = characterise.command_bench(argv, "shipro.linearity")
 
-    # Find full scale of each sign on the drawn core
-    charges, swing, cf = full_scale(run_dir, header, netlist)
+    # Read the linear swing on the drawn core
+    swing, cf = core_swing(run_dir, header, netlist)
     for name in "ab":
         print(f"swing_{name}: {1e3 * swing[name][0]:.1f} to {1e3 * swing[name][1]:+.1f} mV about reset,"
               f" cf {1e15 * cf[name]:.2f} fF")
+
+    # Run the fixed currents of both signs, whose smallest frames give the start levels
+    fixed = sorted(sign * current for sign in (1, -1) for current in CURRENTS_A)
+    pairs = dict(zip(fixed, run_frames(run_dir, header, netlist, fixed)))
+    smallest = [pairs[sign * CURRENTS_A[0]][2] for sign in (1, -1)]
+    starts = [extract.start_levels(figures) for figures in smallest]
+    start = {side: 0.5 * (starts[0][side] + starts[1][side]) for side in "ab"}
+    share = min(extract.integration_share(figures) for figures in smallest)
+    for name in "ab":
+        print(f"start_{name}_mv = {1e3 * start[name]:.3f}")
+    print(f"integration share read by CDS: {share:.5f}")
+
+    # Find full scale of each sign from the start levels
+    charges = full_scale(swing, cf, start, share)
     tops = {}
     for sign, label in ((1, "positive"), (-1, "negative")):
         charge, side = charges[sign]
@@ -60,26 +92,24 @@ def main(argv):
         print(f"full_scale_{label}_fc = {1e15 * charge:.3f}")
     print(f"full_scale_fc = {1e15 * min(charge for charge, _ in charges.values()):.3f}")
 
-    # Run the frame pairs of both signs up to full scale
-    # LINEARITY_POINTS asks for a finer sweep than CI runs (make linearity-sweep).
-    currents = []
-    for sign, top in tops.items():
-        chosen = CURRENTS_A
-        if os.environ.get("LINEARITY_POINTS"):
+    # Run the frame pairs at full scale, and a finer sweep where asked (make linearity-sweep)
+    extra = list(tops.values())
+    if os.environ.get("LINEARITY_POINTS"):
+        for sign, top in tops.items():
             chosen = sweep_currents(int(os.environ["LINEARITY_POINTS"]), abs(top))
             print(f"sweep of {len(chosen)} points below full scale, sign {sign:+d}")
-        for current in chosen:
-            if current >= abs(top):
-                print(f"{1e12 * sign * current:+g} pA lies beyond full scale at this corner and is not run")
-        currents += sorted({*(sign * current for current in chosen if current < abs(top)), top})
-    currents.sort()
-    # Run the frames side by side, one ngspice process to a core, because each takes minutes on the
-    # extracted blocks.
-    with ThreadPoolExecutor(max_workers=min(len(currents), os.cpu_count() or 1)) as pool:
-        pairs = list(pool.map(lambda current: frame_pair(run_dir, header, netlist, current), currents))
+            extra += [sign * current for current in chosen if sign * current not in pairs]
+    pairs.update(zip(extra, run_frames(run_dir, header, netlist, extra)))
+    currents = []
+    for current in sorted(pairs):
+        if not tops[-1] <= current <= tops[1]:
+            print(f"{1e12 * current:+g} pA lies beyond full scale at this corner and is left out")
+        else:
+            currents.append(current)
     points = []
     settling = []
-    for current, (first, second, figures) in zip(currents, pairs):
+    for current in currents:
+        first, second, figures = pairs[current]
         points.append((current, first, second))
         print(f"point {1e12 * current:+.3f} pA: first {1e3 * first:.4f} mV, second {1e3 * second:.4f} mV", flush=True)
         if current in tops.values():

@@ -475,6 +475,36 @@ def test_full_scale_of_each_sign_uses_the_other_ends():
     assert extract.full_scale_charge(cf_swapped, swapped, -1) == (pytest.approx(22.5e-15, rel=1e-9, abs=0), "b")
 
 
+def test_full_scale_from_a_centred_start():
+    # Outputs that start 0.15 V below the reset level have that much more room above and less below.
+    cf = {"a": 100e-15, "b": 100e-15}
+    swing = {"a": (-0.55, 0.25), "b": (-0.55, 0.25)}
+    start = {"a": -0.15, "b": -0.16}
+    assert extract.full_scale_charge(cf, swing, 1, start) == (pytest.approx(39e-15, rel=1e-9, abs=0), "b")
+    assert extract.full_scale_charge(cf, swing, -1, start) == (pytest.approx(40e-15, rel=1e-9, abs=0), "a")
+    swapped = {"a": start["b"], "b": start["a"]}
+    assert extract.full_scale_charge(cf, swing, 1, swapped) == (pytest.approx(40e-15, rel=1e-9, abs=0), "b")
+    assert extract.full_scale_charge(cf, swing, -1, swapped) == (pytest.approx(39e-15, rel=1e-9, abs=0), "a")
+    with pytest.raises(extract.ExtractError):
+        extract.full_scale_charge(cf, swing, 1, {"a": -0.6, "b": 0.0})
+    with pytest.raises(extract.ExtractError):
+        extract.full_scale_charge(cf, swing, 1, {"a": -0.15})
+
+
+def test_start_levels_and_integration_share():
+    figures = {"start_a": 0.92, "start_b": 0.93, "vref_start": 1.095,
+               "t_open_2": 1.79e-3, "t_sh1_2": 1.81e-3, "t_sh2_2": 3.46e-3}
+    start = extract.start_levels(figures)
+    assert start["a"] == pytest.approx(-0.175) and start["b"] == pytest.approx(-0.165)
+    assert extract.integration_share(figures) == pytest.approx(1650 / 1670)
+    with pytest.raises(extract.ExtractError):
+        extract.start_levels({key: value for key, value in figures.items() if key != "vref_start"})
+    with pytest.raises(extract.ExtractError):
+        extract.integration_share(dict(figures, t_open_2=1.82e-3))
+    with pytest.raises(extract.ExtractError):
+        extract.integration_share(dict(figures, t_sh2_2=float("nan")))
+
+
 def test_full_scale_wrong_or_missing_input_fails():
     cf = {"a": 100e-15, "b": 100e-15}
     with pytest.raises(extract.ExtractError):
