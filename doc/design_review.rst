@@ -14,8 +14,10 @@ first-frame accuracy and the fast wake added R38 to R40 and R45, and a reading o
 the two modes and the range added R41 to R44; the modes are not built yet, so those rows name
 the run that will cover them. A reading of the range proposal (``doc/range_plan.md``, far
 plates of Cf parked on vbcp in reset) by a reviewer who saw only the requirements, the plan
-and that proposal added R46 to R53; the proposal is prototyped on the schematic only and is
-not built into the channel. Where the covering
+and that proposal added R46 to R53; that proposal was set aside for a second one
+(``doc/range_plan.md`` as it now stands: a wider OTA window and a common step of both test
+plates before the reset sample), whose reading by a reviewer who saw only the requirements,
+the plan and the proposal added R54 to R60. Where the covering
 run is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -495,3 +497,64 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
      - minor
      - Open. The figures and the reason are to be corrected.
      - a reading of the corrected proposal (not done).
+   * - R54
+     - At the crossing ff_70C_lo (ff, 70 C, VDDA 3.0 V) vref is 0.939 V and the centred start
+       follows it down to 0.791 V while the window stays 0.4785 to 1.1972 V, so the falling
+       side has 312.5 mV and full scale is 27.4 fC (28.4 fC on the extracted Cf). The
+       window there is 719 mV wide, so no start reaches 35 fC.
+     - serious
+     - Open. It needs a vref that follows neither VDDA nor the resistor corner, kept above
+       about 1.02 V at that crossing. The signoff corners are met on the schematics; the
+       crossing is listed in ``signoff/pending``.
+     - ``make block BENCH=ctia_range CORNER=ff_70C_lo``, and the ``full_scale`` row at the
+       signoff corners.
+   * - R55
+     - The linearity bench read full scale about vref from the held-port core, so it would
+       never see the centring step (22.2 fC at ff_70C where a frame gives 38.6 fC); the
+       noise and stability benches hold ctr low, and the logic bench does not check ctr.
+     - serious
+     - The linearity bench reads each output's start from its own 0.5 pA frames (at the
+       reset sample, against vref) and the share of the charge that CDS reads, and takes
+       full scale from there. The logic bench checks ctr on every path. Noise and
+       stability still read the outputs at vref.
+     - ``full_scale`` row of the linearity bench, both signs; ``logic_bench``.
+   * - R56
+     - The ff_70C budget left out the signal that integrates between reset opening and the
+       reset sample (167/165 of the CDS charge, 4.7 mV at 35 fC) and took the step's
+       mismatch on 173 mV in place of 181 mV at 0.64% (3 sigma), so 24.2 mV are left, not
+       29.6 mV, and the extracted Cf must stay above 85.5 fF.
+     - minor
+     - The linearity bench takes the first term from each frame's own timing. The rest
+       of the budget is read from mismatch runs once the change is built.
+     - ``full_scale`` row of the linearity bench.
+   * - R57
+     - Test frames still start at vref, so at ff_70C side A rises to 1.3546 V (1.3631 V in
+       high gain), above the 1.3488 V top of the window.
+     - minor
+     - Open. This predates the change. Plate A's rise to vth can move into the reset
+       sample, so that side A runs from about vref − 241 mV up to vref.
+     - ``test_gain`` and ``test_gain_hg`` rows (met).
+   * - R58
+     - ctr fell half a period after read-out, inside power-down, which puts 35 fC into the
+       held vtl line (0.158 V high for the whole power-down) and 18 fC into each floating
+       input.
+     - minor
+     - ctr falls while the channel is awake with reset closed, before pd rises.
+     - ``logic_bench`` (ctr against the frame model on every path).
+   * - R59
+     - The proposal says that no charge reaches vbcp, vref or vbcn, but each input jumps
+       about 67 mV at the step before the loop answers, and the outputs' 181 mV fall
+       couples through the cascodes.
+     - minor
+     - The statement is corrected. The recovery is covered by the reset sample 15 us after
+       the step, on the extracted bias.
+     - ``frame`` and ``linearity`` rows on the extraction.
+   * - R60
+     - The CTIA loop gain in reset falls 2.3 to 5.1 dB against 0.3 to 0.6 dB of OTA gain,
+       with no cause given; the mirror margin is tabulated at ff_70C only; high-gain noise
+       may rise to about 112.4 e against 115 e; ss_0C full scale falls from 51.5 to
+       47.7 fC.
+     - minor
+     - Open. The loop gain and margin are read on the extraction, and noise in high gain
+       by ``noise_hg``.
+     - ``loop_pm`` and ``noise_hg`` rows.
