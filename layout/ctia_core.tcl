@@ -79,8 +79,8 @@ proc device {name cx cy hw hh gen args} {
 set Tx 11.27;  set Ty 4.59
 set Px 11.27;  set Py 14.09
 set C3x 8.88;  set C4x 13.66; set Cy 23.77
-set Nx 29.93;  set Ny 4.59
-set N5x 26.54; set N6x 33.32; set N56y 13.77
+set Nx 29.93;  set Ny 6.59
+set N5x 26.54; set N6x 33.32; set N56y 17.77
 set Sx 21.0;   set Sy 27.4
 set CCx 28.7;  set CCy 11.7
 
@@ -159,7 +159,8 @@ foreach side {A B} {
     device cp2$side $C4x $Cy 1.89 5.59 sg13_hv_pmos w 10 l 1 nf 2 guard 1 conn_gates 1 viasrc 80 viadrn 80
     device cn1$side $N5x $N56y 2.89 5.59 sg13_hv_nmos w 10 l 2 nf 2 guard 1 conn_gates 1 viasrc 80 viadrn 80
     device cn2$side $N6x $N56y 2.89 5.59 sg13_hv_nmos w 10 l 2 nf 2 guard 1 conn_gates 1 viasrc 80 viadrn 80
-    device mirror$side $Nx $Ny 6.89 2.59 sg13_hv_nmos w 4 l 6 nf 2 guard 1 conn_gates 1 viasrc 80 viadrn 80
+    # The mirror is 8 um wide for a Vdsat near 0.2 V, which lets vbcn sit lower and widens the output window.
+    device mirror$side $Nx $Ny 6.89 4.59 sg13_hv_nmos w 8 l 6 nf 2 guard 1 conn_gates 1 viasrc 80 viadrn 80
 
     # Place the reset switch and the compensation capacitor
     # The switch gets no ring of its own, because at 0.3 um it leaves no room for vias inside one. The OTA ring ties its bulk.
@@ -257,7 +258,7 @@ foreach side {A B} {
         vwire m4 $x $y $m1y
         stack $x $m1y 2 4
     }
-    set y [expr {$Ny + 2.22}]
+    set y [expr {$Ny + 4.22}]
     via 2 [expr {$Nx + 3.19}] $y
     hwire m3 $Nx [expr {$Nx + 3.19}] $y
     via 3 $Nx $y
@@ -280,8 +281,8 @@ foreach side {A B} {
     vwire m4 $vbcnDrop $bus(vbcn) $y
     via 3 $vbcnDrop $bus(vbcn)
     rect m1 [expr {$N5x + 2.81}] [expr {$N56y - 0.8}] [expr {$N6x - 2.81}] [expr {$N56y - 0.5}]
-    rect m1 $bridge [expr {$Ny + 2.51}] [expr {$bridge + 0.3}] [expr {$N56y - 5.51}]
-    rect m1 $bridge [expr {$ringB + 0.08}] [expr {$bridge + 0.3}] [expr {$Ny - 2.51}]
+    rect m1 $bridge [expr {$Ny + 4.51}] [expr {$bridge + 0.3}] [expr {$N56y - 5.51}]
+    rect m1 $bridge [expr {$ringB + 0.08}] [expr {$bridge + 0.3}] [expr {$Ny - 4.51}]
 
     # Wire the reset switch across inA and outA
     set y $Sy
