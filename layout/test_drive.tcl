@@ -5,8 +5,8 @@ puts "test_drive: start"
 load test_drive
 box 0 0 0 0
 
-# Draw side A in place and side B mirrored about the centre line, where the two sides' rings abut.
-set mid 4.5
+# Draw side A in place and side B mirrored about the centre line, with the two low-level columns between them.
+set mid 6.35
 set side A
 
 proc X {x} {
@@ -68,20 +68,22 @@ proc device {name cx cy hw hh gen args} {
 set yN 1.3
 set yP 5.6
 set pitch 1.85
-set gateCol [expr {$mid - $pitch / 2}]
-set gateBarCol [expr {$mid - 3 * $pitch / 2}]
+set gateCol [expr {$mid - 3 * $pitch / 2}]
+set gateBarCol [expr {$mid - 5 * $pitch / 2}]
+set ctrCol [expr {$mid - $pitch / 2}]
+set ctrBarCol [expr {$mid + $pitch / 2}]
 set strip 0.415
 
 # Set the channel buses between the rows, in the order that lets every stub run straight
 set bus(plateLow) 2.3
 set bus(vth) 2.95
-set bus(vtl) 3.6
+set bus(low) 3.6
 set bus(plateHigh) 4.25
 
 # Name each column's gate and each device's diffusion strips: {left right} for NMOS, then PMOS
-# The gate column pairs the vth NMOS with the vtl PMOS, the other column the vtl NMOS with the vth PMOS.
+# The gate column pairs the vth NMOS with the low PMOS, the other column the low NMOS with the vth PMOS.
 # Its NMOS has the plate on the left and its PMOS on the right, so the stubs of one strip never overlap.
-set columns [list $gateCol {plate vth} {plate vtl} $gateBarCol {plate vtl} {vth plate}]
+set columns [list $gateCol {plate vth} {plate low} $gateBarCol {plate low} {vth plate}]
 
 foreach side {A B} {
     puts "test_drive: side $side devices"
@@ -134,15 +136,54 @@ foreach side {A B} {
     hwire m3 [expr {$gateBarCol + $strip}] $inner $bus(plateHigh)
 }
 
+puts "test_drive: low-level gates"
+
+# Place the low-level gates on the centre columns, ctr on the left and ctrb on the right
+# They are the size of the plate gates, since a plate's charge passes one of each in series.
+set side A
+foreach x [list $ctrCol $ctrBarCol] kind {ctr ctrBar} {
+    device n$kind $x $yN 0.925 1.09 sg13_hv_nmos w 1 l 0.45 nf 1 guard 1
+    device p$kind $x $yP 0.925 1.59 sg13_hv_pmos w 2 l 0.45 nf 1 guard 1
+    rect m2 [expr {$x - 0.115}] [expr {$yN + 0.575}] [expr {$x + 0.115}] [expr {$yP - 1.075}]
+    rect m2 [expr {$x - 0.115}] [expr {$yN - 1.275}] [expr {$x + 0.115}] [expr {$yN - 0.575}]
+    rect m2 [expr {$x - 0.115}] [expr {$yP + 1.075}] [expr {$x + 0.115}] [expr {$yP + 1.775}]
+}
+
+# Join the inner strips of both rows to the low bus
+foreach x [list [expr {$ctrCol + $strip}] [expr {$ctrBarCol - $strip}]] {
+    stack $x $yN 2 4
+    stack $x $yP 2 4
+    vwire m4 $x $yN $yP
+    via 3 $x $bus(low)
+}
+
+# Join the vtl strips, the left PMOS and the right NMOS, on the upper plate track
+set left [expr {$ctrCol - $strip}]
+set right [expr {$ctrBarCol + $strip}]
+stack $left $yP 2 4
+vwire m4 $left $bus(plateHigh) $yP
+via 3 $left $bus(plateHigh)
+stack $right $yN 2 4
+vwire m4 $right $yN $bus(plateHigh)
+via 3 $right $bus(plateHigh)
+hwire m3 $left $right $bus(plateHigh)
+
+# Bridge the vctr strips, the left NMOS and the right PMOS, on Metal5
+# The two strips sit on opposite rows and sides, so a route below Metal5 would cross vtl.
+stack $left $yN 2 5
+stack $right $yP 2 5
+vwire m5 $left $yN $bus(low)
+hwire m5 $left $right $bus(low)
+vwire m5 $right $bus(low) $yP
+
 puts "test_drive: level buses and labels"
 
 # Run the level buses across both sides
-set side A
 hwire m3 [expr {$gateBarCol - $strip}] [expr {2 * $mid - $gateBarCol + $strip}] $bus(vth)
-hwire m3 [expr {$gateBarCol + $strip}] [expr {2 * $mid - $gateBarCol - $strip}] $bus(vtl)
+hwire m3 [expr {$gateBarCol + $strip}] [expr {2 * $mid - $gateBarCol - $strip}] $bus(low)
 
 # Label a port on metal, numbered in the schematic order
-set order {arm armb tst tstb vth vtl plA plB vdda vssa}
+set order {arm armb tst tstb vth vtl plA plB ctr ctrb vctr vdda vssa}
 proc pin {net layer x y} {
     global order
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
@@ -153,13 +194,16 @@ proc pin {net layer x y} {
 }
 
 # Label the gates between the buses, the levels on the centre line and the plates at their outer ends
-set gateY [expr {($bus(vtl) + $bus(plateHigh)) / 2}]
+set gateY [expr {($bus(low) + $bus(plateHigh)) / 2}]
 pin arm m2 $gateCol $gateY
 pin armb m2 $gateBarCol $gateY
 pin tst m2 [expr {2 * $mid - $gateCol}] $gateY
 pin tstb m2 [expr {2 * $mid - $gateBarCol}] $gateY
+pin ctr m2 $ctrCol $gateY
+pin ctrb m2 $ctrBarCol $gateY
 pin vth m3 $mid $bus(vth)
-pin vtl m3 $mid $bus(vtl)
+pin vtl m3 $mid $bus(plateHigh)
+pin vctr m5 $mid $bus(low)
 pin plA m3 [expr {$gateBarCol - $strip}] $bus(plateLow)
 pin plB m3 [expr {2 * $mid - $gateBarCol + $strip}] $bus(plateLow)
 
