@@ -31,7 +31,7 @@ module sequencer (
     localparam logic [7:0] STEP_LAST            = 8'd1;
     localparam logic [7:0] READ_OUT_LAST        = 8'd3;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
         WAKE,
         SAMPLE_RESET,
@@ -39,6 +39,7 @@ module sequencer (
         STEP,
         SAMPLE_SIGNAL,
         READ_OUT,
+        PLATE_RETURN,
         HOLD
     } phase_t;
 
@@ -140,13 +141,20 @@ module sequencer (
             end
             READ_OUT:
                 if (count == 8'd0) begin
-                    if (flag_sync)
+                    if (!test_frame)
+                        phase_next = PLATE_RETURN;
+                    else if (flag_sync)
                         start_test = 1'b1;
-                    else if (test_frame && test_sync)
+                    else if (test_sync)
                         phase_next = HOLD;
                     else
                         phase_next = IDLE;
                 end
+            PLATE_RETURN:
+                if (flag_sync)
+                    start_test = 1'b1;
+                else
+                    phase_next = IDLE;
             HOLD:
                 if (flag_sync)
                     start_test = 1'b1;
@@ -216,7 +224,8 @@ module sequencer (
             valid <= 1'b0;
         end else begin
             pd    <= (phase_next == IDLE);
-            rst   <= (phase_next == IDLE) || (phase_next == WAKE) || (phase_next == HOLD);
+            rst   <= (phase_next == IDLE) || (phase_next == WAKE) || (phase_next == PLATE_RETURN)
+                     || (phase_next == HOLD);
             sh1   <= (phase_next == HOLD) || (phase_next == WAKE) || (phase_next == SAMPLE_RESET);
             sh2   <= (phase_next == HOLD) || (phase_next == WAKE) || (phase_next == SAMPLE_RESET)
                      || (phase_next == SAMPLE_SIGNAL);
@@ -232,8 +241,11 @@ module sequencer (
     // ctr is taken on the falling clock edge, so it rises half a period
     // after reset opens, and a normal frame samples its reset level two
     // periods after reset opens, so the outputs have 15 us to settle from
-    // the step. ctr falls half a period after read-out, with reset closed,
-    // and never rises in a test frame, whose plates need vtl.
+    // the step. A normal frame ends with one period of plate return, with
+    // reset closed and pd low, and ctr falls in its middle. The plates then
+    // kick the driven vtl line and the CTIA inputs in reset, not the held
+    // line and floating inputs of a power-down. ctr never rises in a test
+    // frame, whose plates need vtl.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)
             ctr <= 1'b0;

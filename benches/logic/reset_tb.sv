@@ -11,12 +11,12 @@ module reset_tb;
 
     logic clk = 1'b0;
     logic rst_n, frame, test, gain, short;
-    wire  pd, rst, sh1, sh2, tst, arm, busy, valid, hg;
+    wire  pd, rst, sh1, sh2, tst, arm, busy, valid, hg, ctr;
 
     sequencer dut (
         .clk(clk), .rst_n(rst_n), .frame(frame), .test(test), .gain(gain), .short(short),
         .pd(pd), .rst(rst), .sh1(sh1), .sh2(sh2), .tst(tst), .arm(arm),
-        .busy(busy), .valid(valid), .hg(hg), .ctr()
+        .busy(busy), .valid(valid), .hg(hg), .ctr(ctr)
     );
 
     always #(HALF) clk = ~clk;
@@ -26,27 +26,28 @@ module reset_tb;
 
     // List each output that is X or Z
     task automatic check(input string when);
-        logic [8:0] v;
-        string      names[9];
+        logic [9:0] v;
+        string      names[10];
         int         prior;
-        names[8] = "pd";
-        names[7] = "rst";
-        names[6] = "sh1";
-        names[5] = "sh2";
-        names[4] = "tst";
-        names[3] = "arm";
-        names[2] = "busy";
-        names[1] = "valid";
-        names[0] = "hg";
-        v      = {pd, rst, sh1, sh2, tst, arm, busy, valid, hg};
+        names[9] = "pd";
+        names[8] = "rst";
+        names[7] = "sh1";
+        names[6] = "sh2";
+        names[5] = "tst";
+        names[4] = "arm";
+        names[3] = "busy";
+        names[2] = "valid";
+        names[1] = "hg";
+        names[0] = "ctr";
+        v      = {pd, rst, sh1, sh2, tst, arm, busy, valid, hg, ctr};
         prior = unknown;
         points++;
-        for (int i = 8; i >= 0; i--)
+        for (int i = 9; i >= 0; i--)
             if (v[i] !== 1'b0 && v[i] !== 1'b1) begin
                 unknown++;
                 $display("unknown output %s is %b %s (at %0d ns)", names[i], v[i], when, $time);
             end
-        $display("reset check %0d, %s: %0d of 9 outputs unknown", points, when, unknown - prior);
+        $display("reset check %0d, %s: %0d of 10 outputs unknown", points, when, unknown - prior);
     endtask
 
     `include "go_to.svh"

@@ -30,19 +30,20 @@ module sequencer_tb;
     localparam int ROW_STEP          = 4;
     localparam int ROW_SAMPLE_SIGNAL = 5;
     localparam int ROW_READ_OUT      = 6;
-    localparam int ROWS              = 7;
+    localparam int ROW_PLATE_RETURN  = 7;
+    localparam int ROWS              = 8;
 
     localparam logic [7:0] OUT_POWER_DOWN = 8'b1100_0000;
     localparam logic [7:0] OUT_HOLD       = 8'b0111_0000;
 
     logic clk = 1'b0;
     logic rst_n, frame, test, gain, short;
-    wire  pd, rst, sh1, sh2, tst, arm, busy, valid, hg;
+    wire  pd, rst, sh1, sh2, tst, arm, busy, valid, hg, ctr;
 
     sequencer dut (
         .clk(clk), .rst_n(rst_n), .frame(frame), .test(test), .gain(gain), .short(short),
         .pd(pd), .rst(rst), .sh1(sh1), .sh2(sh2), .tst(tst), .arm(arm),
-        .busy(busy), .valid(valid), .hg(hg), .ctr()
+        .busy(busy), .valid(valid), .hg(hg), .ctr(ctr)
     );
 
     always #(HALF) clk = ~clk;
@@ -57,6 +58,7 @@ module sequencer_tb;
             ROW_STEP:          return is_test ? 2 : 0;
             ROW_SAMPLE_SIGNAL: return 1;
             ROW_READ_OUT:      return 4;
+            ROW_PLATE_RETURN:  return is_test ? 0 : 1;
             default:           return 0;
         endcase
     endfunction
@@ -80,7 +82,20 @@ module sequencer_tb;
             ROW_STEP:          return {1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0};
             ROW_SAMPLE_SIGNAL: return {1'b0, 1'b0, 1'b0, 1'b1, t,    1'b0, 1'b1, 1'b0};
             ROW_READ_OUT:      return {1'b0, 1'b0, 1'b0, 1'b0, t,    1'b0, 1'b1, k > 0};
+            ROW_PLATE_RETURN:  return {1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
             default:           return 8'bx;
+        endcase
+    endfunction
+
+    // ctr from the middle of each period of a row, where its falling-edge flop moves
+    function automatic logic row_ctr(bit is_test, int row);
+        if (is_test)
+            return 1'b0;
+        case (row)
+            ROW_SAMPLE_RESET, ROW_INTEGRATE, ROW_SAMPLE_SIGNAL, ROW_READ_OUT:
+                return 1'b1;
+            default:
+                return 1'b0;
         endcase
     endfunction
 
@@ -93,6 +108,17 @@ module sequencer_tb;
             left -= row_periods(is_test, row, is_short);
         end
         return 8'bx;
+    endfunction
+
+    // ctr in period pos of a frame, from its middle on
+    function automatic logic frame_ctr(bit is_test, bit is_short, int pos);
+        int left = pos;
+        for (int row = 0; row < ROWS; row++) begin
+            if (left < row_periods(is_test, row, is_short))
+                return row_ctr(is_test, row);
+            left -= row_periods(is_test, row, is_short);
+        end
+        return 1'bx;
     endfunction
 
     // Model state
@@ -113,13 +139,16 @@ module sequencer_tb;
     longint     m_start_time;   // time of the running frame's first edge
     int         m_starts;       // frames started since time zero
     logic [7:0] m_out;
+    logic       m_ctr;          // ctr as the model gives it since the last falling clock edge
 
     // Scenario counts
     string  sc_name;
     int     sc_checks, sc_bad;
     int     sc_m_normal, sc_m_test, sc_m_hold;     // model
     int     sc_d_normal, sc_d_test, sc_d_hold;     // sequencer
-    int     failures, shown, total_checks, frame_checks;
+    int     sc_ctr_checks, sc_ctr_bad, sc_ctr_rises, sc_ctr_falls;
+    int     failures, shown, total_checks, frame_checks, ctr_checks;
+    longint t_rst_rise, t_rst_fall;
     logic [7:0] d_prev;
 
     // Integration and hg of each frame, as the outputs give them and as a scenario expects them
@@ -162,6 +191,7 @@ module sequencer_tb;
         m_short   = 1'b0;
         m_hg      = 1'b0;
         m_out     = OUT_POWER_DOWN;
+        m_ctr     = 1'b0;
     endtask
 
     task automatic model_start(input bit is_test);
@@ -240,6 +270,13 @@ module sequencer_tb;
     always @(negedge rst_n)
         model_reset();                                      // rule 7
 
+    // Step the model's ctr on each falling clock edge
+    always @(negedge clk)
+        if (rst_n !== 1'b1 || m_mode != M_FRAME)
+            m_ctr = 1'b0;
+        else
+            m_ctr = frame_ctr(m_test, m_short, m_pos);
+
     // Take each rising edge on test as the rules say
     always @(posedge test) begin
         if ($time % PERIOD == HALF)
@@ -276,7 +313,55 @@ module sequencer_tb;
         end
     endtask
 
+    // Check ctr against the model, and that it is high only while awake and with
+    // neither test plate on vth
+    task automatic compare_ctr(input string where);
+        sc_ctr_checks++;
+        ctr_checks++;
+        if (ctr !== m_ctr) begin
+            sc_ctr_bad++;
+            fail($sformatf("%s: expected ctr %b, got %b", where, m_ctr, ctr));
+        end else if (ctr === 1'b1 && {pd, tst, arm} !== 3'b000) begin
+            sc_ctr_bad++;
+            fail($sformatf("%s: ctr high with %s", where, outputs_text({pd, rst, sh1, sh2, tst, arm, busy, valid}, hg)));
+        end
+    endtask
+
+    // Check ctr in each half of every period, away from both clock edges
+    always @(posedge clk) begin
+        #(PERIOD / 4);
+        compare_ctr("ctr before the falling edge");
+        #(PERIOD / 2);
+        compare_ctr("ctr after the falling edge");
+    end
+
+    // Time each edge of ctr from the edge of rst before it
+    // ctr must rise half a period after reset opens and fall half a period after
+    // it closes, with pd low. Only rst_n may take it low at any other time.
+    always @(posedge rst)
+        t_rst_rise = $time;
+
+    always @(negedge rst)
+        t_rst_fall = $time;
+
+    always @(posedge ctr) begin
+        sc_ctr_rises++;
+        if (rst !== 1'b0 || pd !== 1'b0 || $time != t_rst_fall + HALF)
+            fail($sformatf("ctr rose %0d ns after rst fell, with pd %b and rst %b",
+                           $time - t_rst_fall, pd, rst));
+    end
+
+    always @(negedge ctr)
+        if (rst_n === 1'b1) begin
+            sc_ctr_falls++;
+            if (rst !== 1'b1 || pd !== 1'b0 || $time != t_rst_rise + HALF)
+                fail($sformatf("ctr fell %0d ns after rst rose, with pd %b and rst %b",
+                               $time - t_rst_rise, pd, rst));
+        end
+
     initial begin
+        t_rst_rise = 0;
+        t_rst_fall = 0;
         d_prev     = OUT_POWER_DOWN;
         d_periods  = 0;
         d_sh1_fall = 0;
@@ -329,6 +414,10 @@ module sequencer_tb;
         sc_d_normal = 0;
         sc_d_test   = 0;
         sc_d_hold   = 0;
+        sc_ctr_checks = 0;
+        sc_ctr_bad    = 0;
+        sc_ctr_rises  = 0;
+        sc_ctr_falls  = 0;
         d_integration.delete();
         d_hg.delete();
         want_integration.delete();
@@ -371,6 +460,8 @@ module sequencer_tb;
             check_frames();
         $display("%s: %0d period checks of 9 outputs, %0d mismatching; %0d of %0d normal frames, %0d of %0d test frames, %0d of %0d holds",
                  sc_name, sc_checks, sc_bad, sc_d_normal, want_normal, sc_d_test, want_test, sc_d_hold, want_hold);
+        $display("%s: %0d half-period checks of ctr, %0d mismatching; ctr rose %0d times and fell %0d times with reset closed",
+                 sc_name, sc_ctr_checks, sc_ctr_bad, sc_ctr_rises, sc_ctr_falls);
     endtask
 
     // Count each missing or extra frame or hold as one failure
@@ -622,6 +713,7 @@ module sequencer_tb;
             rst_n = 1'b0;
             #1;
             compare("outputs 1 ns after rst_n fell");
+        compare_ctr("ctr 1 ns after rst_n fell");
             go_to($time + rnd(1, 3 * PERIOD));
             rst_n = 1'b1;
             settle();
@@ -637,6 +729,7 @@ module sequencer_tb;
         rst_n = 1'b0;
         #1;
         compare("outputs 1 ns after rst_n fell");
+        compare_ctr("ctr 1 ns after rst_n fell");
         go_to($time + PERIOD);
         rst_n = 1'b1;
         settle();
@@ -647,6 +740,7 @@ module sequencer_tb;
         rst_n = 1'b0;
         #1;
         compare("outputs 1 ns after rst_n fell");
+        compare_ctr("ctr 1 ns after rst_n fell");
         go_to($time + 2 * PERIOD);
         rst_n = 1'b1;
         go_to($time + 10 * PERIOD);
@@ -661,6 +755,7 @@ module sequencer_tb;
         rst_n = 1'b0;
         #1;
         compare("outputs 1 ns after rst_n fell");
+        compare_ctr("ctr 1 ns after rst_n fell");
         go_to($time + rnd(1, 3 * PERIOD));
         c0 = m_starts;
         rst_n = 1'b1;
@@ -977,6 +1072,7 @@ module sequencer_tb;
         shown        = 0;
         total_checks = 0;
         frame_checks = 0;
+        ctr_checks   = 0;
         begin_scenario("reset at time zero");
         rst_n = 1'b0;
         frame = 1'b0;
@@ -996,7 +1092,7 @@ module sequencer_tb;
         for (int ctx = 0; ctx < CONTEXTS; ctx++)
             random_pulses(ctx, PULSES / CONTEXTS);
         random_modes(MODE_FRAMES);
-        $display("%0d period checks and %0d frame checks in all", total_checks, frame_checks);
+        $display("%0d period checks, %0d ctr checks and %0d frame checks in all", total_checks, ctr_checks, frame_checks);
         $display("failures = %0d", failures);
         $finish(0);
     end
