@@ -91,27 +91,28 @@ An earlier run, on ngspice's Sparse solver, took 76 minutes and 432 CPU minutes:
 
 One clock period is 10 us. The integration time runs from the falling edge of sh1 to the falling edge of sh2 that ends the signal sample, exactly 165 periods (1.65 ms), or 82 periods (0.82 ms) in a short frame. sh2 also falls on the edge where sh1 falls, because both hold capacitors track the CTIA outputs together from the first wake period, with Cf shorted, through the reset sample. The signal sample therefore starts from the reset level and moves only by the integrated signal, whatever the frame before it did. In power-down both holds are open, and each sample cell holds its hold node and its follower output at VDDA, so the followers draw nothing and come down with their holds at wake.
 
-| Phase | Periods | pd | rst | sh1 | sh2 | tst | arm | busy | valid |
-|---|---|---|---|---|---|---|---|---|---|
-| power-down | until a frame or test request | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| wake | 2 (14 in a test frame) | 0 | 1 | 1 | 1 | 0 | test frame | 1 | 0 |
-| reset | 1 | 0 | 1 | 1 | 1 | 0 | test frame | 1 | 0 |
-| sample reset level | 2 (1 in a test frame) | 0 | 0 | 1 | 1 | 0 | test frame | 1 | 0 |
-| integrate | 164 (81 in a short frame, 1 in a test frame) | 0 | 0 | 0 | 0 | 0 | test frame | 1 | 0 |
-| step (test frame only) | 2 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 |
-| sample signal level | 1 | 0 | 0 | 0 | 1 | test frame | 0 | 1 | 0 |
-| read out | 4 | 0 | 0 | 0 | 0 | test frame | 0 | 1 | 0, then 1 for the last 3 |
-| hold (test pin high after its test frame) | while test is high | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
+| Phase | Periods | pd | rst | sh1 | sh2 | tst | arm | ctr | busy | valid |
+|---|---|---|---|---|---|---|---|---|---|---|
+| power-down | until a frame or test request | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| wake | 2 (14 in a test frame) | 0 | 1 | 1 | 1 | 0 | test frame | 0 | 1 | 0 |
+| reset | 1 | 0 | 1 | 1 | 1 | 0 | test frame | 0 | 1 | 0 |
+| sample reset level | 2 (1 in a test frame) | 0 | 0 | 1 | 1 | 0 | test frame | normal frame, from the middle of the first period | 1 | 0 |
+| integrate | 164 (81 in a short frame, 1 in a test frame) | 0 | 0 | 0 | 0 | 0 | test frame | normal frame | 1 | 0 |
+| step (test frame only) | 2 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 1 | 0 |
+| sample signal level | 1 | 0 | 0 | 0 | 1 | test frame | 0 | normal frame | 1 | 0 |
+| read out | 4 | 0 | 0 | 0 | 0 | test frame | 0 | normal frame | 1 | 0, then 1 for the last 3 |
+| plate return (normal frame only) | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 1, then 0 from the middle of the period | 1 | 0 |
+| hold (test pin high after its test frame) | while test is high | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
 
 Sample all four outputs while valid is high. The followers are off in power-down, with their outputs pulled to VDDA, so a reading taken after valid falls is not valid.
 
-The test plates follow arm, tst and ctr. Plate A is on vth while arm is high and plate B while tst is high. Otherwise both sit on vtl, or on vctr while ctr is high. ctr is registered on the falling clock edge. In a normal frame it rises half a period after rst falls and falls half a period after read-out, so both plates step together to vctr 15 us before the reset sample and each output starts near the centre of its OTA's window (`doc/range_plan.md`). Both plates always share one level, so a move of VDDA reaches both sides alike and cancels in the difference. ctr stays low in a test frame. In a test frame plate A moves to vth as the frame wakes, while reset is still closed, and arm falls on the clock edge where tst rises, so plate A falls from vth as plate B rises to it.
+The test plates follow arm, tst and ctr. Plate A is on vth while arm is high and plate B while tst is high. Otherwise both sit on vtl, or on vctr while ctr is high. ctr is registered on the falling clock edge. In a normal frame it rises half a period after rst falls, so both plates step together to vctr 15 us before the reset sample and each output starts near the centre of its OTA's window (`doc/range_plan.md`). A normal frame ends with one period of plate return, in which rst is high and pd still low, and ctr falls in its middle, 5 us before pd rises. The plates' 35 fC then goes into the driven vtl line and into the CTIA inputs while they are in reset. In power-down the same charge would move the held vtl line by about 0.16 V (estimate) and kick each floating input. Both plates always share one level, so a move of VDDA reaches both sides alike and cancels in the difference. ctr stays low in a test frame. In a test frame plate A moves to vth as the frame wakes, while reset is still closed, and arm falls on the clock edge where tst rises, so plate A falls from vth as plate B rises to it.
 
 A rising edge on test sets a flag that needs no clock, so a pulse shorter than a period is not lost. A test frame wakes for 15 periods in place of 3, because a tester's meter on the vth and vtl pads drains them in power-down and they recharge through about 1 MOhm of bias string. In a test frame tst rises one period after sh1 falls and sh2 falls 30 us after the step, so the test integration is 40 us. tst stays high through read-out. While the test pin stays high after its test frame, the sequencer holds pd = 0, rst = 1 and tst = 0, so the bias stays on and a tester can measure vth − vtl on the two pads at DC. In that hold the outputs track the reset level and frame is ignored, so read the test result while valid is high.
 
 ### Mode pins
 
-Two more pins on VDDL set the mode of each frame. The sequencer synchronises them with two flops, as it does frame and test, and latches them on the edge where a frame enters its wake, whether it starts from power-down, from the hold or straight from read-out. A pin that moves during a frame therefore changes only the next frame, and a change acts on a frame whose wake begins on the third rising edge after it or later.
+Two more pins on VDDL set the mode of each frame. The sequencer synchronises them with two flops, as it does frame and test, and latches them on the edge where a frame enters its wake, whether it starts from power-down, from the hold or straight from the end of a frame. A pin that moves during a frame therefore changes only the next frame, and a change acts on a frame whose wake begins on the third rising edge after it or later.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -149,7 +150,7 @@ The testbench in `benches/logic/` checks these rules as they are written here.
 
 1. The sequencer reads frame and test on every rising clock edge and acts on them two edges later, so a change on either pin acts on the third rising edge after it.
 2. frame is a level and is not stored. A frame starts only from power-down, so hold frame high across at least one rising edge. A request made during a frame or the hold is lost unless frame is still high when the sequencer returns to power-down. While frame stays high, frames follow one another with one period of power-down between them.
-3. A rising edge on test, however short the pulse, requests one test frame, which is seen on the third rising edge after it. From power-down or the hold the test frame starts on that edge. During a frame it starts on the edge that ends that frame's read-out, with no power-down between them.
+3. A rising edge on test, however short the pulse, requests one test frame, which is seen on the third rising edge after it. From power-down or the hold the test frame starts on that edge. During a frame it starts on the edge that ends that frame, with no power-down between them. A normal frame ends with its plate return and a test frame with its read-out.
 4. When a test request and a frame request are seen on the same edge, the frame is a test frame.
 5. A further rising edge on test while a request waits, or in the first clock period of a test frame, joins that request or frame and requests no other.
 6. If test is still high on the rising edge two periods before a test frame's read-out ends, and no new test request is seen as read-out ends, the sequencer enters the hold. It leaves the hold to power-down on the third rising edge after test falls. A new rising edge on test in the hold starts a test frame straight from it. No hold follows a normal frame.

@@ -254,7 +254,10 @@ One clock period is 10 us. The control levels of each phase are in the README's 
 | reset sample, to sh1 falling | 20 us | 10 us |
 | integration, sh1 falling to sh2 falling | 1.65 ms | 40 us, with the plate step 10 us after sh1 falls |
 | read-out, valid high for the last 30 us | 40 us | 40 us |
-| whole frame, pd low | 1.74 ms | 240 us |
+| plate return, rst high with pd low | 10 us | none |
+| whole frame, pd low | 1.75 ms | 240 us |
+
+In a normal frame ctr rises 5 us after rst falls and falls 5 us after rst rises at the end of read-out, so the test plates leave vctr with the CTIAs in reset and 5 us before pd rises. ctr stays low in a test frame and in the hold.
 
 ## Tester's procedure
 
@@ -272,15 +275,17 @@ Run one test frame in each gain. The sequencer latches the gain pin at the wake 
 
 ## Sequencer
 
-The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). Its testbench (`benches/logic/sequencer_tb.sv`) holds a model of the frame table and the request rules, and checks all eight outputs in the middle of every clock period through normal and test frames, the hold, frames back to back, reset in mid-frame and 200 test pulses of 20 ns to three periods at seeded random phases. A reset test checks that no output is X or Z after reset. The stock OpenROAD flow places and routes it with the kit's sg13g2 cells (`flow/run.sh`), and OpenSTA times the routed database at the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty corners with a 5% derate.
+The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). Its testbench (`benches/logic/sequencer_tb.sv`) holds a model of the frame table and the request rules, and checks the outputs in the middle of every clock period through normal and test frames, the hold, frames back to back, reset in mid-frame and 200 test pulses of 20 ns to three periods at seeded random phases. ctr, which moves on the falling clock edge, is checked against the same model in both halves of every period, and each of its edges is timed from the edge of rst before it. A reset test checks that no output is X or Z after reset. The stock OpenROAD flow places and routes it with the kit's sg13g2 cells (`flow/run.sh`), and OpenSTA times the routed database at the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty corners with a 5% derate.
 
 | Figure | Result | Limit |
 |---|---|---|
-| testbench failures | 0 of 23,595 checks | 0 |
+| testbench failures | 0 of 28,805 period checks and 57,599 checks of ctr | 0 |
 | unknown outputs after reset | 0 | 0 |
-| worst setup slack | 7998.98 ns | at least 0 |
-| worst hold slack (fast corner) | 0.124 ns | at least 0 |
+| worst setup slack (slow corner) | 2999.15 ns | at least 0 |
+| worst hold slack (fast corner) | 0.115 ns | at least 0 |
 | routing, antenna and open-net violations | 0 | 0 |
+
+These figures come from `make logic` and `make flow` with the plate return in place. The worst setup path runs from the ctr register to its port, because ctr is launched on the falling edge and has half a period less than the other outputs before the 2 us output delay.
 
 ## Supply current budget at tt
 

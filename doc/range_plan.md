@@ -100,16 +100,17 @@ The tap was set for the exact centre of the ff_70C window, where the room is sma
 
 ### Sequencer
 
-The sequencer has a new output, ctr. It is registered on the falling clock edge, so it rises half a period after rst falls. A normal frame now samples its reset level for two periods in place of one, so sh1 falls 15 us after the step. A test frame keeps one period and never raises ctr. ctr falls half a period after read-out ends, with reset closed.
+The sequencer has a new output, ctr. It is registered on the falling clock edge, so it rises half a period after rst falls. A normal frame now samples its reset level for two periods in place of one, so sh1 falls 15 us after the step. A test frame keeps one period and never raises ctr. A normal frame then ends with one period of plate return, in which rst is high and pd still low, and ctr falls in its middle. The plates' 35 fC goes into the driven vtl line and the CTIA inputs in reset, not into the held vtl line and the floating inputs of a power-down.
 
 | Phase | Periods, normal frame | Periods, test frame | ctr |
 |---|---|---|---|
-| power-down | until a request | until a request | 0, falls 5 us after read-out |
+| power-down | until a request | until a request | 0 |
 | wake and reset | 3 | 15 | 0 |
 | sample reset level | 2 | 1 | 1 from 5 us after rst falls, normal frames only |
 | integrate, sample signal, read out | 164 + 1 + 4 | 1 + 2 + 1 + 4 | 1 in normal frames |
+| plate return | 1 | none | 0 from 5 us after rst rises, 5 us before pd rises |
 
-The extra period is needed because the outputs settle slowly after the step. At ss_0C in high gain, an output that steps 5 us before the reset sample still moves 1.8 mV afterwards, and one that steps 9.5 us before still moves 71 uV (modified copy of the ctia_range deck at ss_0C, step moved, no input). With 15 us the move after the reset sample is at most 7.9 uV (`make block BENCH=ctia_range CORNER=X`, all four corners, both gains), and it is common to both sides.
+A test request seen during a normal frame starts its test frame straight from the plate return, and ctr is then low before the test wake begins. The extra period of the reset sample is needed because the outputs settle slowly after the step. At ss_0C in high gain, an output that steps 5 us before the reset sample still moves 1.8 mV afterwards, and one that steps 9.5 us before still moves 71 uV (modified copy of the ctia_range deck at ss_0C, step moved, no input). With 15 us the move after the reset sample is at most 7.9 uV (`make block BENCH=ctia_range CORNER=X`, all four corners, both gains), and it is common to both sides.
 
 ### Levels by phase
 
@@ -134,15 +135,15 @@ Both columns come from the schematics, in this tree and in a copy of main, with 
 | CTIA phase margin, tt / ss_0C / ff_70C (deg) | 90.70 / 92.93 / 89.37 | 89.44 / 91.75 / 88.05 | `signoff sim signoff/shipro.toml stability --corner X --samples 0 --schematic` |
 | CTIA loop gain at low frequency in reset, tt / ss_0C / ff_70C (dB) | 83.5 / 90.5 / 76.6 | 80.2 / 85.4 / 74.3 | same |
 | input-referred noise, tt (e) | 122.94 | 124.18 | `signoff sim signoff/shipro.toml noise --corner tt --samples 0 --schematic` |
-| normal frame, pd low | 1.73 ms | 1.74 ms | frame table |
+| normal frame, pd low | 1.73 ms | 1.75 ms | frame table |
 | charge into vctr per normal frame | none | 35 fC at the step, 5 us after reset opens | 2 × 48.5 fF × 0.36 V |
-| charge into vtl per normal frame | none | 35 fC, 5 us after read-out, into the held line in power-down | same |
+| charge into vtl per normal frame | none | 35 fC in the plate return, 5 us before pd rises, into the driven line | same |
 | charge into vbcp, vref or vbcn | none | none | |
 | static current | | unchanged | no new static path |
 
 The noise rises by 1.0% because the wider mirror has more transconductance against the input pair. The lower loop gain in the stability bench is larger than the OTA's own change of peak gain (0.3 to 0.6 dB), and its cause is not isolated. The test frames keep their start at vref and their timing, but their plates now pass one more gate. The noise bench and every bench that drives the channel directly hold ctr low, so they start at vref as before and see only the OTA and bias changes. The plates sit on vctr while integrating, in place of vtl, and vctr has the same hold capacitance and a somewhat higher source resistance (about 0.9 MOhm against 0.6 MOhm, from the ladder's lengths), so its noise and its share of a supply step are common to both sides as before.
 
-In power-down the plates return to vtl while it is held, so vtl starts each wake up to about 0.16 V away from its level (estimate, from the plates and Cl alone) and recharges through the ladder. The test frame's 15-period wake already waits for the pads. In a normal frame vtl has recovered long before the step, and a vtl error at the step only moves the start level, which CDS removes.
+The plates return to vtl in the plate return, while the ladder still drives vtl, so the line settles for 5 us before its hold switch opens. Returned inside power-down, the same charge would leave the held vtl line up to about 0.16 V away from its level (estimate, from the plates and Cl alone) and kick each floating CTIA input by about 18 fC. In a copy of the frame deck at tt on the schematics with vtl and the inputs saved, vtl is back within 0.03 mV of its awake level when pd rises. At 20 us into power-down it sits 107 mV below that level, 81 mV of it within 0.2 us of pd rising, which is the power-down entry itself, and inA and inB are 0.1 mV apart. With ctr falling 5 us into power-down, the same deck left vtl 124 mV above its level and the inputs 37 mV apart.
 
 Area, estimated and not drawn: the two OTAs grow by 96 um² of mirror gate, the bias by one 0.125 pF capacitor (82 um²) and five small switches, the test drive by four switches, and the channel by one level shifter. The vbcn diode and sinks get shorter.
 
@@ -152,7 +153,7 @@ Area, estimated and not drawn: the two OTAs grow by 96 um² of mirror gate, the 
 - Bias: the vbcn diode and its three sinks at 1u/14u, Rt2 as 40 units of 4.6 um with the two taps, the four select devices, Mhv, Cv and the vctr output.
 - Test drive: the four low-level devices and the ports ctr, ctrb and vctr.
 - Channel: the ctr level shifter and its input, ctr_l.
-- Sequencer: the flow is to be run again for the new output and its falling-edge register.
+- Sequencer: nothing. The flow has been run again for the new output, its falling-edge register and the plate return (datasheet, Sequencer).
 
 ## Other levers
 
@@ -161,7 +162,7 @@ Area, estimated and not drawn: the two OTAs grow by 96 um² of mirror gate, the 
 | start at vref (before) | vref | 248 above, 538 below (old window) | 21.8 and 22.5 fC | none | |
 | far plates parked on vbcp through reset (branch block/range_study), on the new window | vbcp + 2.1 to 3.0 mV, 0.949 V at ff_70C, 0.813 V at ff_70C_lo | 400 above, 452 below | 35.0 and 29.4 fC | about 200 fC into vbcp at wake and up to about 40 fC a side at each reset entry (estimate) | split Cf, 12 switches and a skewed inverter in the core, R48 to R53 |
 | far plates parked on their own centre line during the reset period only | the same as the step for a line at the same ratio | the same as the step | the same as the step | up to about 40 fC a side into that line at each park (estimate) | a new core port, park and series switches on every far plate, a new sequencer control |
-| centring step on the test plates (chosen) | vref + 8.5 mV − 0.5 × (vctr − vtl) | 425 above, 427 below | 37.3 and 27.4 fC | 35 fC into vctr at the step, 35 fC into vtl after read-out | one tap line, four drive switches, one period per frame |
+| centring step on the test plates (chosen) | vref + 8.5 mV − 0.5 × (vctr − vtl) | 425 above, 427 below | 37.3 and 27.4 fC | 35 fC into vctr at the step, 35 fC into vtl in the plate return | one tap line, four drive switches, two periods per frame |
 
 The vbcp figures are computed from the vbcp of `make block BENCH=ota_dc CORNER=X` and the window of this scheme, and are not simulated. Parking on vbcp leaves the start 26 mV above the ff_70C centre on the new window, because the bottom moved down and vbcp did not. Every start level that a resistor ladder sets follows vref, so none of these does better at ff_70C_lo than its own window allows. A start line that follows both window edges, for example a midpoint of replicas of the two cascodes, was not studied.
 
@@ -170,7 +171,6 @@ The vbcp figures are computed from the vbcp of `make block BENCH=ota_dc CORNER=X
 - Mismatch samples of any bench, so the window-edge and start-offset terms of the budget are estimates.
 - The crossings other than ff_70C_lo, and the ctia_range bench at them.
 - The linearity bench, which reads full scale around vref from the held-port core model, and the full_scale row for both signs.
-- The frame, dark, supply step, common-mode, test-mode and wake benches on this branch. The noise bench ran at tt only.
+- The dark, supply step, common-mode, test-mode and wake benches on this branch. The frame bench ran at tt only, on the schematics, and gave 68.075 and 68.068 mV for its two frames (`signoff sim signoff/shipro.toml frame --corner tt --samples 0 --schematic`). The noise bench ran at tt only.
 - The bias_wake and test_drive_step block benches, whose loads do not yet include vctr.
-- A check of ctr in the sequencer's testbench. `make logic` passes with the two-period reset sample in its frame model, but it does not look at ctr.
 - DRC, LVS and extraction of the changed blocks, which are not redrawn.
