@@ -5,10 +5,10 @@ SHIPRO is a readout channel for one duty-cycled, uncooled pyroelectric (PVDF) el
 ```
             VDDL domain                 |  VDDA domain
                                         |
- clk ──► sequencer ─ pd,rst,sh1,sh2,tst,arm,hg ─► lvl_shift x7 ┬─► bias ──► vbp vbcp vbcn vbsf vref vth vtl
+ clk ──► sequencer ─ pd,rst,sh1,sh2,tst,arm,hg,ctr ─► lvl_shift x8 ┬─► bias ──► vbp vbcp vbcn vbsf vref vth vtl vctr
  frame ─►  (rtl)   ─ busy, valid        |                    ├─► rst ──────────┐
- test ──►                               |                    ├─► tst, arm ─► test_drive ─► plA plB
- gain ──►                               |                    ├─► hg hgb ─► gain switches of ctia_core, vth tap of bias
+ test ──►                               |                    ├─► tst, arm, ctr ─► test_drive ─► plA plB
+ gain ──►                               |                    ├─► hg hgb ─► gain switches of ctia_core, vth and vctr taps of bias
  short ─►                               |                    │
                                         |                    └─► sh1 sh2 ─────────────────┐
                          ┌──────────────── ctia_core ─────────────────────────┐         │
@@ -165,7 +165,7 @@ The testbench in `benches/logic/` checks these rules as they are written here.
 |---|---|---|
 | inA, inB | input | detector terminals, the inverting inputs of the two CTIAs |
 | ibias | input | 1 uA reference current, opened in power-down |
-| pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l, hg_l | input | sequencer controls on VDDL |
+| pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l, hg_l, ctr_l | input | sequencer controls on VDDL |
 | outRA, outSA, outRB, outSB | output | follower outputs, reset and signal samples of sides A and B, for a 5 pF load with no DC path to ground (at least 100 MOhm), because they sit at VDDA in power-down |
 | vth, vtl | output | test-step levels, brought to pads |
 | vdda, vddl, vssa | supply | 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic supply, ground |

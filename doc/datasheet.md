@@ -242,7 +242,7 @@ The other blocks are drawn with the kit's device generators, each in its own Mag
 |---|---|---|
 | inA, inB | input | detector terminals, the inverting inputs of the two CTIAs |
 | ibias | input | 1 uA reference current, opened in power-down |
-| pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l, hg_l | input | sequencer controls on VDDL, hg_l high for high gain |
+| pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l, hg_l, ctr_l | input | sequencer controls on VDDL, hg_l high for high gain, ctr_l high while the plates sit on vctr |
 | outRA, outSA, outRB, outSB | output | follower outputs for a 5 pF load with no DC path to ground (at least 100 MOhm), because they sit at VDDA in power-down |
 | vth, vtl | output | test-step levels, brought to pads |
 | vdda, vddl, vssa | supply | analog supply, logic supply, ground |
