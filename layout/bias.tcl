@@ -85,8 +85,11 @@ proc freecolumn {net x y1 y2 lo hi} {
     error "no free column for $net near $x"
 }
 
-# Set the stack of the 1u/20u mirror units with a dummy at each end, common-centroid about M1
-set stackX 16.0
+# Set the stack of the 1u/14u mirror units with a dummy at each end, common-centroid about M1
+# At 14 um vbcn lowers the OTA's window and still leaves its mirror 0.11 V over Vdsat at ff_70C.
+set unitLength 14
+set unitHalf [expr {$unitLength / 2.0 + 0.7}]
+set stackX [expr {5.3 + $unitHalf}]
 set stackY0 24.2
 set stackPitch 3.2
 set units {dummy vssa M0a ref_drain M2 sink_s M1 sink_p M2b sink_s M0b ref_drain dummy vssa}
@@ -96,9 +99,9 @@ set stackTop [expr {$stackY0 + $last * $stackPitch}]
 # Set the channel buses between the PMOS and NMOS rows, one M3 track per net
 # Nets of the NMOS row lie low, nets of both rows in the middle and nets of the PMOS row high,
 # so that columns from the two rows rarely meet.
-set nets {vssa ibias ref_drain sink_p sink_s vbcn ref_tap cascode_tap vref vbcp high_tap low_tap vth vtl
-          pdb pd gate_p gate_s ref_inject test_inject mid_tap selected_tap hg hgb
-          vdda hold_p hold_s vbp vbsf ref_top test_top}
+set nets {vssa ibias ref_drain sink_p sink_s vbcn ref_tap cascode_tap vref vbcp high_tap low_tap vth vtl vctr
+          centre_select centre_tap half_centre_tap pdb pd gate_p gate_s ref_inject test_inject mid_tap selected_tap
+          hg hgb vdda hold_p hold_s vbp vbsf ref_top test_top}
 set channelBottom [expr {$stackTop + 2.8}]
 set pitch 0.7
 set y $channelBottom
@@ -143,13 +146,13 @@ set k 0
 foreach {name drain} $units {
     set y [expr {$stackY0 + $k * $stackPitch}]
     set cellName [expr {$name eq "dummy" ? "Dn$k" : $name}]
-    device $cellName $stackX $y 10.7 1.09 sg13_hv_nmos w 1 l 20 nf 1 guard 1
-    set dx [expr {$stackX - 10.19}]
-    set sx [expr {$stackX + 10.19}]
+    device $cellName $stackX $y $unitHalf 1.09 sg13_hv_nmos w 1 l $unitLength nf 1 guard 1
+    set dx [expr {$stackX - $unitLength / 2.0 - 0.19}]
+    set sx [expr {$stackX + $unitLength / 2.0 + 0.19}]
     # Tie the source to the ring
-    rect m1 [expr {$sx - 0.15}] [expr {$y - 0.3}] [expr {$stackX + 10.78}] [expr {$y + 0.3}]
+    rect m1 [expr {$sx - 0.15}] [expr {$y - 0.3}] [expr {$stackX + $unitHalf + 0.08}] [expr {$y + 0.3}]
     if {$name eq "dummy"} {
-        rect m1 [expr {$stackX - 10.78}] [expr {$y - 0.3}] [expr {$dx + 0.15}] [expr {$y + 0.3}]
+        rect m1 [expr {$stackX - $unitHalf - 0.08}] [expr {$y - 0.3}] [expr {$dx + 0.15}] [expr {$y + 0.3}]
         rect m1 [expr {$stackX + 2.0}] [expr {$y + 0.6}] [expr {$stackX + 2.4}] [expr {$y + 1.1}]
     } else {
         set ex [dict get $escape $drain]
@@ -160,7 +163,7 @@ foreach {name drain} $units {
     }
     incr k
 }
-foreach x [list [expr {$stackX - 10.7}] [expr {$stackX + 10.7}]] {
+foreach x [list [expr {$stackX - $unitHalf}] [expr {$stackX + $unitHalf}]] {
     rect m1 [expr {$x - 0.08}] $stackY0 [expr {$x + 0.08}] $stackTop
 }
 set gateTop [expr {$stackY0 + ($last - 1) * $stackPitch + 0.72}]
@@ -185,6 +188,8 @@ foreach {drain ex} $escape {
 
 # Place the NMOS switches in a line level with the top unit
 # Mgh and Mgm pass high_tap or mid_tap on to the vth hold switch, with Mph and Mpm in the PMOS row.
+# Mgc and Mgk pass centre_tap or half_centre_tap on to the vctr hold switch Mhv in the same way, at 1u/1u
+# like the vth pair, since they carry no static current.
 set switchesN {
     Minvn 0.5 pdb pd vssa
     Min 1 ibias pdb ref_drain
@@ -197,11 +202,14 @@ set switchesN {
     Mst 1 test_inject pdb high_tap
     Mgh 1 high_tap hgb selected_tap
     Mgm 1 mid_tap hg selected_tap
+    Mgc 1 centre_tap hgb centre_select
+    Mgk 1 half_centre_tap hg centre_select
     Mht 1 selected_tap pdb vth
     Mhl 1 low_tap pdb vtl
+    Mhv 1 centre_select pdb vctr
 }
 set rowY $stackTop
-set x [expr {$stackX + 10.7}]
+set x [expr {$stackX + $unitHalf}]
 set first 1
 foreach {name l drain gate source} $switchesN {
     set hw [expr {$l / 2.0 + 0.7}]
@@ -251,6 +259,8 @@ set devicesP {
     Mtt 1 1 test_top pd vdda
     Mph 1 1 high_tap hg selected_tap
     Mpm 1 1 mid_tap hgb selected_tap
+    Mpc 1 1 centre_tap hg centre_select
+    Mpk 1 1 half_centre_tap hgb centre_select
 }
 set x 1.5
 set first 1
@@ -289,119 +299,12 @@ set rowARight $x
 stack $tapX $rowAY 1 2
 drop vdda $tapX $rowAY 2
 
-puts "bias: ladders"
-
-# Fold the ladders into unit segments of rhigh, test ladder first
-# The test units of Rt1, Rt2a, Rt2b and Rt3 are spread so that all four centroids sit at the array centre.
-# Rt1 keeps its full 1148 um in units 0.23 um longer. Rt2 keeps its 184 um as two halves of three
-# equal units, so that mid_tap stays exactly halfway at every corner.
-set testUnit 36.8
-set halfUnit 30.67
-set order {}
-for {set p 0} {$p < 43} {incr p} {lappend order A}
-foreach p {1 4 7 11 15 19 23 27 31 35 38 41} r {B C D C D C C B C B C D} {
-    lset order $p $r
-}
-set segments {}
-foreach r $order {
-    switch $r {
-        A {lappend segments Rt1 37.032}
-        B {lappend segments Rt2a $halfUnit}
-        D {lappend segments Rt2b $halfUnit}
-        C {lappend segments Rt3 $testUnit}
-    }
-}
-for {set i 0} {$i < 31} {incr i} {lappend segments Rr1 37.032}
-for {set i 0} {$i < 2} {incr i} {lappend segments Rr2 27.5}
-for {set i 0} {$i < 10} {incr i} {lappend segments Rr3 34.9}
-set ends {Rt1 {test_top high_tap} Rt2a {high_tap mid_tap} Rt2b {mid_tap low_tap} Rt3 {low_tap vssa}
-          Rr1 {ref_top ref_tap} Rr2 {ref_tap cascode_tap} Rr3 {cascode_tap vssa}}
-
-set resPitch 1.0
-set resX0 2.0
-set resBottomTracks 7
-set resY [expr {$rowAY + 3.0 + ($resBottomTracks + 1) * 0.7 + 18.9}]
-set headTop [expr {$resY + 18.64}]
-set headBottom [expr {$resY - 18.64}]
-set p 0
-foreach {name length} $segments {
-    set x [expr {$resX0 + $p * $resPitch}]
-    set hh [expr {$length / 2.0 + 0.43}]
-    device R$p $x $resY 0.25 $hh rhigh w 0.5 l $length guard 0 bar 0
-    lappend unitsOf($name) $p
-    set half($p) [expr {$length / 2.0 + 0.28}]
-    incr p
-}
-set resRight [expr {$resX0 + ($p - 1) * $resPitch}]
-
-# Join each resistor's units in series, bottom and top in turn, on its own track
-# Each end of a resistor gets a track of its own that runs to its net's column.
-set trackIndex {Rt1 0 Rt2a 1 Rt2b 3 Rt3 2 Rr1 0 Rr2 1 Rr3 2}
-proc head {p side} {
-    global resY half
-    if {$side eq "top"} {return [expr {$resY + $half($p)}]}
-    return [expr {$resY - $half($p)}]
-}
-proc track {side index} {
-    global headTop headBottom
-    if {$side eq "top"} {return [expr {$headTop + 0.9 + $index * 0.7}]}
-    return [expr {$headBottom - 0.9 - $index * 0.7}]
-}
-proc link {x1 y1 x2 y2 side index} {
-    set t [track $side $index]
-    foreach {x y} [list $x1 $y1 $x2 $y2] {
-        vwire m2 $x $y $t 0.3
-        via 2 $x $t
-    }
-    hwire m3 $x1 $x2 $t 0.3
-}
-set endPoints {}
-foreach name {Rt1 Rt2a Rt2b Rt3 Rr1 Rr2 Rr3} {
-    set list $unitsOf($name)
-    set index [dict get $trackIndex $name]
-    set side bottom
-    for {set i 0} {$i < [llength $list] - 1} {incr i} {
-        set a [lindex $list $i]
-        set b [lindex $list [expr {$i + 1}]]
-        set xa [expr {$resX0 + $a * $resPitch}]
-        set xb [expr {$resX0 + $b * $resPitch}]
-        link $xa [head $a $side] $xb [head $b $side] $side $index
-        set side [expr {$side eq "top" ? "bottom" : "top"}]
-    }
-    set a [lindex $list 0]
-    set b [lindex $list end]
-    lappend endPoints [lindex [dict get $ends $name] 0] $a top
-    lappend endPoints [lindex [dict get $ends $name] 1] $b $side
-}
-
-# Take each ladder end along a track of its own to a column beside the ladders
-set lowIndex 4
-set highIndex 4
-set ladderColumnX [expr {$rowARight + 1.2}]
-foreach {net p side} $endPoints {
-    set x [expr {$resX0 + $p * $resPitch}]
-    if {$side eq "top"} {
-        set t [track top $highIndex]
-        incr highIndex
-    } else {
-        set t [track bottom $lowIndex]
-        incr lowIndex
-    }
-    vwire m2 $x [head $p $side] $t 0.3
-    via 2 $x $t
-    set cx [freecolumn $net $ladderColumnX $t $bus($net) $ladderColumnX 200]
-    hwire m3 $x $cx $t 0.3
-    via 3 $cx $t
-    column $net $cx $t $bus($net)
-    via 3 $cx $bus($net)
-    if {$cx < $busLo($net)} {set busLo($net) $cx}
-    if {$cx > $busHi($net)} {set busHi($net) $cx}
-}
-
 puts "bias: capacitors"
 
 # Place the held capacitors below the NMOS row, each with its top plate tab and bottom plate tab
-set caps {Cn 12.8 vbcn vssa Cp 12.8 hold_p vdda Cs 12.8 hold_s vdda Cr 12.8 vref vssa Ct 9.05 vth vssa Cl 9.05 vtl vssa}
+# Cv matches Cl, since it takes the charge of both test plates at the centring step and holds vctr in power-down.
+set caps {Cn 12.8 vbcn vssa Cp 12.8 hold_p vdda Cs 12.8 hold_s vdda Cr 12.8 vref vssa Ct 9.05 vth vssa Cl 9.05 vtl vssa
+      Cv 9.05 vctr vssa}
 set capTop 19.6
 set tabY [expr {$capTop + 1.5}]
 set x 1.0
@@ -428,10 +331,94 @@ foreach {name size top bottom} $caps {
     set x [expr {$cx + $h + 1.2}]
 }
 
+puts "bias: ladders"
+
+# Fold a ladder into one row of rhigh units, each resistor's units joined on a track of its own
+# Each end of a resistor gets a track of its own that runs to the free column nearest columnX.
+set implants {}
+set unitCount 0
+proc ladder {x0 y order lengths ends tracks columnX} {
+    global bus implants unitCount
+    set extent 0
+    set p 0
+    foreach name $order {
+        set length [dict get $lengths $name]
+        device R$unitCount [expr {$x0 + $p}] $y 0.25 [expr {$length / 2.0 + 0.43}] rhigh w 0.5 l $length guard 0 bar 0
+        set head($p) [expr {$length / 2.0 + 0.28}]
+        set extent [expr {max($extent, $length / 2.0)}]
+        lappend units($name) $p
+        incr unitCount
+        incr p
+    }
+    set reach [expr {round(($extent + 0.635) * 200) / 200.0}]
+    lappend implants [expr {$x0 - 0.45}] [expr {$y - $reach}] [expr {$x0 + $p - 0.55}] [expr {$y + $reach}]
+
+    # Link the units, with side 1 on top
+    set endPoints {}
+    dict for {name pair} $ends {
+        set list $units($name)
+        set offset [expr {$extent + 1.02 + [dict get $tracks $name] * 0.7}]
+        set side -1
+        foreach a [lrange $list 0 end-1] b [lrange $list 1 end] {
+            set t [expr {$y + $side * $offset}]
+            foreach q [list $a $b] {
+                vwire m2 [expr {$x0 + $q}] [expr {$y + $side * $head($q)}] $t 0.3
+                via 2 [expr {$x0 + $q}] $t
+            }
+            hwire m3 [expr {$x0 + $a}] [expr {$x0 + $b}] $t 0.3
+            set side [expr {-$side}]
+        }
+        lappend endPoints [lindex $pair 0] [lindex $list 0] 1 [lindex $pair 1] [lindex $list end] $side
+    }
+
+    # Take the ends out beyond the link tracks
+    set next(1) [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
+    set next(-1) $next(1)
+    foreach {net p side} $endPoints {
+        set x [expr {$x0 + $p}]
+        set t [expr {$y + $side * ($extent + 1.02 + $next($side) * 0.7)}]
+        incr next($side)
+        vwire m2 $x [expr {$y + $side * $head($p)}] $t 0.3
+        via 2 $x $t
+        set cx [freecolumn $net $columnX $t $bus($net) $columnX 200]
+        hwire m3 $x $cx $t 0.3
+        via 3 $cx $t
+        drop $net $cx $t 4
+    }
+}
+
+# Draw Rt1, Rt3 and the reference ladder in one row above the PMOS row
+# Rt3's six units are spread evenly among Rt1's, so that both centroids sit at the middle of the test
+# units. Rt1 keeps its full 1148 um in units 0.23 um longer.
+set order {}
+for {set p 0} {$p < 37} {incr p} {lappend order [expr {$p % 6 == 3 ? "Rt3" : "Rt1"}]}
+foreach {name count} {Rr1 31 Rr2 2 Rr3 10} {
+    for {set i 0} {$i < $count} {incr i} {lappend order $name}
+}
+set resBottomTracks 4
+set resY [expr {$rowAY + 3.0 + ($resBottomTracks + 1) * 0.7 + 18.9}]
+ladder 2.0 $resY $order {Rt1 37.032 Rt3 36.8 Rr1 37.032 Rr2 27.5 Rr3 34.9} \
+    {Rt1 {test_top high_tap} Rt3 {low_tap vssa} Rr1 {ref_top ref_tap} Rr2 {ref_tap cascode_tap} Rr3 {cascode_tap vssa}} \
+    {Rt1 0 Rt3 1 Rr1 0 Rr2 1 Rr3 2} [expr {$rowARight + 1.2}]
+
+# Draw the step resistor Rt2 as one row of 40 units of 4.6 um under the NMOS switches
+# Rt2a, Rt2c, Rt2b and Rt2d take 11, 9, 5 and 15 units, so every tap is an exact ratio of units. The parts
+# are interleaved so that each centroid lies within 0.3 units of the row's middle and the two halves
+# about mid_tap share it exactly, which keeps the taps in ratio under a gradient. The row is drawn after the
+# capacitors, so that its columns find room among theirs.
+set order {}
+foreach part {d a c d b a d c d a c d a b d c a d b a c d d a c d b a d c a d c d a b d c a d} {
+    lappend order Rt2$part
+}
+set stepX [expr {$stackX + $unitHalf + 2.0}]
+ladder $stepX [expr {$stackTop - 11.0}] $order {Rt2a 4.6 Rt2c 4.6 Rt2b 4.6 Rt2d 4.6} \
+    {Rt2a {high_tap centre_tap} Rt2c {centre_tap mid_tap} Rt2b {mid_tap half_centre_tap} Rt2d {half_centre_tap low_tap}} \
+    {Rt2a 0 Rt2c 1 Rt2b 2 Rt2d 3} [expr {$stepX + 40.2}]
+
 puts "bias: buses and labels"
 
 # Label a port on metal, numbered in the schematic order
-set order {ibias pd hg hgb vbp vbcp vbcn vbsf vref vth vtl vdda vssa}
+set order {ibias pd hg hgb vbp vbcp vbcn vbsf vref vth vtl vctr vdda vssa}
 proc pin {net layer x y} {
     global order
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
@@ -458,7 +445,7 @@ puts "bias: bounding box [box values]"
 writeall force
 gds write bias
 
-# Add pSD, nSD and EXTBlock over the ladder array, which Magic leaves out of an rhigh's GDS.
+# Add pSD, nSD and EXTBlock over each ladder row, which Magic leaves out of an rhigh's GDS.
 puts "bias: rhigh implant layers"
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set marks {
@@ -466,12 +453,12 @@ import sys, klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
 top = layout.top_cell()
-x1, y1, x2, y2 = (round(float(v) * 1000) for v in sys.argv[2:6])
-for layer in (14, 7, 111):
-    top.shapes(layout.layer(layer, 0)).insert(db.Box(x1, y1, x2, y2))
+values = [round(float(v) * 1000) for v in sys.argv[2:]]
+for x1, y1, x2, y2 in zip(*[iter(values)] * 4):
+    for layer in (14, 7, 111):
+        top.shapes(layout.layer(layer, 0)).insert(db.Box(x1, y1, x2, y2))
 layout.write(sys.argv[1])
 }
-exec $python -c $marks bias.gds [expr {$resX0 - 0.45}] [expr {$resY - 19.15}] \
-    [expr {$resRight + 0.45}] [expr {$resY + 19.15}]
+exec $python -c $marks bias.gds {*}$implants
 puts "bias: done"
 quit -noprompt
