@@ -10,7 +10,5 @@ xbufArm arm_l arm_s vddl 0 sg13g2_buf_1
 * gain set by the deck
 vhg hg_l 0 {gain_level}
 
-* plates held on vtl, as before the centring step
-* The direct benches start from vref so their figures compare with earlier runs. Benches that
-* run the sequencer take its ctr output instead.
-vctr ctr_l 0 0
+* idle plates on vtl or vctr, set by the deck
+vctr ctr_l 0 {ctr_level}

@@ -14,11 +14,15 @@ vsh2 sh2_s 0 {vddl}
 vtst tst_s 0 0
 varm arm_s 0 0
 
-* Give the open integrators and hold nodes an operating point through noiseless conductances.
+* Give the open integrators and hold nodes an operating point through noiseless conductances,
+* with each output at the start from which a normal frame integrates (vref plus start_offset,
+* as the linearity bench reads it at tt) and both plates on vctr.
 * At 1 pS the corner sits near 1.6 Hz, far below the 1/T of the CDS transfer. It works only
 * because the configuration cuts gmin to 1 fS, so gmin cannot pull the nodes instead.
-gfbA xchan.outa inA xchan.outa inA 1e-12
-gfbB xchan.outb inB xchan.outb inB 1e-12
+vstartA startA inA {start_offset}
+vstartB startB inB {start_offset}
+gfbA xchan.outa startA xchan.outa startA 1e-12
+gfbB xchan.outb startB xchan.outb startB 1e-12
 gholdRA xchan.xcdsra.hold xchan.outa xchan.xcdsra.hold xchan.outa 1e-12
 gholdRB xchan.xcdsrb.hold xchan.outb xchan.xcdsrb.hold xchan.outb 1e-12
 

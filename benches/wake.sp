@@ -2,7 +2,7 @@ SHIPRO wake bench, power-down release held in reset
 
 .include benches/supply.spice
 .include benches/harness.spice
-.param gain_level=0
+.param gain_level=0 ctr_level=0
 .include benches/direct_drive.spice
 
 * The run starts biased and in reset, powers down at 5 us and releases at 50 us from the fully

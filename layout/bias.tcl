@@ -188,7 +188,7 @@ foreach {drain ex} $escape {
 
 # Place the NMOS switches in a line level with the top unit
 # Mgh and Mgm pass high_tap or mid_tap on to the vth hold switch, with Mph and Mpm in the PMOS row.
-# Mgc and Mgk pass centre_tap or half_centre_tap on to the vctr hold switch Mhv in the same way, at 1u/1u
+# Mgc and Mgk pass centre_tap or half_centre_tap on to vctr through Mhv, which opens in power-down, at 1u/1u
 # like the vth pair, since they carry no static current.
 set switchesN {
     Minvn 0.5 pdb pd vssa
@@ -302,9 +302,7 @@ drop vdda $tapX $rowAY 2
 puts "bias: capacitors"
 
 # Place the held capacitors below the NMOS row, each with its top plate tab and bottom plate tab
-# Cv matches Cl, since it takes the charge of both test plates at the centring step and holds vctr in power-down.
-set caps {Cn 12.8 vbcn vssa Cp 12.8 hold_p vdda Cs 12.8 hold_s vdda Cr 12.8 vref vssa Ct 9.05 vth vssa Cl 9.05 vtl vssa
-      Cv 9.05 vctr vssa}
+set caps {Cn 12.8 vbcn vssa Cp 12.8 hold_p vdda Cs 12.8 hold_s vdda Cr 12.8 vref vssa Ct 9.05 vth vssa Cl 9.05 vtl vssa}
 set capTop 19.6
 set tabY [expr {$capTop + 1.5}]
 set x 1.0

@@ -311,8 +311,4 @@ C {lab_pin.sym} 5220 -30 0 0 {name=l183 lab=centre_select}
 C {lab_pin.sym} 5180 0 0 1 {name=l184 lab=pdb}
 C {lab_pin.sym} 5220 30 0 0 {name=l185 lab=vctr}
 C {lab_pin.sym} 5220 0 0 0 {name=l186 lab=vssa}
-T {hold switch} 5240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5200 220 0 0 {name=Cv model=cap_cmim w=9.05u l=9.05u m=1 spiceprefix=X}
-C {lab_pin.sym} 5200 190 0 0 {name=l187 lab=vctr}
-C {lab_pin.sym} 5200 250 0 0 {name=l188 lab=vssa}
-T {0.125 pF, same as Cl; it takes the plates' charge when they join vctr in every normal frame} 5240 260 0 0 0.2 0.2 {}
+T {no hold capacitor: the plates leave vctr before power-down and join it 25 us after wake} 5240 40 0 0 0.2 0.2 {}
