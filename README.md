@@ -69,10 +69,10 @@ Each drawn block has its own configuration of kind analog, with the kit's KLayou
 
 | Block | Size | Area | Row | Limit | tt | ss_0C | ff_70C | Status |
 |---|---|---|---|---|---|---|---|---|
-| ctia_core | 79.6 × 74.1 um | 5,896 um2 | `core_test_gain`, 3 sigma of 10 samples | ±2% | | | | met, −0.41% to +0.31% |
-| bias | 105.6 × 121.1 um | 12,786 um2 | `bias_wake` | at most 6 us | 4.64 us | 5.38 us | 4.66 us | met, with the channel's own blocks as its loads since 2026-12-24 |
+| ctia_core | 79.6 × 74.1 um | 5,896 um2 | `core_test_gain`, 3 sigma of 10 samples | ±2% | | | | met, −0.42% to +0.31% |
+| bias | 111.6 × 119.7 um | 13,362 um2 | `bias_wake` | at most 6 us | 4.49 us | 5.54 us | 4.51 us | met |
 | cds_sample | 60.7 × 27.0 um | 1,636 um2 | `follower_gain` | at least 0.999 | 0.99988 | 0.99989 | 0.99986 | met |
-| test_drive | 8.9 × 8.2 um | 73 um2 | `plate_step` | at most 0.05% | 4.0e-6% | 2.4e-6% | 5.7e-7% | met |
+| test_drive | 12.6 × 8.2 um | 103 um2 | `plate_step` | at most 0.05% | 1.1e-6% | 2.9e-6% | 3.1e-6% | met |
 | lvl_shift | 12.0 × 13.5 um | 162 um2 | `shift_delay` | at most 20 ns | 4.46 ns | 5.10 ns | 4.11 ns | met |
 
 The pictures are in `doc/plots/` (`BLOCK_layout.png`). The bias block alone misses its wake row, because vref and vbcp recharge from 0 V through about 1 MOhm of ladder into the vref capacitor, which stays because a bare vref is kicked 0.26 V below ground at power-down entry. The channel's own wake, at the CTIA outputs, is 5.5 us at ss_0C. Five planted faults are caught in the clean-clone run: a follower drawn with its n-well on VDDA in its schematic and layout (row `model_test_gain`, −27.6%), the test-level ladder left on in power-down in the bias schematic and layout (row `pd_current`, 1085 nA), the core's gain switches held in the default gain in its schematic and layout (row `test_gain_hg`, −50.5%), a capacitor strap one row short in the core's layout script (LVS of the core) and a test-edge flag cleared for the whole test wake (row `logic_bench`, 2955 failures).

@@ -148,7 +148,7 @@ A tester pulses the test pin and keeps it high. The sequencer wakes for 15 perio
 
 ### Half step
 
-The bias block drives vth from the midpoint of the step resistor in high gain, which halves the test step. Rt2 is drawn as two halves of three equal 30.67 um rhigh units with mid_tap between them, and a transmission gate selects high_tap or mid_tap ahead of the vth hold switch, so the vth pad always carries the step in use. The channel drives hg and hgb from the seventh level shifter, the one that also sets the core's gain, so the test step follows the gain that the sequencer latched.
+The bias block drives vth from the midpoint of the step resistor in high gain, which halves the test step. Rt2 is drawn as 40 equal 4.6 um rhigh units with mid_tap at 20 of them, and a transmission gate selects high_tap or mid_tap ahead of the vth hold switch, so the vth pad always carries the step in use. The channel drives hg and hgb from their own level shifter, the one that also sets the core's gain, so the test step follows the gain that the sequencer latched.
 
 | Port of the bias block | Level | Description |
 |---|---|---|
@@ -163,7 +163,7 @@ The bias block's subcircuit ports are, in order: ibias, pd, hg, hgb, vbp, vbcp, 
 | hg high | 249.04 mV | 249.11 mV | 248.85 mV | 248.93 mV |
 | ratio | 0.499999 | 0.499998 | 0.499999 | 0.499997 |
 
-The half step must be within 0.2% of half the full step. With hg high the bias alone wakes in 6.29 us at tt and 8.30 us at ss_0C on the schematic, against 6.33 and 8.30 us with hg low, and the plate step of the test_drive bench settles to 0.1% in 1.24 us at tt.
+The table was taken on the bias before Rt2 was redrawn as 40 units for the centring taps. On the redrawn bias the extracted full step is 506.4 mV at tt, 504.5 mV at ss_0C and 510.0 mV at ff_70C (`signoff run signoff/bias.toml`), 1.3 to 2.2% above the schematic, because each unit has its own contacts at both ends. The tester divides by the step on the pads, so this does not reach the test gain. The half step must be within 0.2% of half the full step. With hg high the bias alone wakes in 6.29 us at tt and 8.30 us at ss_0C on the schematic, against 6.33 and 8.30 us with hg low, and the plate step of the test_drive bench settles to 0.1% in 1.24 us at tt.
 
 The model gives the test gain from the capacitances, the OTA's static error and the follower's transfer of the block decks, and leaves each term out in turn to show its share. The extracted Ctest/Cf ratio dominates, because Magic's plate fringe weighs a little more on 4 units than on 8.
 
@@ -226,9 +226,9 @@ The other blocks are drawn with the kit's device generators, each in its own Mag
 
 | Block | Size | Area | Matching |
 |---|---|---|---|
-| bias | 105.6 × 121.1 um | 12,786 um² | NMOS mirror units stacked with a dummy at each end and common centroids, PMOS mirror row with end dummies, test ladder of 43 units with both halves of Rt2 and Rt3 spread through Rt1 about one centroid |
+| bias | 111.6 × 119.7 um | 13,362 um² | NMOS mirror units stacked with a dummy at each end and common centroids, PMOS mirror row with end dummies, Rt1 and Rt3 in one row with Rt3's units spread among Rt1's, Rt2 as a row of 40 equal 4.6 um units whose four parts are interleaved about the row's middle |
 | cds_sample | 60.7 × 27.0 um | 1,636 um² | 1 pF hold over the follower and switch rows, hold resistor as ten 25 um segments, sample switches side by side, follower in its own well on its output |
-| test_drive | 8.9 × 8.2 um | 73 um² | the two sides' switches mirrored about the centre line, so both plates carry 4.45 fF of wiring |
+| test_drive | 12.6 × 8.2 um | 103 um² | the two sides' switches mirrored about the centre line, with the gates of the idle level (vtl or vctr) on two centre columns |
 | lvl_shift | 12.0 × 13.5 um | 162 um² | pull-downs and latch devices side by side about the centre line, the thin-oxide inverter in its own row and VDDL well |
 
 ![Layout of bias](plots/bias_layout.png)
