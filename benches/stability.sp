@@ -42,9 +42,14 @@ cloadSA outSA 0 5p
 cloadRB outRB 0 5p
 cloadSB outSB 0 5p
 
-* Noiseless 1 pS conductances give the open integrators and the held nodes an operating point.
-gfbA outA inA outA inA 1e-12
-gfbB outB inB outB inB 1e-12
+* Noiseless 1 pS conductances give the open integrators and the held nodes an operating point,
+* with each integrating output at the centred start of a normal frame (vref plus start_offset, as
+* the linearity bench reads it at tt). In reset the closed switch holds the output at vref.
+.param start_offset=-0.174
+vstartA startA inA {start_offset}
+vstartB startB inB {start_offset}
+gfbA outA startA outA startA 1e-12
+gfbB outB startB outB startB 1e-12
 gholdRA xcdsra.hold outA xcdsra.hold outA 1e-12
 gholdSA xcdssa.hold outA xcdssa.hold outA 1e-12
 gholdRB xcdsrb.hold outB xcdsrb.hold outB 1e-12
