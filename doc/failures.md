@@ -196,3 +196,11 @@ The drift follows the drawn core's side B and its wiring capacitance. The two si
 
 **The wake bench stopped on the bench reference at ff_70C.** With the high-gain core and its seventh level shifter, `timestep too small` on refg stopped the third release at ff_70C at a reltol of 1e-4. A 1 pF capacitor on refg did not help, and a reltol of 3e-5 did: 4.62 us of wake and 13.6 mV of rail excursion on that deck, and 5.16 and 5.53 us at tt and ss_0C.
 
+
+## Output range
+
+**The outputs started at vref, so full scale ended 250 mV above it at ff_70C.** The linearity bench gave 22.0 fC for either sign against 35 fC, because the top of the OTA's window follows vbcp and so vref. A first scheme parked the far plates of Cf on vbcp during reset. Its review (R46 to R53) showed that it left 6 mV of margin at ff_70C, kicked about 200 fC into vbcp at every wake and needed a redrawn feedback array, and it was set aside. The scheme that was built steps both test plates from vtl to vctr before the reset sample, so each output starts near the centre of the window, and widens the window at its bottom with a wider OTA mirror and a lower vbcn. The linearity bench now reads 37.9 fC at ff_70C on the extraction.
+
+**The bias missed its 6 us wake with a hold capacitor on vctr.** The first drawing of the vctr line carried Cv (0.125 pF, as Cl) behind a hold switch. The leaked wake at ss_0C then read 6.49 us (vth, vctr and vtl of the test string recharging from 0 V), of which Cv cost 0.70 us on the schematic and the new wiring about 0.5 us more. vctr needs no hold, because the plates leave it with reset closed before power-down and join it 25 us after wake, so Cv was dropped. The extracted bias now wakes in 4.49, 5.54 and 4.51 us at tt, ss_0C and ff_70C.
+
+**ctr first fell inside power-down.** In the prototype, ctr fell half a period after read-out with pd already high, so the plates put about 35 fC into the held vtl line (124 mV high on a frame deck) and 18 fC into each floating input. A plate-return period with reset closed and pd low now ends every normal frame, and ctr falls in its middle.
