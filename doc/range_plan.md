@@ -5,7 +5,7 @@ Each CTIA starts a normal frame near the centre of its OTA's window, and the win
 1. The OTA's mirror (M7, M8) is twice as wide and the bias's vbcn diode and its sinks are shorter, so vbcn sits 80 to 85 mV lower and the bottom of the window comes down by 55 to 61 mV.
 2. After reset opens, the test sequencer steps both idle test plates together from vtl to a new line, vctr, which the bias takes from a tap of the test step resistor. Each output falls by Ctest/Cf times the step, which puts it at the centre of the ff_70C window. The step comes before the reset sample, so CDS removes it, and it is common to both sides, so it also cancels in the difference.
 
-The core keeps its ports and its switches. The scheme needs no new node on inA or inB and puts no charge on vbcp or vref. This is a study on the schematics. The drawn OTA, bias and test drive are not redrawn, so LVS of ctia_core, bias and test_drive fails on this branch, and every figure below comes from the schematics.
+The core keeps its ports and its switches, and the scheme needs no new node on inA or inB. The OTA in the drawn core, the bias and the test drive are redrawn and pass DRC and LVS, and the channel's rows, full scale among them, are read on their extractions (`signoff run signoff/shipro.toml`, datasheet). The design tables below come from the schematics, as each says.
 
 ## Full scale
 
@@ -32,20 +32,20 @@ The scheme misses at the crossing ff_70C_lo. vref there is 0.939 V, and the step
 
 ### Margin at ff_70C
 
-35 fC needs 385.4 mV of room on the extracted Cf and 399.2 mV on the schematic Cf. The budget below is for the smaller room at ff_70C.
+35 fC needs 385.4 mV of room on the extracted Cf (90.82 fF) and 399.2 mV on the schematic Cf. The detector's current already integrates from the opening of reset, 20 us before the reset sample, so each output moves 167/165 of the charge that CDS reads, 4.7 mV more at 35 fC. The budget below is for the smaller room at ff_70C, from the schematic design runs.
 
 | Term | mV | Source |
 |---|---|---|
 | room, smaller side | 425.3 | `make block BENCH=ctia_range CORNER=ff_70C` |
-| 35 fC on the extracted Cf (90.82 fF) | −385.4 | |
-| dark drift of the falling side over 1.65 ms | −2.3 | side B in the datasheet's dark section, ff_70C |
+| 35 fC on the extracted Cf, read by CDS | −385.4 | |
+| charge before the reset sample, 2/165 of it | −4.7 | two periods of reset sample |
+| dark drift over 1.65 ms | −2.3 | side B in the datasheet's dark section, ff_70C |
 | mismatch of the two window edges, 3 sigma | −5 | estimate from the sizes of M4 and M6, not simulated |
-| spread of the start offset (reset switch charge, step ratio, test drive switch) | −3 | estimate, 30% of the 8.5 mV reset offset and 0.3% of the 173 mV shift |
-| centring error | 0 | inside the measured room |
-| left on the extracted Cf | 29.6 | 2.7 fC, 7.7% of 35 fC |
-| left on the schematic Cf | 15.8 | 1.4 fC |
+| spread of the start offset | −3.7 | estimate, 30% of the 8.5 mV reset offset and 0.64% (3 sigma of Ctest/Cf on 4 and 8 units) of the 181 mV step |
+| left on the extracted Cf | 24.2 | 2.2 fC, 6.3% of 35 fC |
+| left on the schematic Cf | 10.2 | 0.9 fC |
 
-The wiring of the redrawn core only enters through the OTA's output nodes, because the feedback array is not touched. With the budget spent, 35 fC still fits if the extracted Cf at ff_70C stays at 84.3 fF or more.
+35 fC still fits with the budget spent if the extracted Cf at ff_70C stays at 85.5 fF or more. The linearity bench reads the first term and the second from its own frames (each output's start at the reset sample and the share of the charge that CDS reads), on the extracted blocks, and gives 37.9 fC at ff_70C (`signoff sim signoff/shipro.toml linearity --corner ff_70C --samples 0`). The mismatch terms are not yet read from mismatch runs.
 
 ## Circuit
 
@@ -81,7 +81,7 @@ Note that a lower vbcn on the old mirror also raises the top of the window, but 
 
 ### Centring step
 
-The test step resistor Rt2 (0.6 MOhm between high_tap and low_tap) is drawn as 40 units of 4.6 um and carries two new taps. centre_tap sits 29 units above vtl and half_centre_tap 15 units above it. A select pair like the one for vth puts centre_tap on vctr in the default gain and half_centre_tap in high gain, where Ctest/Cf is 1 in place of 0.5. A hold switch and a 0.125 pF capacitor keep vctr in power-down, as for vtl.
+The test step resistor Rt2 (0.6 MOhm between high_tap and low_tap) is drawn as 40 units of 4.6 um and carries two new taps. centre_tap sits 29 units above vtl and half_centre_tap 15 units above it. A select pair like the one for vth puts centre_tap on vctr in the default gain and half_centre_tap in high gain, where Ctest/Cf is 1 in place of 0.5. Mhv opens vctr from the string in power-down. vctr has no hold capacitor, because the plates leave it with reset closed before power-down and join it 25 us after wake, and a 0.125 pF capacitor there slowed the string's wake at ss_0C by 0.70 us.
 
 In the test drive the idle level of both plates is now a node of its own (low), which a transmission gate puts on vtl while ctr is low and on vctr while ctr is high. The plates of a test frame still go between vth and vtl, through one more gate in series.
 
@@ -90,8 +90,7 @@ In the test drive the idle level of both plates is now a node of its own (low), 
 | Rt2a, Rt2c, Rt2b, Rt2d | bias | 0.5u/50.6u, 41.4u, 23u, 69u | 11, 9, 5 and 15 units of 4.6 um, mid_tap stays at 20 of 40, so vth in high gain is unchanged |
 | Mgc, Mgk | bias | 1u/1u NMOS | centre select on hgb and hg, as Mgh and Mgm |
 | Mpc, Mpk | bias | 1u/1u PMOS | PMOS halves, as Mph and Mpm |
-| Mhv | bias | 1u/1u NMOS | hold switch on pdb, as Mhl |
-| Cv | bias | 9.05u × 9.05u cap_cmim, 0.125 pF | takes the plates' charge at the step and holds vctr in power-down, as Cl |
+| Mhv | bias | 1u/1u NMOS | opens vctr from the string in power-down, as Mhl does vtl |
 | MLN, MLP | test drive | 1u/0.45u NMOS, 2u/0.45u PMOS | low level on vtl while ctr is low, the size of the plate gates |
 | MCN, MCP | test drive | 1u/0.45u NMOS, 2u/0.45u PMOS | low level on vctr while ctr is high |
 | xlsCtr | channel | lvl_shift | ctr from the sequencer's VDDL level |
@@ -138,22 +137,22 @@ Both columns come from the schematics, in this tree and in a copy of main, with 
 | normal frame, pd low | 1.73 ms | 1.75 ms | frame table |
 | charge into vctr per normal frame | none | 35 fC at the step, 5 us after reset opens | 2 × 48.5 fF × 0.36 V |
 | charge into vtl per normal frame | none | 35 fC in the plate return, 5 us before pd rises, into the driven line | same |
-| charge into vbcp, vref or vbcn | none | none | |
+| charge into vbcp, vref or vbcn | none | each input jumps about 67 mV at the step before the loop answers, and the outputs' fall reaches the cascode lines, 15 us before the reset sample | 18.1 fC on about 270 fF a side |
 | static current | | unchanged | no new static path |
 
-The noise rises by 1.0% because the wider mirror has more transconductance against the input pair. The lower loop gain in the stability bench is larger than the OTA's own change of peak gain (0.3 to 0.6 dB), and its cause is not isolated. The test frames keep their start at vref and their timing, but their plates now pass one more gate. The noise bench and every bench that drives the channel directly hold ctr low, so they start at vref as before and see only the OTA and bias changes. The plates sit on vctr while integrating, in place of vtl, and vctr has the same hold capacitance and a somewhat higher source resistance (about 0.9 MOhm against 0.6 MOhm, from the ladder's lengths), so its noise and its share of a supply step are common to both sides as before.
+The noise rises by 1.0% because the wider mirror has more transconductance against the input pair. The lower loop gain in the stability bench is larger than the OTA's own change of peak gain (0.3 to 0.6 dB), and its cause is not isolated. The test frames keep their start at vref and their timing, but their plates now pass one more gate. The noise and stability benches hold each integrating output at the centred start (vref − 0.174 V, as the linearity bench reads it at tt) with the plates on vctr, and the wake bench holds ctr low, as the sequencer does in wake. The plates sit on vctr while integrating, in place of vtl. vctr has no hold capacitance and a somewhat higher source resistance than vtl (about 0.9 MOhm against 0.6 MOhm, from the ladder's lengths), so its noise and its share of a supply step are common to both sides as before.
 
 The plates return to vtl in the plate return, while the ladder still drives vtl, so the line settles for 5 us before its hold switch opens. Returned inside power-down, the same charge would leave the held vtl line up to about 0.16 V away from its level (estimate, from the plates and Cl alone) and kick each floating CTIA input by about 18 fC. In a copy of the frame deck at tt on the schematics with vtl and the inputs saved, vtl is back within 0.03 mV of its awake level when pd rises. At 20 us into power-down it sits 107 mV below that level, 81 mV of it within 0.2 us of pd rising, which is the power-down entry itself, and inA and inB are 0.1 mV apart. With ctr falling 5 us into power-down, the same deck left vtl 124 mV above its level and the inputs 37 mV apart.
 
-Area, estimated and not drawn: the two OTAs grow by 96 um² of mirror gate, the bias by one 0.125 pF capacitor (82 um²) and five small switches, the test drive by four switches, and the channel by one level shifter. The vbcn diode and sinks get shorter.
+As drawn, the core keeps its 79.6 × 74.1 um outline, because the wider mirrors and the NMOS cascodes above them moved into free room under the OTA rings. The bias grows from 12,786 to 13,362 um² and the test drive from 73 to 103 um², and the channel gains one level shifter.
 
-## What the blocks need redrawn
+## What was redrawn
 
 - OTA in the drawn core: M7 and M8 at 8u/6u in both OTAs. The feedback array, the test capacitors and the switches of the core stay as drawn.
-- Bias: the vbcn diode and its three sinks at 1u/14u, Rt2 as 40 units of 4.6 um with the two taps, the four select devices, Mhv, Cv and the vctr output.
+- Bias: the vbcn diode and its three sinks at 1u/14u, Rt2 as 40 units of 4.6 um with the two taps, the four select devices, Mhv and the vctr output.
 - Test drive: the four low-level devices and the ports ctr, ctrb and vctr.
 - Channel: the ctr level shifter and its input, ctr_l.
-- Sequencer: nothing. The flow has been run again for the new output, its falling-edge register and the plate return (datasheet, Sequencer).
+- Sequencer: the output ctr, the two-period reset sample and the plate return, through the flow again (datasheet, Sequencer).
 
 ## Other levers
 
