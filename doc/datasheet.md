@@ -37,6 +37,19 @@ The dark row has no mismatch samples. Without mismatch the two sides cancel to t
 
 The side-symmetry row takes each side's response in a frame as its signal sample less its reset sample, less the same in the dark frame. Side A rises in the differential and opposite common-mode frames and falls in the common-mode frame, and side B rises in the opposite common-mode frame and falls in the other two. The figure is the largest difference of one side's rise and fall in magnitude, in percent of their mean. Without mismatch (`signoff sim signoff/shipro.toml cmrr --corner tt --samples 0`) both sides rise 32.84 mV and fall 32.93 mV, alike within 0.01 mV, so the row reads 0.29% before any mismatch. Over the 24 samples of `signoff sim signoff/shipro.toml cmrr --corner CORNER --samples 8` at the three corners it runs from 0.07% to 2.79%, and 23 samples exceed 0.1%. The worst (tt sample 1) is also the sample of lowest rejection at tt (42.3 dB), and there side A rises 33.36 mV and falls 32.44 mV. This row was not part of the clean-clone run.
 
+Common-mode rejection was also run on 32 mismatch samples at every corner in both gains, with the commands of `make cmrr-tail` (`signoff sim signoff/shipro.toml cmrr --corner X --samples 32`, and the same for cmrr_hg), on 2026-12-24 with the blocks as drawn for the high gain, before the redraw for the output range. The redraw renumbered the mismatch draws, so the eight samples of the clean-clone run are not the first eight of these. The target itself stopped after its first bench, because signoff sim exits non-zero on the missed `cmrr_55db` row, and it now goes on through every run.
+
+| 32 samples | Lowest | Median | Highest | Below 55 dB | Below the 3-sigma floor of Cf mismatch |
+|---|---|---|---|---|---|
+| default gain, tt | 42.3 dB | 54.5 dB | 80.5 dB | 17 | 8 below 51.4 dB |
+| default gain, ss_0C | 46.3 dB | 53.0 dB | 79.0 dB | 17 | 11 below 51.4 dB |
+| default gain, ff_70C | 41.6 dB | 54.3 dB | 95.5 dB | 18 | 10 below 51.4 dB |
+| high gain, tt | 43.9 dB | 52.8 dB | 68.1 dB | 21 | 4 below 48 dB |
+| high gain, ss_0C | 46.7 dB | 54.3 dB | 105.1 dB | 17 | 3 below 48 dB |
+| high gain, ff_70C | 40.9 dB | 52.3 dB | 91.5 dB | 20 | 7 below 48 dB |
+
+The 3-sigma floor is what the mismatch of Cf alone allows (0.163% rms between the sides' ratios in the default gain, about 0.18% for the 4 units of Cf1 in high gain). About a third of the samples lie below it where Cf mismatch alone would put 0.3%, so a further common-mode path of the same size remains, and the project row `cmrr_55db` stays missed with this analysis. Every sample holds the specification's 30 dB.
+
 The margins of the signal rows are these, from the clean-clone run. At tt, 65.815 mV lies 3.12 mV above the typical row's 62.7 mV and 3.49 mV below its 69.3 mV, and 0.28% below 66 mV. At ss_0C, 60.199 mV lies 4.10 mV above 56.1 mV and 15.70 mV below 75.9 mV. At ff_70C, 73.847 mV lies 17.75 mV above 56.1 mV and 2.05 mV below 75.9 mV. The MIM capacitance moves about 9% either way with its corner, which sets the spread.
 
 The extracted Cf is 100.14 fF at tt. The kit's cap_cmim model covers the MIM electrode's own area and edge, and leaves the plate wiring to extraction, so Magic's plate fringe is not counted twice. Each Cf of the drawn array carries 3.47 fF besides its units: the generator's 0.01 um grid (0.35 fF for 2.835 um units), TopMetal1 over bare Metal5 between units (1.13 fF), TopMetal1 edge fringe onto Metal5 (1.51 fF) and take-off and OTA wiring (0.49 fF). The units are therefore 2.79 um (12.12 fF), so that 8 of them with the wiring make 100 fF. The same units make Ctest, so the test gain, their ratio, is not moved.
