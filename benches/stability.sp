@@ -45,7 +45,7 @@ cloadSB outSB 0 5p
 * Noiseless 1 pS conductances give the open integrators and the held nodes an operating point,
 * with each integrating output at the centred start of a normal frame (vref plus start_offset, as
 * the linearity bench reads it at tt). In reset the closed switch holds the output at vref.
-.param start_offset=-0.174
+.param start_offset=-0.179
 vstartA startA inA {start_offset}
 vstartB startB inB {start_offset}
 gfbA outA startA outA startA 1e-12

@@ -204,3 +204,5 @@ The drift follows the drawn core's side B and its wiring capacitance. The two si
 **The bias missed its 6 us wake with a hold capacitor on vctr.** The first drawing of the vctr line carried Cv (0.125 pF, as Cl) behind a hold switch. The leaked wake at ss_0C then read 6.49 us (vth, vctr and vtl of the test string recharging from 0 V), of which Cv cost 0.70 us on the schematic and the new wiring about 0.5 us more. vctr needs no hold, because the plates leave it with reset closed before power-down and join it 25 us after wake, so Cv was dropped. The extracted bias now wakes in 4.49, 5.54 and 4.51 us at tt, ss_0C and ff_70C.
 
 **ctr first fell inside power-down.** In the prototype, ctr fell half a period after read-out with pd already high, so the plates put about 35 fC into the held vtl line (124 mV high on a frame deck) and 18 fC into each floating input. A plate-return period with reset closed and pd low now ends every normal frame, and ctr falls in its middle.
+
+**The wake bench read a 172 mV excursion at ss_0C on the redrawn bias.** The injection drains of the reference and test strings (ref_inject, test_inject) float in power-down between their off mirror device and their open pass switch. The bench's leaked state pulls hold_p to VDDA through a 1 kOhm switch in a nanosecond, which kicked both drains 0.47 V above VDDA, and they sat 0.27 V above it until the release. On the old bias they fell back below VDDA within 10 ns of the release, and on the redrawn one, whose pdb edge is a little slower, 11 ns after it, so the row counted them. In seconds of power-down hold_p creeps up and the drains leak to VDDA with it, so the leaked state now puts them at VDDA as well. The excursion then reads 16.5, 20.1 and 13.6 mV at tt, ss_0C and ff_70C (`signoff sim signoff/shipro.toml wake --corner X --samples 0`).
