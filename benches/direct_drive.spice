@@ -9,3 +9,6 @@ xbufArm arm_l arm_s vddl 0 sg13g2_buf_1
 
 * gain set by the deck
 vhg hg_l 0 {gain_level}
+
+* idle plates on vtl or vctr, set by the deck
+vctr ctr_l 0 {ctr_level}

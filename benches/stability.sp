@@ -16,8 +16,8 @@ vshb shb 0 0
 vtst tst 0 0
 vtstb tstb 0 {vdd}
 
-xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref_bias vth vtl vdda 0 bias
-xdrive tst tstb tst tstb vth vtl plA plB vdda 0 test_drive
+xbias ibias pd 0 vdda vbp vbcp vbcn vbsf vref_bias vth vtl vctr vdda 0 bias
+xdrive tst tstb tst tstb vth vtl plA plB 0 vdda vctr vdda 0 test_drive
 
 * Drive both non-inverting inputs from a source in series with vref. Since both OTAs
 * follow in common, the detector carries no current and the loop is the common-mode one,
@@ -42,9 +42,14 @@ cloadSA outSA 0 5p
 cloadRB outRB 0 5p
 cloadSB outSB 0 5p
 
-* Noiseless 1 pS conductances give the open integrators and the held nodes an operating point.
-gfbA outA inA outA inA 1e-12
-gfbB outB inB outB inB 1e-12
+* Noiseless 1 pS conductances give the open integrators and the held nodes an operating point,
+* with each integrating output at the centred start of a normal frame (vref plus start_offset, as
+* the linearity bench reads it at tt). In reset the closed switch holds the output at vref.
+.param start_offset=-0.179
+vstartA startA inA {start_offset}
+vstartB startB inB {start_offset}
+gfbA outA startA outA startA 1e-12
+gfbB outB startB outB startB 1e-12
 gholdRA xcdsra.hold outA xcdsra.hold outA 1e-12
 gholdSA xcdssa.hold outA xcdssa.hold outA 1e-12
 gholdRB xcdsrb.hold outB xcdsrb.hold outB 1e-12

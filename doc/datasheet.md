@@ -37,6 +37,19 @@ The dark row has no mismatch samples. Without mismatch the two sides cancel to t
 
 The side-symmetry row takes each side's response in a frame as its signal sample less its reset sample, less the same in the dark frame. Side A rises in the differential and opposite common-mode frames and falls in the common-mode frame, and side B rises in the opposite common-mode frame and falls in the other two. The figure is the largest difference of one side's rise and fall in magnitude, in percent of their mean. Without mismatch (`signoff sim signoff/shipro.toml cmrr --corner tt --samples 0`) both sides rise 32.84 mV and fall 32.93 mV, alike within 0.01 mV, so the row reads 0.29% before any mismatch. Over the 24 samples of `signoff sim signoff/shipro.toml cmrr --corner CORNER --samples 8` at the three corners it runs from 0.07% to 2.79%, and 23 samples exceed 0.1%. The worst (tt sample 1) is also the sample of lowest rejection at tt (42.3 dB), and there side A rises 33.36 mV and falls 32.44 mV. This row was not part of the clean-clone run.
 
+Common-mode rejection was also run on 32 mismatch samples at every corner in both gains, with the commands of `make cmrr-tail` (`signoff sim signoff/shipro.toml cmrr --corner X --samples 32`, and the same for cmrr_hg), on 2026-12-24 with the blocks as drawn for the high gain, before the redraw for the output range. The redraw renumbered the mismatch draws, so the eight samples of the clean-clone run are not the first eight of these. The target itself stopped after its first bench, because signoff sim exits non-zero on the missed `cmrr_55db` row, and it now goes on through every run.
+
+| 32 samples | Lowest | Median | Highest | Below 55 dB | Below the 3-sigma floor of Cf mismatch |
+|---|---|---|---|---|---|
+| default gain, tt | 42.3 dB | 54.5 dB | 80.5 dB | 17 | 8 below 51.4 dB |
+| default gain, ss_0C | 46.3 dB | 53.0 dB | 79.0 dB | 17 | 11 below 51.4 dB |
+| default gain, ff_70C | 41.6 dB | 54.3 dB | 95.5 dB | 18 | 10 below 51.4 dB |
+| high gain, tt | 43.9 dB | 52.8 dB | 68.1 dB | 21 | 4 below 48 dB |
+| high gain, ss_0C | 46.7 dB | 54.3 dB | 105.1 dB | 17 | 3 below 48 dB |
+| high gain, ff_70C | 40.9 dB | 52.3 dB | 91.5 dB | 20 | 7 below 48 dB |
+
+The 3-sigma floor is what the mismatch of Cf alone allows (0.163% rms between the sides' ratios in the default gain, about 0.18% for the 4 units of Cf1 in high gain). About a third of the samples lie below it where Cf mismatch alone would put 0.3%, so a further common-mode path of the same size remains, and the project row `cmrr_55db` stays missed with this analysis. Every sample holds the specification's 30 dB.
+
 The margins of the signal rows are these, from the clean-clone run. At tt, 65.815 mV lies 3.12 mV above the typical row's 62.7 mV and 3.49 mV below its 69.3 mV, and 0.28% below 66 mV. At ss_0C, 60.199 mV lies 4.10 mV above 56.1 mV and 15.70 mV below 75.9 mV. At ff_70C, 73.847 mV lies 17.75 mV above 56.1 mV and 2.05 mV below 75.9 mV. The MIM capacitance moves about 9% either way with its corner, which sets the spread.
 
 The extracted Cf is 100.14 fF at tt. The kit's cap_cmim model covers the MIM electrode's own area and edge, and leaves the plate wiring to extraction, so Magic's plate fringe is not counted twice. Each Cf of the drawn array carries 3.47 fF besides its units: the generator's 0.01 um grid (0.35 fF for 2.835 um units), TopMetal1 over bare Metal5 between units (1.13 fF), TopMetal1 edge fringe onto Metal5 (1.51 fF) and take-off and OTA wiring (0.49 fF). The units are therefore 2.79 um (12.12 fF), so that 8 of them with the wiring make 100 fF. The same units make Ctest, so the test gain, their ratio, is not moved.
@@ -148,7 +161,7 @@ A tester pulses the test pin and keeps it high. The sequencer wakes for 15 perio
 
 ### Half step
 
-The bias block drives vth from the midpoint of the step resistor in high gain, which halves the test step. Rt2 is drawn as two halves of three equal 30.67 um rhigh units with mid_tap between them, and a transmission gate selects high_tap or mid_tap ahead of the vth hold switch, so the vth pad always carries the step in use. The channel drives hg and hgb from the seventh level shifter, the one that also sets the core's gain, so the test step follows the gain that the sequencer latched.
+The bias block drives vth from the midpoint of the step resistor in high gain, which halves the test step. Rt2 is drawn as 40 equal 4.6 um rhigh units with mid_tap at 20 of them, and a transmission gate selects high_tap or mid_tap ahead of the vth hold switch, so the vth pad always carries the step in use. The channel drives hg and hgb from their own level shifter, the one that also sets the core's gain, so the test step follows the gain that the sequencer latched.
 
 | Port of the bias block | Level | Description |
 |---|---|---|
@@ -163,7 +176,7 @@ The bias block's subcircuit ports are, in order: ibias, pd, hg, hgb, vbp, vbcp, 
 | hg high | 249.04 mV | 249.11 mV | 248.85 mV | 248.93 mV |
 | ratio | 0.499999 | 0.499998 | 0.499999 | 0.499997 |
 
-The half step must be within 0.2% of half the full step. With hg high the bias alone wakes in 6.29 us at tt and 8.30 us at ss_0C on the schematic, against 6.33 and 8.30 us with hg low, and the plate step of the test_drive bench settles to 0.1% in 1.24 us at tt.
+The table was taken on the bias before Rt2 was redrawn as 40 units for the centring taps. On the redrawn bias the extracted full step is 506.4 mV at tt, 504.5 mV at ss_0C and 510.0 mV at ff_70C (`signoff run signoff/bias.toml`), 1.3 to 2.2% above the schematic, because each unit has its own contacts at both ends. The tester divides by the step on the pads, so this does not reach the test gain. The half step must be within 0.2% of half the full step. With hg high the bias alone wakes in 6.29 us at tt and 8.30 us at ss_0C on the schematic, against 6.33 and 8.30 us with hg low, and the plate step of the test_drive bench settles to 0.1% in 1.24 us at tt.
 
 The model gives the test gain from the capacitances, the OTA's static error and the follower's transfer of the block decks, and leaves each term out in turn to show its share. The extracted Ctest/Cf ratio dominates, because Magic's plate fringe weighs a little more on 4 units than on 8.
 
@@ -226,9 +239,9 @@ The other blocks are drawn with the kit's device generators, each in its own Mag
 
 | Block | Size | Area | Matching |
 |---|---|---|---|
-| bias | 105.6 × 121.1 um | 12,786 um² | NMOS mirror units stacked with a dummy at each end and common centroids, PMOS mirror row with end dummies, test ladder of 43 units with both halves of Rt2 and Rt3 spread through Rt1 about one centroid |
+| bias | 111.6 × 119.7 um | 13,362 um² | NMOS mirror units stacked with a dummy at each end and common centroids, PMOS mirror row with end dummies, Rt1 and Rt3 in one row with Rt3's units spread among Rt1's, Rt2 as a row of 40 equal 4.6 um units whose four parts are interleaved about the row's middle |
 | cds_sample | 60.7 × 27.0 um | 1,636 um² | 1 pF hold over the follower and switch rows, hold resistor as ten 25 um segments, sample switches side by side, follower in its own well on its output |
-| test_drive | 8.9 × 8.2 um | 73 um² | the two sides' switches mirrored about the centre line, so both plates carry 4.45 fF of wiring |
+| test_drive | 12.6 × 8.2 um | 103 um² | the two sides' switches mirrored about the centre line, with the gates of the idle level (vtl or vctr) on two centre columns |
 | lvl_shift | 12.0 × 13.5 um | 162 um² | pull-downs and latch devices side by side about the centre line, the thin-oxide inverter in its own row and VDDL well |
 
 ![Layout of bias](plots/bias_layout.png)
@@ -242,7 +255,7 @@ The other blocks are drawn with the kit's device generators, each in its own Mag
 |---|---|---|
 | inA, inB | input | detector terminals, the inverting inputs of the two CTIAs |
 | ibias | input | 1 uA reference current, opened in power-down |
-| pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l, hg_l | input | sequencer controls on VDDL, hg_l high for high gain |
+| pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l, hg_l, ctr_l | input | sequencer controls on VDDL, hg_l high for high gain, ctr_l high while the plates sit on vctr |
 | outRA, outSA, outRB, outSB | output | follower outputs for a 5 pF load with no DC path to ground (at least 100 MOhm), because they sit at VDDA in power-down |
 | vth, vtl | output | test-step levels, brought to pads |
 | vdda, vddl, vssa | supply | analog supply, logic supply, ground |
@@ -254,10 +267,13 @@ One clock period is 10 us. The control levels of each phase are in the README's 
 | Phase | Normal frame | Test frame |
 |---|---|---|
 | wake and reset, from pd falling to rst falling | 30 us | 150 us |
-| reset sample, to sh1 falling | 10 us | 10 us |
+| reset sample, to sh1 falling | 20 us | 10 us |
 | integration, sh1 falling to sh2 falling | 1.65 ms | 40 us, with the plate step 10 us after sh1 falls |
 | read-out, valid high for the last 30 us | 40 us | 40 us |
-| whole frame, pd low | 1.73 ms | 240 us |
+| plate return, rst high with pd low | 10 us | none |
+| whole frame, pd low | 1.75 ms | 240 us |
+
+In a normal frame ctr rises 5 us after rst falls and falls 5 us after rst rises at the end of read-out, so the test plates leave vctr with the CTIAs in reset and 5 us before pd rises. ctr stays low in a test frame and in the hold.
 
 ## Tester's procedure
 
@@ -275,15 +291,17 @@ Run one test frame in each gain. The sequencer latches the gain pin at the wake 
 
 ## Sequencer
 
-The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). Its testbench (`benches/logic/sequencer_tb.sv`) holds a model of the frame table and the request rules, and checks all eight outputs in the middle of every clock period through normal and test frames, the hold, frames back to back, reset in mid-frame and 200 test pulses of 20 ns to three periods at seeded random phases. A reset test checks that no output is X or Z after reset. The stock OpenROAD flow places and routes it with the kit's sg13g2 cells (`flow/run.sh`), and OpenSTA times the routed database at the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty corners with a 5% derate.
+The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). Its testbench (`benches/logic/sequencer_tb.sv`) holds a model of the frame table and the request rules, and checks the outputs in the middle of every clock period through normal and test frames, the hold, frames back to back, reset in mid-frame and 200 test pulses of 20 ns to three periods at seeded random phases. ctr, which moves on the falling clock edge, is checked against the same model in both halves of every period, and each of its edges is timed from the edge of rst before it. A reset test checks that no output is X or Z after reset. The stock OpenROAD flow places and routes it with the kit's sg13g2 cells (`flow/run.sh`), and OpenSTA times the routed database at the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty corners with a 5% derate.
 
 | Figure | Result | Limit |
 |---|---|---|
-| testbench failures | 0 of 23,595 checks | 0 |
+| testbench failures | 0 of 28,805 period checks and 57,599 checks of ctr | 0 |
 | unknown outputs after reset | 0 | 0 |
-| worst setup slack | 7998.98 ns | at least 0 |
-| worst hold slack (fast corner) | 0.124 ns | at least 0 |
+| worst setup slack (slow corner) | 2999.15 ns | at least 0 |
+| worst hold slack (fast corner) | 0.115 ns | at least 0 |
 | routing, antenna and open-net violations | 0 | 0 |
+
+These figures come from `make logic` and `make flow` with the plate return in place. The worst setup path runs from the ctr register to its port, because ctr is launched on the falling edge and has half a period less than the other outputs before the 2 us output delay.
 
 ## Supply current budget at tt
 
