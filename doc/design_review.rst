@@ -11,9 +11,8 @@ that plan added R24 to R27. A review of the drawn core and the whole specificati
 to R32, and a reading of the plan changed for them (frame table, sample cell and new benches)
 by a reviewer who saw only the requirements and that plan added R33 to R37. A review of
 first-frame accuracy and the fast wake added R38 to R40 and R45, and a reading of the plan for
-the two modes and the range added R41 to R44; the modes are not built yet, so those rows name
-the run that will cover them. A reading of the range proposal (``doc/range_plan.md``, far
-plates of Cf parked on vbcp in reset) by a reviewer who saw only the requirements, the plan
+the two modes and the range added R41 to R44. A reading of the first range proposal (far
+plates of Cf parked on vbcp in reset, prototyped on the schematic) by a reviewer who saw only the requirements, the plan
 and that proposal added R46 to R53; that proposal was set aside for a second one
 (``doc/range_plan.md`` as it now stands: a wider OTA window and a common step of both test
 plates before the reset sample), whose reading by a reviewer who saw only the requirements,
@@ -372,8 +371,9 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
        sample's deck KLU holds its figure under tighter tolerances and another pivot threshold
        where Sparse's dark frame moves (``doc/failures.md``). The row is missed and listed in
        ``signoff/pending``; samples below the 51.4 dB floor show a common-mode path beyond
-       the Cf mismatch, not yet taken apart. The 32-sample run in both gains (``make cmrr-tail``) and the side-symmetry
-       row come with the modes and are not built yet.
+       the Cf mismatch, not yet taken apart. The 32-sample run in both gains (``make cmrr-tail``) gives 40.9 to 105 dB,
+       with about half of the samples below 55 dB and a third below the floor (datasheet).
+       The side-symmetry row is built and missed (``signoff/pending``).
      - ``cmrr`` and ``cmrr_55db`` rows, 8 samples at every corner.
    * - R39
      - Without mismatch, side B's CTIA output drifts about 0.5 mV more than side A's over
@@ -390,15 +390,17 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
      - Full scale at ff_70C ends 250 mV above vref (22.7 fC), so the production test's
        0.47 V output uses 94% of it.
      - minor
-     - Not built yet. The plan centres the outputs in the OTA's window (R41).
-     - A ``full_scale`` row of the linearity bench, both signs (not built).
+     - Normal frames start near the centre of the OTA's window (R41), and full scale is
+       37.9 fC at ff_70C. Test frames still start at vref (R57).
+     - ``full_scale`` row of the linearity bench, both signs.
    * - R41
      - Raising vref does not raise full scale, because the ladder holds vbcp at 0.864 of
        vref, so the top of the swing moves with vref.
      - serious
-     - Not built yet. The outputs start near the middle of the OTA's window, and full scale
-       is judged for both signs.
-     - ``full_scale`` row (not built).
+     - Both test plates step from vtl to vctr before the reset sample, so each output
+       starts near the middle of the window, and the window's bottom is about 60 mV lower
+       (``doc/range_plan.md``). Full scale is judged for both signs, 37.9 to 45.6 fC.
+     - ``full_scale`` row of the linearity bench.
    * - R42
      - Latching the mode pins where pd falls misses test frames that start from the hold or
        from read-out.
@@ -416,31 +418,31 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
      - Built. In high gain the bias block puts the midpoint of the step resistor on vth, so all
        four Ctest units of each side step by half and the vth pad carries that level; the
        ideal is 2.0 V/V against 1.0 V/V.
-     - ``test_gain_hg`` row (10 samples at every corner). The planted gain switch held in the
-       default state is not built and stands in ``signoff/pending``.
+     - ``test_gain_hg`` row (10 samples at every corner), and the planted gain switch held in
+       the default state (``tests/faults/gain_switch_held_default.patch``), which it catches.
    * - R44
      - The high-gain test budget sums to about 2.4% against 2%.
      - serious
-     - Built in part. Ctest and Cf1 are equal 4-unit groups on one centroid, and widening the
+     - Built. Ctest and Cf1 are equal 4-unit groups on one centroid, and widening the
        plA strap over Ctest from 2.44 to 3.56 um took the extracted Cf1 against Ctest from
        +0.77% to +0.26%. ``core_gain_hg`` gives −0.30%, −0.30% and −0.34% without mismatch and
-       −0.84% to +0.19% at 3 sigma at tt. The budget is not yet drawn up term by term, because
-       the model gives the default gain only.
+       −0.84% to +0.19% at 3 sigma at tt. The model gives the high-gain budget term by term,
+       at most 0.89% with 3-sigma mismatch (datasheet, Test mode).
      - ``test_gain_hg`` row and the ``core_gain_hg`` bench of ``signoff/ctia_core.toml``.
    * - R45
      - With 8 mismatch samples at tt, a 50 mV supply step moves the output 0.032 to 0.246
        mV, against 0.001 mV without mismatch, because vref is a share of VDDA.
      - minor
-     - Not built yet. A vref that does not follow VDDA, or an OTA whose common-mode
-       rejection survives mismatch, after the modes.
-     - ``supply_step`` row on 8 samples at every corner (not built).
+     - Open. A vref that does not follow VDDA, or an OTA whose common-mode rejection
+       survives mismatch. The ``supply_step`` row runs without mismatch and is met.
+     - ``supply_step`` row without mismatch; 8 samples at every corner are not run.
    * - R46
      - At the fast crossing with vref at 0.939 V the start level follows vbcp down to
        about 0.81 V while the bottom of the window stays near 0.56 V, so the falling side
        has about 257 mV and full scale is about 23 fC (28 fC on the larger Cf), no better
        than today.
      - serious
-     - Open. The start level must follow both edges of the window (for example the
+     - Set aside with its proposal. The start level must follow both edges of the window (for example the
        midpoint of replicas of the two cascodes), or vref must not follow the resistor
        corner. The range testbench is to be run at the crossings.
      - The ``full_scale`` row of the linearity bench, both signs (not built).
@@ -450,7 +452,7 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
        edges, the spread of the start offset and the redrawn core's wiring are not
        budgeted.
      - serious
-     - Open. A budget for the falling side, the start moved to the exact centre, the
+     - Set aside with its proposal. A budget for the falling side, the start moved to the exact centre, the
        bottom of the window lowered by 20 mV or more, and the row judged by the linearity
        bench on the extracted core.
      - The ``full_scale`` row of the linearity bench, both signs (not built).
@@ -458,7 +460,7 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
      - The core's layout is not redrawn, so on the prototype branch LVS of ctia_core fails
        and every channel figure comes from schematics.
      - serious
-     - Open. The core is redrawn with the split plates, the switch row and the skewed
+     - Set aside with its proposal. The core is redrawn with the split plates, the switch row and the skewed
        inverter before the change lands.
      - ``signoff run signoff/ctia_core.toml`` (DRC, LVS, ``core_test_gain``) on the redrawn core (not built).
    * - R49
@@ -466,7 +468,7 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
        7.50 us at ss_0C on the schematic, against the 8 us stretch), and a separate reset-
        level line with 0.25 pF would take little of it.
      - minor
-     - Open. Park only during the reset period (a sequencer control and a level shifter
+     - Set aside with its proposal. Park only during the reset period (a sequencer control and a level shifter
        more), so the kick falls to about 30 fC, 20 us before sh1 falls.
      - ``wake`` row and ``wake_stretch`` on the extraction (not built).
    * - R50
@@ -474,13 +476,13 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
        series switch holds 0.95 V and the far plates add 12 junctions to vbcp, about 1 pA
        each at ff_70C (estimate).
      - minor
-     - Open. R49's fix removes the path; otherwise the leaked-state benches are to be run.
+     - Set aside with its proposal. R49's fix removes the path; otherwise the leaked-state benches are to be run.
      - the leaked-state ``frame``, ``dark`` and ``wake`` benches (not built).
    * - R51
      - The proposal's table of costs compares extracted figures before with schematic
        figures after, and reads the phase margin at tt only.
      - minor
-     - Open. Both columns from one view, and the phase margin at three corners in reset
+     - Set aside with its proposal. Both columns from one view, and the phase margin at three corners in reset
        and integration with the output at both window edges.
      - ``loop_pm`` row of the stability bench (not built for the change).
    * - R52
@@ -488,14 +490,14 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
        series gate on integrate and hgb, and the core needs ports hg and hgb, where the
        proposal says no new node and no new port.
      - minor
-     - Open. The devices and their gating are to be written into the plan.
+     - Set aside with its proposal. The devices and their gating are to be written into the plan.
      - ``signal_hg`` and ``test_gain_hg`` rows (not built).
    * - R53
      - The proposal quotes a start offset of 2.5 to 3.4 mV where its table gives 2.1 to
        3.0 mV, and 3.47 fF of wiring where extracted less schematic Cf is 2.94 to 3.02 fF,
        and names the source levels, not the series delay, as what orders the release.
      - minor
-     - Open. The figures and the reason are to be corrected.
+     - Set aside with its proposal. The figures and the reason are to be corrected.
      - a reading of the corrected proposal (not done).
    * - R54
      - At the crossing ff_70C_lo (ff, 70 C, VDDA 3.0 V) vref is 0.939 V and the centred start

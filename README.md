@@ -123,7 +123,7 @@ Two more pins on VDDL set the mode of each frame. The sequencer synchronises the
 | short | input | high for a short frame, which integrates for 82 periods in place of 165 |
 | hg | output | the latched gain, held from one wake to the next and low after reset |
 
-A test frame keeps its own timing whatever short is. hg reaches the core through a seventh level shifter as hg and hgb on VDDA. The channel benches tie gain and short low, except the high-gain benches (`*_hg.sp`), which hold gain high, and the short-frame bench, which holds short high. The benches that drive the channel without the sequencer set hg_l directly.
+A test frame keeps its own timing whatever short is. hg reaches the core through its own level shifter as hg and hgb on VDDA. The channel benches tie gain and short low, except the high-gain benches (`*_hg.sp`), which hold gain high, and the short-frame bench, which holds short high. The benches that drive the channel without the sequencer set hg_l directly.
 
 ### High gain
 
@@ -240,4 +240,4 @@ The CPU times are user and system time of `signoff sim CONFIG BENCH --corner tt 
 | `shipro/` | the measurement code (`extract.py`), the model (`model.py`), the model bench (`characterise.py`) and the linearity bench (`linearity.py`) |
 | `tests/` | tests of the measurements and the model, and the planted faults in `tests/faults/` |
 | `signoff/` | the channel's configuration (`shipro.toml`), one for each drawn block (`ctia_core.toml`, `bias.toml`, `cds_sample.toml`, `test_drive.toml`, `lvl_shift.toml`), the locked limits (`blocks.limits.toml` holds the kind, kit and corners that the blocks other than the core share) and the pending list |
-| `doc/` | the datasheet, the design review table, the design failures, and the range proposal under review (`range_plan.md`) |
+| `doc/` | the datasheet, the design review table, the design failures, and the design of the output range (`range_plan.md`) |

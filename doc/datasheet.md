@@ -75,7 +75,7 @@ Two pins on VDDL set the mode of each frame, and the sequencer latches both at t
 | input-referred noise at 70 C, high gain | | 100.4 e | | 115 e | noise_hg |
 | model against transistors, high-gain test gain | 0.090% | 0.029% | 0.053% | 1% | model |
 
-All come from the last clean-clone run on the extractions. The noise in high gain is referred to the input through Cf1, and comes out lower than the plan's estimate of 111 e. The full scale for both signs and the range in dB are not built yet, because the outputs still start at vref (`doc/range_plan.md`, review rows R46 to R53).
+All come from the last clean-clone run on the extractions. The noise in high gain is referred to the input through Cf1, and comes out lower than the plan's estimate of 111 e. The full scale of both signs and the range in dB are in the section on full scale. In high gain full scale halves in charge, about 21 fC at tt on the schematic (`doc/range_plan.md`).
 
 ## Noise
 
@@ -109,19 +109,33 @@ The hold and follower terms gain 3 dB because the signal doubles while their noi
 
 ## Full scale and linearity
 
-Full scale is the largest input charge for which both CTIA outputs stay within the OTA's linear swing, the output range over which the OTA's open-loop DC gain stays within 6 dB of its peak. The linearity bench reads that swing from the drawn core with its ports held at the bias block's vref, turns it into charge with the core's extracted Cf, and then runs a first frame after a leaked idle and a second frame after 70 us of power-down at 0.5, 2, 6 and 20 pA and at full scale. Side A rises for a positive input and reaches the top of its swing first. The linearity is the largest departure of either frame from the least-squares line through the second frames, in percent of that line's output at full scale. The model finds its full scale the same way from the OTA's static transfer and puts the same full scale within 0.1 fC at every corner.
+Each output starts a normal frame near the centre of its OTA's window. After reset opens, both test plates step together from vtl to vctr, a tap of the test string at 29/40 of the step (15/40 in high gain), so each output falls by Ctest/Cf times that step, about 179 mV, before the reset sample. The step is common to both sides and lies before the reset sample, so CDS removes it. The plates return to vtl in a period with reset closed before power-down. The OTA's NMOS mirror is 8u/6u and the bias's vbcn diode and sinks are 1u/14u, which brings the bottom of the window about 60 mV lower than before. `doc/range_plan.md` gives the design, its margin budget and the schemes that were set aside.
 
-| Corner | Linear swing about vref | Extracted Cf | Full-scale charge | Output at full scale | Linearity, bench | Linearity, model | First against second frame |
-|---|---|---|---|---|---|---|---|
-| tt | −550 to +380 mV | 100.14 fF | 38.1 fC (23.1 pA for 1.65 ms) | 760 mV | 0.0017% | 0.001% | 0.0015% |
-| ss_0C | −550 to +470 mV | 109.47 fF | 51.5 fC (31.2 pA) | 940 mV | 0.0040% | 0.001% | 0.0017% |
-| ff_70C | −540 to +250 mV | 90.82 fF | 22.7 fC (13.8 pA) | 501 mV | 0.0027% | 0.001% | 0.0002% |
+Full scale is the largest input charge for which both CTIA outputs stay within the OTA's linear swing, the output range over which the OTA's open-loop DC gain stays within 6 dB of its peak. A positive input raises side A and lowers side B, and a negative input the reverse, so each sign is set by one side's room above its start and the other's room below. The linearity bench reads the swing from the drawn core with its ports held at the bias block's vref, reads each output's start against vref at the reset sample of its ±0.5 pA frames, and turns the smaller room of each sign into charge with the extracted Cf. The detector's current already integrates from the opening of reset, two periods before the reset sample, so CDS reads 165/167 of what the outputs carry (0.98802), and full scale is scaled by that. The bench then runs a first frame after a leaked idle and a second frame after 70 us of power-down at ±0.5, ±2, ±6 and ±20 pA and at each sign's full scale, and leaves out any point beyond full scale. The linearity is the largest departure of either frame from the least-squares line through all second frames of both signs, in percent of that line's output at the smaller full scale.
 
-At ff_70C the 20 pA point lies beyond full scale and is not run. The first-frame figures are at the 1 uV resolution of the printed levels. The 2 pA, 1.65 ms frame (3.3 fC) uses 9% of full scale at tt.
+| Corner | Linear swing about reset | Start against vref | Extracted Cf | Full scale, positive | Full scale, negative | Output at full scale | Linearity | First against second frame |
+|---|---|---|---|---|---|---|---|---|
+| tt | −610 to +380 mV | −178.6 mV | 100.31 fF | 42.75 fC | 42.75 fC | 852 mV | 0.0045% | 0.0010% |
+| ss_0C | −600 to +480 mV (side A), −610 mV (side B) | −179.2 mV | 109.64 fF | 46.67 fC | 45.59 fC | 831 mV | 0.0045% | 0.0017% |
+| ff_70C | −600 to +250 mV | −178.4 mV | 90.99 fF | 37.90 fC | 37.90 fC | 833 mV | 0.0071% | 0.0014% |
+
+The falling side sets full scale at tt and ss_0C, and the two rooms at ff_70C differ by 0.2 mV. At ss_0C side A's swing ends 10 mV higher than side B's on the transfer's 10 mV grid, so the negative sign, which side A's fall sets, is 1.1 fC the smaller. The 2 pA, 1.65 ms frame (3.3 fC) uses 8% of full scale at tt.
+
+The full scale against input-referred noise gives the channel's range:
+
+| Corner | Full scale | Noise | Range |
+|---|---|---|---|
+| tt | 42.75 fC (266,800 e) | 124.0 e at 70 C (noise bench, extraction) | 66.7 dB |
+| ss_0C | 45.59 fC (284,500 e) | NOISE_SS | RANGE_SS |
+| ff_70C | 37.90 fC (236,500 e) | NOISE_FF | RANGE_FF |
+
+The model reads its full scale about vref from the OTA's static transfer, and does not hold the centring step, so its full scale (38.1 fC at tt) is that of an output starting at vref on the new window and does not match the bench's.
+
+At the crossing ff_70C_lo (ff, 70 C, VDDA 3.0 V) the window is 0.48 to 1.20 V, 719 mV wide, and the start follows vref down to 0.79 V, so full scale there is 27.4 fC on the schematic (`make block BENCH=ctia_range CORNER=ff_70C_lo`). No start reaches 35 fC in that window. A vref that follows neither VDDA nor the resistor corner is needed, and the crossing is listed in `signoff/pending`.
 
 Both holds track the CTIA output together from the wake through the reset sample, so the signal sample starts from the reset level and moves only by the integrated signal. The bench measures how much of that step is left as the hold opens, from the lag of the signal hold beyond the lag of a hold that has tracked the same ramp for a whole period: 0.0011% at tt, 0.019% at ss_0C, where the hold resistor is largest, and 0.0012% at ff_70C.
 
-A finer sweep, `make linearity-sweep` with 12 currents spaced in logarithm from 0.5 pA below full scale and full scale itself, gives the same picture:
+A finer sweep, `make linearity-sweep` with 12 currents spaced in logarithm from 0.5 pA below full scale and full scale itself, was run on 2026-12-23 on positive currents alone, before the centring step, and gave the same picture:
 
 | Corner (13 points, extraction) | Linearity | First against second frame | Signal sample left unsettled |
 |---|---|---|---|
