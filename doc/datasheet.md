@@ -126,8 +126,8 @@ The full scale against input-referred noise gives the channel's range:
 | Corner | Full scale | Noise | Range |
 |---|---|---|---|
 | tt | 42.75 fC (266,800 e) | 124.0 e at 70 C (noise bench, extraction) | 66.7 dB |
-| ss_0C | 45.59 fC (284,500 e) | NOISE_SS | RANGE_SS |
-| ff_70C | 37.90 fC (236,500 e) | NOISE_FF | RANGE_FF |
+| ss_0C | 45.59 fC (284,500 e) | 112.6 e at 0 C (model, `python3 -m shipro.model --corner ss_0C`) | 68.1 dB |
+| ff_70C | 37.90 fC (236,500 e) | 138.0 e at 70 C (model, `python3 -m shipro.model --corner ff_70C`) | 64.7 dB |
 
 The model reads its full scale about vref from the OTA's static transfer, and does not hold the centring step, so its full scale (38.1 fC at tt) is that of an output starting at vref on the new window and does not match the bench's.
 
