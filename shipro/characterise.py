@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -233,14 +234,12 @@ def core_ports(run_dir, header, netlist, high_gain=0):
     return levels, y, sides
 
 
-def characterise(run_dir, header, netlist):
-    """Simulate the blocks and write their parameter file."""
-    levels, y, sides = core_ports(run_dir, header, netlist)
-
-    simulate(DECKS / "core_noise.sp", run_dir, header, netlist)
+def characterise(run_dir, header, core, cds_text):
+    """Write the parameter file from the core's ports, the core's noise run and the CDS deck's log."""
+    levels, y, sides = core
     noise = table(run_dir / "noise_ota.txt", 2)
 
-    cds = scalars(model_lines(simulate(DECKS / "cds.sp", run_dir, header, netlist)))
+    cds = scalars(model_lines(cds_text))
     for key in ("hold_noise_v", "follower_noise_v"):
         if key not in cds:
             raise BenchError(f"the CDS deck printed no {key}")
@@ -271,9 +270,9 @@ def characterise(run_dir, header, netlist):
     return path
 
 
-def high_gain_parameters(run_dir, header, netlist, path):
+def high_gain_parameters(run_dir, path, core_hg):
     """Parameter file of the high gain: the core's ports with hg high and the half test step."""
-    levels, y, sides = core_ports(run_dir, header, netlist, high_gain=1)
+    levels, y, sides = core_hg
     parameters = json.loads(Path(path).read_text())
     parameters.update(sides)
     parameters["c_between"] = -y[("vina", "vinb")].imag / OMEGA
@@ -307,22 +306,34 @@ def command_bench(argv, program):
 
 def main(argv):
     run_dir, header, netlist = command_bench(argv, "shipro.characterise")
-    path = characterise(run_dir, header, netlist)
+
+    # Run the test frames, the core's noise and the CDS deck beside the two core runs, which share
+    # their transfer files and so run one after the other
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        frame = pool.submit(transistor_gain, run_dir, header, netlist)
+        frame_hg = pool.submit(transistor_gain, run_dir, header, netlist, "testmode_hg.sp")
+        noise_run = pool.submit(simulate, DECKS / "core_noise.sp", run_dir, header, netlist)
+        cds_run = pool.submit(simulate, DECKS / "cds.sp", run_dir, header, netlist)
+        core = core_ports(run_dir, header, netlist)
+        core_hg = core_ports(run_dir, header, netlist, high_gain=1)
+        noise_run.result()
+        path = characterise(run_dir, header, core, cds_run.result())
+        measured = frame.result()
+        measured_hg = frame_hg.result()
+
     params = model.load_parameters(path)
     predicted, lines = model.gain_report(params)
     print("\n".join(lines))
-    measured = transistor_gain(run_dir, header, netlist)
     print(f"model_gain_vv = {predicted:.6f}")
     print(f"transistor_gain_vv = {measured:.6f}")
     print(f"model_test_gain_err_pct = {100 * (predicted / model.IDEAL_TEST_GAIN - 1):.4f}")
     print(f"gain_dev_pct = {abs(100 * (predicted / measured - 1)):.4f}")
 
     # Compare the high gain, whose ideal is 2 Ctest/Cf1
-    params_hg = model.load_parameters(high_gain_parameters(run_dir, header, netlist, path))
+    params_hg = model.load_parameters(high_gain_parameters(run_dir, path, core_hg))
     predicted_hg, lines = model.gain_report(params_hg)
     print("high gain")
     print("\n".join(lines))
-    measured_hg = transistor_gain(run_dir, header, netlist, "testmode_hg.sp")
     print(f"model_gain_hg_vv = {predicted_hg:.6f}")
     print(f"transistor_gain_hg_vv = {measured_hg:.6f}")
     print(f"model_test_gain_hg_err_pct = {100 * (predicted_hg / extract.IDEAL_TEST_GAIN_HG - 1):.4f}")
