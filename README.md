@@ -22,48 +22,47 @@ The CDS differential output is (outSA − outRA) − (outSB − outRB). A detect
 
 ## Results
 
-All five analog blocks are drawn in Magic (`layout/`), and every channel bench simulates Magic's extraction of each of them, so only the kit's logic buffers on VDDL remain schematics. The channel figures below come from `signoff run signoff/shipro.toml` inside the clean-clone `.ci/run` of 2026-12-23 (empty HOME, 8 cores, green), at the corner named: tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C). Every configuration runs ngspice's KLU solver, and the noise decks its Sparse solver (`doc/failures.md` gives why, and what the change of solver moved). The datasheet in `doc/datasheet.md` gives every figure with its run.
+All five analog blocks are drawn in Magic (`layout/`), and every channel bench simulates Magic's extraction of each of them, so only the kit's logic buffers on VDDL remain schematics. The channel figures below come from `signoff run signoff/shipro.toml` inside a clean-clone `.ci/run` of 2026-12-24 (empty HOME, 8 cores) on the design with the centred start, at the corner named: tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C). Every configuration runs ngspice's KLU solver, and the noise decks its Sparse solver (`doc/failures.md` gives why, and what the change of solver moved). The datasheet in `doc/datasheet.md` gives every figure with its run.
 
 | Row | Limit | Result | Corner | Source | Status |
 |---|---|---|---|---|---|
-| CDS output, 2 pA for 1.65 ms (typical), both frames | 62.7 to 69.3 mV | 65.717 and 65.720 mV | tt | extraction | met |
-| CDS output, every corner, both frames | 56.1 to 75.9 mV | 60.322 to 73.088 mV | all | extraction | met |
-| Test-mode gain error, mean ± 3 sigma of 10 mismatch samples | ±2% | −0.80% to +0.51% | all | extraction | met |
-| Dark output at 70 C, no mismatch, both frames | at most 40 mV | 0.585 mV | ff_70C | extraction | met |
-| Common-mode rejection, 8 mismatch samples | at least 30 dB | 41.6 dB | ff_70C | extraction | met |
-| Input-referred noise at 70 C (estimate from .noise) | at most 250 e | 122.8 e | tt | extraction | met |
-| Wake-up to 1 mV of the reset level | at most 20 us | 4.62 to 5.53 us | all | extraction | met |
-| Active power | at most 150 uW | 52.0 uW | tt | extraction | met |
-| Power-down current at 70 C, larger of early and leaked | at most 200 nA | 37.4 nA | ff_70C | extraction | met |
-| Smallest CTIA phase margin (common-mode loop, port-level AC) | at least 60 deg | 87.7 deg | ff_70C | extraction | met |
-| Test-mode gain error of the core alone (`core_test_gain`), mean ± 3 sigma of 10 samples | ±2% | −0.41% to +0.31% | all | extracted core | met |
-| Supply step, 50 mV on VDDA in mid-integration (project row) | at most 0.3 mV | 0.394 mV | tt | extraction | missed, listed in `signoff/pending` |
-| CDS output, 2 pA in a short frame of 82 periods, both frames (project row `signal_short`) | 27.9 to 37.7 mV | 29.981 to 36.327 mV | all | extraction | met |
-| Bias and follower nodes beyond the rails for over 10 ns (project row) | at most 100 mV | 20.0 mV | ss_0C | extraction | met |
-| First frame after a leaked idle against the second, 2 pA to full scale (project row `frame_history`) | at most 0.1% of the reading | 0.0050% | ss_0C | extraction | met |
-| Departure from the line through the second frames, 0.5 pA to full scale (project row `linearity`) | at most 0.1% of full scale | 0.0224% | ss_0C | extraction | met |
-| Full-scale signal sample left unsettled as its hold opens (project row `signal_settling`) | at most 0.05% of its step | 0.0211% | ss_0C | extraction | met |
-| Common-mode rejection in every mismatch sample (project row `cmrr_55db`) | at least 55 dB | 41.6 dB (14 of 24 samples below 55 dB) | ff_70C | extraction | missed, listed in `signoff/pending` |
-| Rising against falling response of each side, 2 pA, 8 mismatch samples (project row `side_symmetry`) | at most 0.1% | 2.79% (23 of 24 samples above 0.1%) | tt | extraction | missed |
-| Model against transistors on test-mode gain (`gain_dev_pct`) | at most 1% | 0.013% to 0.130% | all | model and extraction | met |
-| Model against transistors on the high-gain test gain (project row `model_test_gain_hg`) | at most 1% | 0.029% to 0.090% | all | model and extraction | met |
-| CDS output in high gain, 2 pA for 1.65 ms, both frames (project row `signal_hg`) | 112.2 to 151.8 mV | 120.22 to 145.70 mV (131.05 mV at tt) | all | extraction | met |
-| Test-mode gain error in high gain against 2.0 V/V, mean ± 3 sigma of 10 samples (project row `test_gain_hg`) | ±2% | −1.04% to +0.29% | all | extraction | met |
-| Dark output at 70 C in high gain, no mismatch (project row `dark_hg`) | at most 40 mV | 1.215 mV | ff_70C | extraction | met |
-| Common-mode rejection in high gain, 8 mismatch samples (project row `cmrr_hg`) | at least 30 dB | 40.9 dB | ff_70C | extraction | met |
-| Input-referred noise at 70 C in high gain (project row `noise_hg`) | at most 115 e | 100.4 e | tt | extraction | met |
-| Model's test-mode gain error from block parameters alone (project row) | ±2% | −0.054% to −0.037% | all | model | met |
-| Failures of the sequencer's self-checking testbench | 0 | 0 of 28,583 period checks | Icarus | RTL | met |
+| CDS output, 2 pA for 1.65 ms (typical), both frames | 62.7 to 69.3 mV | 66.084 and 66.082 mV | tt | extraction | met |
+| CDS output, every corner, both frames | 56.1 to 75.9 mV | 60.579 to 73.000 mV | all | extraction | met |
+| Test-mode gain error, mean ± 3 sigma of 10 mismatch samples | ±2% | −0.43% to +0.46% | all | extraction | met |
+| Dark output at 70 C, no mismatch, both frames | at most 40 mV | 0.466 mV | tt | extraction | met |
+| Common-mode rejection, 8 mismatch samples | at least 30 dB | 46.2 dB | ss_0C | extraction | met |
+| Input-referred noise at 70 C (estimate from .noise) | at most 250 e | 124.0 e | tt | extraction | met |
+| Wake-up to 1 mV of the reset level | at most 20 us | 4.52 to 5.35 us | all | extraction | met |
+| Active power | at most 150 uW | 52.1 uW | tt | extraction | met |
+| Power-down current at 70 C, larger of early and leaked | at most 200 nA | 41.7 nA | ff_70C | extraction | met |
+| Smallest CTIA phase margin (common-mode loop, port-level AC, output at the centred start) | at least 60 deg | 86.6 deg | ff_70C | extraction | met |
+| Test-mode gain error of the core alone (`core_test_gain`), mean ± 3 sigma of 10 samples | ±2% | −0.42% to +0.31% | all | extracted core | met |
+| Full scale, the smaller of both signs (project row `full_scale`) | at least 35 fC | 37.90 fC (42.75 fC at tt, 45.59 fC at ss_0C) | ff_70C | extraction | met |
+| Supply step, 50 mV on VDDA in mid-integration (project row) | at most 0.3 mV | 0.061 mV | ff_70C | extraction | met |
+| CDS output, 2 pA in a short frame of 82 periods, both frames (project row `signal_short`) | 27.9 to 37.7 mV | 30.109 to 36.284 mV | all | extraction | met |
+| Bias and follower nodes beyond the rails for over 10 ns (project row) | at most 100 mV | 20.1 mV | ss_0C | extraction | met |
+| First frame after a leaked idle against the second, 2 pA to full scale, both signs (project row `frame_history`) | at most 0.1% of the reading | 0.0042% | ff_70C | extraction | met |
+| Departure from the line through the second frames, 0.5 pA to full scale of both signs (project row `linearity`) | at most 0.1% of full scale | 0.0073% | ff_70C | extraction | met |
+| Full-scale signal sample left unsettled as its hold opens (project row `signal_settling`) | at most 0.05% of its step | 0.0196% | ss_0C | extraction | met |
+| Common-mode rejection in every mismatch sample (project row `cmrr_55db`) | at least 55 dB | 46.2 dB (9 of 24 samples below 55 dB) | ss_0C | extraction | missed, listed in `signoff/pending` |
+| Rising against falling response of each side, 2 pA, 8 mismatch samples (project row `side_symmetry`) | at most 0.1% | 1.73% (23 of 24 samples above 0.1%) | ss_0C | extraction | missed, listed in `signoff/pending` |
+| Model against transistors on test-mode gain (`gain_dev_pct`) | at most 1% | 0.015% to 0.079% | all | model and extraction | met |
+| Model against transistors on the high-gain test gain (project row `model_test_gain_hg`) | at most 1% | 0.038% to 0.079% | all | model and extraction | met |
+| CDS output in high gain, 2 pA for 1.65 ms, both frames (project row `signal_hg`) | 112.2 to 151.8 mV | 120.74 to 145.53 mV (131.78 mV at tt) | all | extraction | met |
+| Test-mode gain error in high gain against 2.0 V/V, mean ± 3 sigma of 10 samples (project row `test_gain_hg`) | ±2% | −0.79% to +0.32% | all | extraction | met |
+| Dark output at 70 C in high gain, no mismatch (project row `dark_hg`) | at most 40 mV | 1.219 mV | ff_70C | extraction | met |
+| Common-mode rejection in high gain, 8 mismatch samples (project row `cmrr_hg`) | at least 30 dB | 44.8 dB | ff_70C | extraction | met |
+| Input-referred noise at 70 C in high gain (project row `noise_hg`) | at most 115 e | 101.2 e | tt | extraction | met |
+| Model's test-mode gain error from block parameters alone (project row) | ±2% | −0.056% to −0.039% | all | model | met |
+| Failures of the sequencer's self-checking testbench | 0 | 0 of 28,805 period checks and 57,599 ctr checks | Icarus | RTL | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
-| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 7998.97 ns | routed | OpenROAD flow | met |
-| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.111 ns | routed | OpenROAD flow | met |
+| Worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 2999.15 ns | routed | OpenROAD flow | met |
+| Worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.115 ns | routed | OpenROAD flow | met |
 | Routing, antenna and open-net violations | 0 | 0 | routed | OpenROAD flow | met |
-| Noise stretch | at most 150 e | 122.8 e | tt | extraction | met (stretch) |
-| Wake-up stretch | at most 8 us | 5.53 us | ss_0C | extraction | met (stretch) |
+| Noise stretch | at most 150 e | 124.0 e | tt | extraction | met (stretch) |
+| Wake-up stretch | at most 8 us | 5.35 us | ss_0C | extraction | met (stretch) |
 
-The `side_symmetry` row was added after that run, and its figure comes from `signoff sim signoff/shipro.toml cmrr --corner CORNER --samples 8` at each of the three corners (worst 2.79% at tt, 1.58% at ss_0C and 1.65% at ff_70C). The cmrr figures of those runs agree with the clean-clone run (41.6 dB at ff_70C).
-
-Full scale is the largest input charge for which both CTIA outputs stay within the OTA's linear swing at that corner. The linear swing is the output range over which the OTA's open-loop DC gain stays within 6 dB of its peak, read from the drawn core with its ports held at the bias block's vref, and side A, which rises for a positive input, meets its edge first. The `linearity` bench finds it at each corner from the extracted Cf: 38.1 fC (23.1 pA for 1.65 ms, 760 mV of CDS output) at tt, 51.5 fC (941 mV) at ss_0C and 22.7 fC (501 mV) at ff_70C. At ff_70C the 20 pA point lies beyond full scale and is not run.
+Normal frames start near the centre of the OTA's window: after reset opens, both test plates step from vtl to vctr, so each output starts about 179 mV below vref, and CDS removes the step. Full scale is the largest input charge of either sign for which both CTIA outputs stay within the OTA's linear swing, where its open-loop DC gain is within 6 dB of its peak. The `linearity` bench reads that swing from the drawn core, each output's start from its own frames and Cf from the extraction (datasheet, Full scale and linearity). At the crossing ff_70C_lo, outside the signoff corners, full scale is 27.4 fC on the schematic, and that case is listed in `signoff/pending`.
 
 Each drawn block has its own configuration of kind analog, with the kit's KLayout DRC, an LVS match and one row on the block alone. The figures come from `signoff run signoff/BLOCK.toml` in the clean-clone run above. The core's row was run again with `signoff run signoff/ctia_core.toml` after its feedback split (see High gain).
 
@@ -75,7 +74,7 @@ Each drawn block has its own configuration of kind analog, with the kit's KLayou
 | test_drive | 12.6 × 8.2 um | 103 um2 | `plate_step` | at most 0.05% | 1.1e-6% | 2.9e-6% | 3.1e-6% | met |
 | lvl_shift | 12.0 × 13.5 um | 162 um2 | `shift_delay` | at most 20 ns | 4.46 ns | 5.10 ns | 4.11 ns | met |
 
-The pictures are in `doc/plots/` (`BLOCK_layout.png`). The bias block alone misses its wake row, because vref and vbcp recharge from 0 V through about 1 MOhm of ladder into the vref capacitor, which stays because a bare vref is kicked 0.26 V below ground at power-down entry. The channel's own wake, at the CTIA outputs, is 5.5 us at ss_0C. Five planted faults are caught in the clean-clone run: a follower drawn with its n-well on VDDA in its schematic and layout (row `model_test_gain`, −27.6%), the test-level ladder left on in power-down in the bias schematic and layout (row `pd_current`, 1085 nA), the core's gain switches held in the default gain in its schematic and layout (row `test_gain_hg`, −50.5%), a capacitor strap one row short in the core's layout script (LVS of the core) and a test-edge flag cleared for the whole test wake (row `logic_bench`, 2955 failures).
+The pictures are in `doc/plots/` (`BLOCK_layout.png`). The bias block alone wakes within its 6 us row when its testbench loads the lines with the channel's own OTAs, sample cells and test drive. Its slowest line is the test string's at ss_0C, which recharges from 0 V through about 1 MOhm. The channel's own wake, at the CTIA outputs, is 5.35 us at ss_0C. Five planted faults are caught in the clean-clone run: a follower drawn with its n-well on VDDA in its schematic and layout (row `model_test_gain`, −27.6%), the test-level ladder left on in power-down in the bias schematic and layout (row `pd_current`, 1085 nA), the core's gain switches held in the default gain in its schematic and layout (row `test_gain_hg`, −50.5%), a capacitor strap one row short in the core's layout script (LVS of the core) and a test-edge flag cleared for the whole test wake (row `logic_bench`, 2955 failures).
 
 The whole `.ci/run` in that clean clone took 29.6 minutes on 8 cores (1,775 s, build and tests included), just within the 30-minute aim. The high-gain benches, the model's high-gain comparison and the fourth planted fault, whose row runs 30 test frames in high gain, took it from the 12 to 15 minutes of the runs before them. `make signoff` prints each configuration's time after its verdict; in that run:
 

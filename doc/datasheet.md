@@ -2,36 +2,36 @@
 
 SHIPRO reads one PVDF pyroelectric element placed between the inverting inputs of two CTIAs, so the detector current gives a differential CDS output of 2·I·T/Cf and leakage common to both inputs cancels. With Cf = 100 fF, 2 pA integrated for 1.65 ms gives 66 mV. The channel runs on a 3.0 to 3.6 V analog supply and a 1.08 to 1.32 V logic supply from 0 to 70 C.
 
-Every analog block is drawn in Magic: the dual CTIA core (both OTAs, the 16 Cf and 8 Ctest MIM units with their dummy ring, and the reset switches), the bias network, the CDS sample cell, the test drive and the level shifter. The channel figures of the README's results table are simulated with Magic's extraction of all five. The rows of the electrical table marked extraction and the modes section come from the last clean-clone `.ci/run` of 2026-12-23, on all five extractions with the core redrawn for the high gain and ngspice's KLU solver. The signal margins and the noise parts come from the first clean-clone run of that day on KLU, before the core's redraw. The other rows marked model, and the later sections where they name no run, were taken before the four blocks beyond the core were drawn, with those blocks on their schematics and on the Sparse solver. The rows marked model, and the later sections unless they name that run, were taken before the four blocks beyond the core were drawn, with those blocks on their schematics with junction areas and estimated wire loads, and on the Sparse solver. Figures marked model come from `python -m shipro.model`, whose parameters are simulated at the same corner from block decks on the same cells (`benches/model/`). The figures come from `signoff run signoff/shipro.toml` and `signoff run signoff/ctia_core.toml` on 2026-12-23, at the corners tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C), unless a line names another run.
+Every analog block is drawn in Magic: the dual CTIA core (both OTAs, the 16 Cf and 8 Ctest MIM units with their dummy ring, and the reset switches), the bias network, the CDS sample cell, the test drive and the level shifter. The channel figures of the README's results table are simulated with Magic's extraction of all five. The rows of the electrical table marked extraction come from a clean-clone `.ci/run` of 2026-12-24 on the design with the centred start (OTA mirror 8u/6u, bias and test drive redrawn for vctr), on all five extractions and ngspice's KLU solver. The rows marked model come from `python3 -m shipro.model --corner X` on the same design and day, whose parameters are simulated at that corner from block decks on the same cells (`benches/model/`). The signal margins and the noise parts, and the later sections where they name no run, come from earlier runs on 2026-12-23, with the core before the redraw for the range and, where a section says so, with the blocks beyond the core on their schematics. The corners are tt (3.3 V, 27 C), ss_0C (3.0 V, 0 C) and ff_70C (3.6 V, 70 C).
 
 ## Electrical characteristics
 
 | Parameter | Condition | Min | Typ | Max | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| CDS differential output | 2 pA differential, 1.65 ms, first frame from a leaked power-down and second after 70 us | 60.322 mV (ss_0C) | 65.717 mV (tt) | 73.088 mV (ff_70C) | 56.1 to 75.9 mV | frame | extraction |
-| CDS differential output, short frame | 2 pA differential, 82 periods (0.82 ms), both frames | 29.981 mV (ss_0C) | 32.666 mV (tt) | 36.327 mV (ff_70C) | 27.9 to 37.7 mV (project) | frame_short | extraction |
-| First frame against the second | 2 pA to full scale, largest difference | | 0.0014% (tt) | 0.0050% (ss_0C) | 0.1% of the reading (project) | linearity | extraction |
-| Linearity up to full scale | largest departure of either frame from the least-squares line through the second frames | | 0.0015% (tt) | 0.0224% (ss_0C) | 0.1% of full scale (project) | linearity | extraction |
-| Full-scale input charge | both CTIA outputs within the OTA's linear swing | 22.7 fC (ff_70C) | 38.1 fC (tt) | 51.5 fC (ss_0C) | | linearity | extraction |
-| Signal sample left unsettled as its hold opens | full-scale step | | 0.0012% (tt) | 0.0211% (ss_0C) | 0.05% of the step (project) | linearity | extraction |
-| Test-mode gain error against 2·Ctest/Cf | channel, mean ± 3 sigma of 10 mismatch samples | −0.80% (ss_0C) | | +0.51% | ±2% | testmode | extraction |
-| Test-mode gain error of the core alone | opposite 0.5 V plate steps, mean ± 3 sigma of 10 samples | −0.41% (ff_70C) | | +0.31% | ±2% | core_gain | extraction |
-| Dark differential output | no signal, 70 C, no mismatch | | 0.26 mV (tt) | 0.585 mV (ff_70C) | 40 mV | dark | extraction |
-| Common-mode rejection | 2 pA common against 2 pA differential, 8 mismatch samples | 41.6 dB (ff_70C) | | 79.0 dB | at least 30 dB, and 55 dB in every sample (project, missed) | cmrr | extraction |
-| Rising against falling response of each side | 2 pA, dark frame subtracted, 8 mismatch samples | 0.07% (ss_0C) | 0.29% (tt, no mismatch) | 2.79% (tt) | 0.1% (project, missed) | cmrr | extraction |
-| Input-referred noise | tt, 70 C, estimate | | 122.8 e rms | | 250 e | noise | extraction |
-| Wake-up to 1 mV of the reset level | from a leaked power-down | 4.62 us (ff_70C) | 5.16 us (tt) | 5.53 us (ss_0C) | 20 us | wake | extraction |
-| Active power | tt, 3.3 V | | 52.0 uW | | 150 uW | power | extraction |
-| Power-down current | ff_70C, VDDA, VDDL and ibias, larger of early and leaked | | | 37.4 nA | 200 nA | power | extraction |
-| Smallest CTIA phase margin | common-mode loop, reset, sampling and holding | 87.7 deg (ff_70C) | 89.0 deg (tt) | 91.1 deg (ss_0C) | at least 60 deg | stability | extraction |
-| Supply sensitivity | 50 mV, 1 us VDDA step in mid-integration | 0.005 mV (ss_0C) | 0.394 mV (tt) | | 0.3 mV (project, missed at tt) | supply_step | extraction |
-| Bias and follower nodes beyond the rails | for over 10 ns, power-down entry and wake | | | 20.0 mV (ss_0C) | 100 mV (project) | wake | extraction |
-| Test-mode gain error, no mismatch | from the block parameters alone | −0.054% (ff_70C) | | −0.037% | ±2% (project) | model | model, on the extractions |
-| Model against transistors on test-mode gain | magnitude of the difference, default and high gain | | 0.013% (tt) | 0.130% (ss_0C) | 1% | model | model and extraction |
-| Full-scale input charge | as above, from the model's OTA transfer | 22.7 fC (ff_70C) | 38.1 fC (tt) | 51.5 fC (ss_0C) | | model | model |
+| CDS differential output | 2 pA differential, 1.65 ms, first frame from a leaked power-down and second after 70 us | 60.579 mV (ss_0C) | 66.084 mV (tt) | 73.000 mV (ff_70C) | 56.1 to 75.9 mV | frame | extraction |
+| CDS differential output, short frame | 2 pA differential, 82 periods (0.82 ms), both frames | 30.109 mV (ss_0C) | 32.845 mV (tt) | 36.284 mV (ff_70C) | 27.9 to 37.7 mV (project) | frame_short | extraction |
+| First frame against the second | 2 pA to full scale of both signs, largest difference | | 0.0031% (tt) | 0.0042% (ff_70C) | 0.1% of the reading (project) | linearity | extraction |
+| Linearity up to full scale | both signs, largest departure of either frame from the least-squares line through the second frames | | 0.0042% (tt) | 0.0073% (ff_70C) | 0.1% of full scale (project) | linearity | extraction |
+| Full-scale input charge | the smaller of both signs, both CTIA outputs within the OTA's linear swing from the centred start | 37.90 fC (ff_70C) | 42.75 fC (tt) | 45.59 fC (ss_0C) | at least 35 fC (project) | linearity | extraction |
+| Signal sample left unsettled as its hold opens | full-scale step of either sign | | 0.0016% (tt) | 0.0196% (ss_0C) | 0.05% of the step (project) | linearity | extraction |
+| Test-mode gain error against 2·Ctest/Cf | channel, mean ± 3 sigma of 10 mismatch samples | −0.43% (ss_0C) | | +0.46% (ff_70C) | ±2% | testmode | extraction |
+| Test-mode gain error of the core alone | opposite 0.5 V plate steps, mean ± 3 sigma of 10 samples | −0.42% (ff_70C) | | +0.31% | ±2% | core_gain | extraction |
+| Dark differential output | no signal, 70 C, no mismatch | | 0.10 mV (ss_0C) | 0.466 mV (tt) | 40 mV | dark | extraction |
+| Common-mode rejection | 2 pA common against 2 pA differential, 8 mismatch samples | 46.2 dB (ss_0C) | | 76.0 dB | at least 30 dB, and 55 dB in every sample (project, missed) | cmrr | extraction |
+| Rising against falling response of each side | 2 pA, dark frame subtracted, 8 mismatch samples | 0.06% (ff_70C) | 0.29% (tt, no mismatch) | 1.73% (ss_0C) | 0.1% (project, missed) | cmrr | extraction |
+| Input-referred noise | tt, 70 C, estimate, outputs at the centred start | | 124.0 e rms | | 250 e | noise | extraction |
+| Wake-up to 1 mV of the reset level | from a leaked power-down | 4.52 us (ff_70C) | 5.06 us (tt) | 5.35 us (ss_0C) | 20 us | wake | extraction |
+| Active power | tt, 3.3 V | | 52.1 uW | | 150 uW | power | extraction |
+| Power-down current | ff_70C, VDDA, VDDL and ibias, larger of early and leaked | | | 41.7 nA | 200 nA | power | extraction |
+| Smallest CTIA phase margin | common-mode loop, reset, sampling and holding, integrating output at the centred start | 86.6 deg (ff_70C) | 87.9 deg (tt) | 90.1 deg (ss_0C) | at least 60 deg | stability | extraction |
+| Supply sensitivity | 50 mV, 1 us VDDA step in mid-integration | 0.002 mV (tt) | | 0.061 mV (ff_70C) | 0.3 mV (project) | supply_step | extraction |
+| Bias and follower nodes beyond the rails | for over 10 ns, power-down entry and wake | | | 20.1 mV (ss_0C) | 100 mV (project) | wake | extraction |
+| Test-mode gain error, no mismatch | from the block parameters alone | −0.056% (ff_70C) | | −0.039% (ss_0C) | ±2% (project) | model | model, on the extractions |
+| Model against transistors on test-mode gain | magnitude of the difference, default and high gain | | 0.015% (tt) | 0.079% (ss_0C) | 1% | model | model and extraction |
+| Full-scale input charge | outputs starting at vref, from the model's OTA transfer (the model does not hold the centring step) | 22.7 fC (ff_70C) | 38.1 fC (tt) | 52.6 fC (ss_0C) | | model | model |
 | Linearity up to full scale | departure from the least-squares line | | 0.001% (tt) | 0.001% | | model | model |
-| Input-referred noise | dual readout at 27 C (0 C at ss_0C, 70 C at ff_70C) | 112.7 e (ss_0C) | 119.7 e (tt) | 137.1 e (ff_70C) | | model | model |
-| SNR gain over one CTIA | the same detector on one CTIA with its own CDS | 1.24 dB (ff_70C) | 1.27 dB (tt) | 1.38 dB (ss_0C) | | model | model |
+| Input-referred noise | dual readout at 27 C (0 C at ss_0C, 70 C at ff_70C) | 112.6 e (ss_0C) | 119.9 e (tt) | 138.0 e (ff_70C) | | model | model |
+| SNR gain over one CTIA | the same detector on one CTIA with its own CDS | 1.21 dB (ff_70C) | 1.24 dB (tt) | 1.36 dB (ss_0C) | | model | model |
 
 The dark row has no mismatch samples. Without mismatch the two sides cancel to tens of microvolts at tt and ss_0C. At ff_70C, in the clean-clone run before the bias block's half-step tap, each side's signal sample fell below its reset sample over the integration, side A by 1.03 mV and side B by 2.31 mV, alike in both frames, so the dark output was 1.27 mV (1.26 mV with the tap); on the Sparse solver the two sides were 0.54 mV apart. The cause of the one-sided drift is not isolated (R39; the design failures record what was tried).
 
@@ -67,15 +67,15 @@ Two pins on VDDL set the mode of each frame, and the sequencer latches both at t
 
 | Figure in each mode | ss_0C | tt | ff_70C | Limit (project) | Bench |
 |---|---|---|---|---|---|
-| CDS output, 2 pA for 1.65 ms, high gain | 120.22 mV | 131.05 mV | 145.70 mV | 112.2 to 151.8 mV | frame_hg |
-| CDS output, 2 pA for 0.82 ms, default gain | 29.98 mV | 32.67 mV | 36.33 mV | 27.9 to 37.7 mV | frame_short |
-| test-gain error against 2.0 V/V, high gain, mean ± 3 sigma of 10 samples | −1.04% | | +0.29% | ±2% | testmode_hg |
-| dark output at 70 C, high gain | 0.53 mV | 0.03 mV | 1.22 mV | 40 mV | dark_hg |
-| common-mode rejection, high gain, worst of 8 samples | 50.3 dB | 43.9 dB | 40.9 dB | at least 30 dB | cmrr_hg |
-| input-referred noise at 70 C, high gain | | 100.4 e | | 115 e | noise_hg |
-| model against transistors, high-gain test gain | 0.090% | 0.029% | 0.053% | 1% | model |
+| CDS output, 2 pA for 1.65 ms, high gain | 120.74 mV | 131.78 mV | 145.53 mV | 112.2 to 151.8 mV | frame_hg |
+| CDS output, 2 pA for 0.82 ms, default gain | 30.11 mV | 32.85 mV | 36.28 mV | 27.9 to 37.7 mV | frame_short |
+| test-gain error against 2.0 V/V, high gain, mean ± 3 sigma of 10 samples | −0.79% to +0.23% | −0.70% to +0.32% | −0.71% to +0.29% | ±2% | testmode_hg |
+| dark output at 70 C, high gain | 0.03 mV | 0.99 mV | 1.22 mV | 40 mV | dark_hg |
+| common-mode rejection, high gain, worst of 8 samples | 47.4 dB | 49.1 dB | 44.8 dB | at least 30 dB | cmrr_hg |
+| input-referred noise at 70 C, high gain | | 101.2 e | | 115 e | noise_hg |
+| model against transistors, high-gain test gain | 0.079% | 0.038% | 0.056% | 1% | model |
 
-All come from the last clean-clone run on the extractions. The noise in high gain is referred to the input through Cf1, and comes out lower than the plan's estimate of 111 e. The full scale of both signs and the range in dB are in the section on full scale. In high gain full scale halves in charge, about 21 fC at tt on the schematic (`doc/range_plan.md`).
+All come from the clean-clone run of 2026-12-24 on the extractions. The noise in high gain is referred to the input through Cf1, and comes out lower than the plan's estimate of 111 e. The full scale of both signs and the range in dB are in the section on full scale. In high gain full scale halves in charge, about 21 fC at tt on the schematic (`doc/range_plan.md`).
 
 ## Noise
 
