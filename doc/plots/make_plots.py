@@ -63,7 +63,7 @@ def plot_linearity(spec_dir, params, out_dir):
     model_charge, model_volts, _, grid, values = model.full_scale(params, extract.T_INT_S)
     top.plot(grid * 1e15, values * 1e3, "k:", lw=0.8, label=f"model, {params.corner}")
     top.set_ylabel("CDS output (mV)")
-    top.set_title("Transfer to full scale of both signs, extracted core (linearity bench)")
+    top.set_title("Transfer of both signs, extracted core (linearity bench)")
     top.legend(fontsize=7)
     bottom.set_xlabel("input charge (fC)")
     bottom.set_ylabel("departure (% of full scale)")
