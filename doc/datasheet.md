@@ -171,7 +171,7 @@ The differential loop can't be reached at the core's ports and is not measured. 
 
 ## Test mode
 
-A tester pulses the test pin and keeps it high. The sequencer wakes for 15 periods with plate A moved to vth while reset is still closed, samples the reset level, steps plate A from vth to vtl and plate B from vtl to vth on one clock edge, samples the signal level 30 us later and reads out. In every other phase both plates sit on vtl, so a supply move reaches both sides alike. While the pin stays high afterwards, the bias stays on with the CTIAs in reset, so a meter on the vth and vtl pads reads the step at DC. The gain is the CDS output divided by vth − vtl. The bench loads each pad with 10 MOhm and 20 pF, which lowers the step to 452 to 474 mV, and the division removes that.
+A tester pulses the test pin and keeps it high. The sequencer wakes for 15 periods with plate A moved to vth while reset is still closed, samples the reset level, steps plate A from vth to vtl and plate B from vtl to vth on one clock edge, samples the signal level 30 us later and reads out. In every other phase of a test frame both plates sit on vtl, so a supply move reaches both sides alike. While the pin stays high afterwards, the bias stays on with the CTIAs in reset, so a meter on the vth and vtl pads reads the step at DC. The gain is the CDS output divided by vth − vtl. The bench loads each pad with 10 MOhm and 20 pF, which lowers the step to 452 to 474 mV, and the division removes that.
 
 ### Half step
 
@@ -224,11 +224,11 @@ The mismatch line uses the kit's MIM area sigma of 1% for 1 um2, so a 2.79 um un
 
 ![Test-gain spread](plots/test_gain.png)
 
-A normal frame that follows the test hold with the meters still connected reads 0.3 to 1.0 mV (`zero_mv`), because the pads drained by the meters recharge while that frame integrates but both plates now sit on vtl.
+A normal frame that follows the test hold with the meters still connected reads 0.3 to 1.0 mV (`zero_mv`), because the pads drained by the meters recharge while that frame integrates with both plates on vctr. That frame was read before the centring step, with both plates on vtl, and was not run again.
 
 ## Supply sensitivity
 
-A 50 mV, 1 us step on VDDA in mid-integration moves the differential output by 0.001 to 0.004 mV (supply_step bench, extraction), against 0.3 mV allowed. In a normal frame both test plates sit on vtl, so the step reaches both sides alike. The model shows how much the difference removes. It reads each side's coupling from VDDA into its input and the move of its virtual ground with vref, which the bias divides from VDDA.
+A 50 mV, 1 us step on VDDA in mid-integration moves the differential output by 0.002 to 0.061 mV (supply_step bench, extraction, clean-clone run of 2026-12-24), against 0.3 mV allowed. In a normal frame both test plates sit on vctr while integrating, so the step reaches both sides alike. The model shows how much the difference removes. It reads each side's coupling from VDDA into its input and the move of its virtual ground with vref, which the bias divides from VDDA.
 
 | Disturbance (model, tt) | One CTIA | Left in the dual difference |
 |---|---|---|
