@@ -224,7 +224,7 @@ The mismatch line uses the kit's MIM area sigma of 1% for 1 um2, so a 2.79 um un
 
 ![Test-gain spread](plots/test_gain.png)
 
-A normal frame that follows the test hold with the meters still connected reads 0.3 to 1.0 mV (`zero_mv`), because the pads drained by the meters recharge while that frame integrates with both plates on vctr. That frame was read before the centring step, with both plates on vtl, and was not run again.
+A normal frame that follows the test hold with the meters still connected reads −0.70 to +1.79 mV over the 30 mismatch samples of the clean-clone run (`zero_mv`), because the pads drained by the meters recharge while that frame integrates with both plates on vctr.
 
 ## Supply sensitivity
 
