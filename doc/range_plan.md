@@ -165,11 +165,11 @@ As drawn, the core keeps its 79.6 × 74.1 um outline, because the wider mirrors 
 
 The vbcp figures are computed from the vbcp of `make block BENCH=ota_dc CORNER=X` and the window of this scheme, and are not simulated. Parking on vbcp leaves the start 26 mV above the ff_70C centre on the new window, because the bottom moved down and vbcp did not. Every start level that a resistor ladder sets follows vref, so none of these does better at ff_70C_lo than its own window allows. A start line that follows both window edges, for example a midpoint of replicas of the two cascodes, was not studied.
 
-## What was not run
+## What was run and what was not
 
-- Mismatch samples of any bench, so the window-edge and start-offset terms of the budget are estimates.
+The redrawn core, bias and test drive pass DRC and LVS, and every channel bench was run on their extractions at the three corners in a clean-clone `.ci/run` of 2026-12-24, whose figures are in the README and the datasheet (full scale 37.90, 42.75 and 45.59 fC at ff_70C, tt and ss_0C). The bias_wake bench loads vctr with the test drive, and test_drive_step holds ctr low, so the vctr path of the test drive is checked by LVS and by the channel's frames. These were not run:
+
+- Mismatch runs of the window edges and the start offset, so those terms of the budget are estimates. The channel's mismatch benches (test mode, common mode) do run on the centred start.
 - The crossings other than ff_70C_lo, and the ctia_range bench at them.
-- The linearity bench, which reads full scale around vref from the held-port core model, and the full_scale row for both signs.
-- The dark, supply step, common-mode, test-mode and wake benches on this branch. The frame bench ran at tt only, on the schematics, and gave 68.075 and 68.068 mV for its two frames (`signoff sim signoff/shipro.toml frame --corner tt --samples 0 --schematic`). The noise bench ran at tt only.
-- The bias_wake and test_drive_step block benches, whose loads do not yet include vctr.
-- DRC, LVS and extraction of the changed blocks, which are not redrawn.
+- The stability bench at the window's edges. It reads the integrating output at the centred start only.
+- The tables of this section above the margin budget, which stay from the schematic design runs.
