@@ -1,5 +1,5 @@
 SHIPRO test-mode bench, one test frame and one frame with no step
 
-.param gain_level=0
+.param zero_frame=1 gain_level=0
 .include benches/testmode.spice
 .end

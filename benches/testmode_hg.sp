@@ -1,5 +1,5 @@
-SHIPRO high-gain test-mode bench, one test frame and one frame with no step
+SHIPRO high-gain test-mode bench, one test frame
 
-.param gain_level={vddl}
+.param zero_frame=0 gain_level={vddl}
 .include benches/testmode.spice
 .end

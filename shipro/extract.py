@@ -613,7 +613,7 @@ def test_ideal(figures):
     return IDEAL_TEST_GAIN_HG if high_gain(figures) else IDEAL_TEST_GAIN
 
 
-def _testmode(log_path):
+def _testmode(log_path, zero=True):
     figures = _log_figures(log_path)
     volts, pads, gain, error = testmode_gain(figures)
     print(f"test_out_mv = {1e3 * volts:.4f}")
@@ -621,7 +621,8 @@ def _testmode(log_path):
     print(f"gain_vv = {gain:.6f}")
     print(f"ideal_vv = {test_ideal(figures):.6f}")
     print(f"gain_err_pct = {error:.4f}")
-    print(f"zero_mv = {1e3 * cds_output(figures, '_zero'):.4f}")
+    if zero:
+        print(f"zero_mv = {1e3 * cds_output(figures, '_zero'):.4f}")
 
 
 def _wake(run_dir, releases):
@@ -693,7 +694,7 @@ def _pairs(words):
 
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python -m shipro.extract frame|dark|cmrr|cmrr_sides|testmode|stability|core_gain LOG | noise DIR TEMP_C T_INT [CF_F]"
+        raise SystemExit("usage: python -m shipro.extract frame|dark|cmrr|cmrr_sides|testmode|test_frame|stability|core_gain LOG | noise DIR TEMP_C T_INT [CF_F]"
                          " | supply_step LOG STEP_FROM STEP_TO | wake DIR RELEASE END [RELEASE END ...] | rails TABLE SKIP_FROM SKIP_TO [SKIP_FROM SKIP_TO ...]"
                          " | report typ|testmode|wake POST_LOG CORNER")
     kind = argv[0]
@@ -707,6 +708,8 @@ def main(argv):
         _cmrr(argv[1], sides=True)
     elif kind == "testmode":
         _testmode(argv[1])
+    elif kind == "test_frame":
+        _testmode(argv[1], zero=False)
     elif kind == "stability":
         _stability(argv[1])
     elif kind == "wake" and len(argv) >= 4 and len(argv) % 2 == 0:

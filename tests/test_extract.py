@@ -374,6 +374,19 @@ def test_testmode_gain_ideal_follows_gain_pins():
     assert error == pytest.approx(-50.0)
 
 
+def test_test_frame_log_without_the_zero_frame(tmp_path, capsys):
+    # The high-gain deck runs the test frame alone; the default deck's kind still needs its zero frame.
+    figures = {"held_ra": 1.0, "held_sa": 1.125, "held_rb": 1.0, "held_sb": 0.875, "t_sh1": 1e-4, "t_sh2": 2e-4,
+               "vth_pad": 0.85, "vtl_pad": 0.6, "hg_level": 3.3, "hgb_level": 0.0}
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    extract.main(["test_frame", str(log)])
+    out = capsys.readouterr().out
+    assert "gain_err_pct = -50.0000" in out and "zero_mv" not in out
+    with pytest.raises(extract.ExtractError):
+        extract.main(["testmode", str(log)])
+
+
 # Excursions beyond the rails
 
 def _pulse(width, height, step=1e-9, length=1e-6):
