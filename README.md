@@ -212,19 +212,20 @@ Each bench is a plain ngspice deck in `benches/`. They share `benches/harness.sp
 | frame | shipro | signal_mv (two frames) | 3 | 41 s |
 | dark | shipro | dark_mv (two frames) | 3 | 52 s |
 | cmrr | shipro | cmrr_db (dark, differential and common-mode frames after a settling frame), side_symmetry_pct (with an opposite common-mode frame) | 24 | 97 s (ff_70C) |
-| testmode | shipro | gain_err_pct, zero_mv | 30 | 34 s |
+| testmode | shipro | gain_err_pct, zero_mv (a test frame and a frame with no step) | 30 | 43 s (ss_0C) |
+| testmode_hg | shipro | gain_err_pct (the test frame alone) | 30 | 17 s (ss_0C) |
 | wake | shipro | wake_us, rail_excursion_mv | 3 | 18 s |
 | power | shipro | active_uw, pd_na | 3 | 27 s |
 | noise | shipro | noise_e | 1 | 25 s |
 | stability | shipro | pm_deg | 3 | 6 s |
 | supply_step | shipro | supply_step_mv | 3 | 56 s |
-| linearity | shipro | frame_history_pct, linearity_pct, settle_pct (frame pairs from 0.5 pA to full scale) | 3 | 183 s (44 s wall) |
+| linearity | shipro | full_scale_fc, frame_history_pct, linearity_pct, settle_pct (frame pairs of both signs from 0.5 pA to full scale) | 3 | about 480 s (12 frame pairs in two rounds) |
 | core_gain | ctia_core | gain_err_pct | 30 | 8 s |
-| model | shipro | gain_dev_pct, model_test_gain_err_pct | 3 | 49 s |
+| model | shipro | gain_dev_pct, model_test_gain_err_pct, both gains | 3 | 116 s (43 s wall, its runs side by side) |
 | logic | shipro | failures, unknown_outputs | 1 | 2 s |
 | flow | shipro | setup_slack_ns, hold_slack_ns, violations | 1 | 85 s |
 
-The CPU times are user and system time of `signoff sim CONFIG BENCH --corner tt --samples 0` on 2026-12-23 with all five blocks extracted and the KLU solver, but for cmrr, whose figure is the mean of its 8 samples in `signoff sim signoff/shipro.toml cmrr --corner ff_70C --samples 8` with its opposite common-mode frame, and for logic and flow, which run no ngspice and were timed before the blocks were drawn. The frame, dark, linearity and wake benches start from a leaked power-down, in which bench switches pull every held node to the rail that its junctions leak to (`benches/leak.spice`). The sample cells pull the CTIA outputs down in power-down, against the leak of their open switches from holds at VDDA, so those outputs leak to ground too.
+The CPU times are user and system time of `signoff sim CONFIG BENCH --corner tt --samples 0` on 2026-12-23 with all five blocks extracted and the KLU solver, but for the test-mode benches, timed on 2026-12-24 at ss_0C, the model bench, timed that day at tt, the linearity bench, estimated from its frames, and cmrr, whose figure is the mean of its 8 samples in `signoff sim signoff/shipro.toml cmrr --corner ff_70C --samples 8` with its opposite common-mode frame, and for logic and flow, which run no ngspice and were timed before the blocks were drawn. The frame, dark, linearity and wake benches start from a leaked power-down, in which bench switches pull every held node to the rail that its junctions leak to (`benches/leak.spice`). The sample cells pull the CTIA outputs down in power-down, against the leak of their open switches from holds at VDDA, so those outputs leak to ground too.
 
 ## Files
 
