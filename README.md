@@ -74,18 +74,18 @@ Each drawn block has its own configuration of kind analog, with the kit's KLayou
 | test_drive | 12.6 × 8.2 um | 103 um2 | `plate_step` | at most 0.05% | 1.1e-6% | 2.9e-6% | 3.1e-6% | met |
 | lvl_shift | 12.0 × 13.5 um | 162 um2 | `shift_delay` | at most 20 ns | 4.46 ns | 5.10 ns | 4.11 ns | met |
 
-The pictures are in `doc/plots/` (`BLOCK_layout.png`). The bias block alone wakes within its 6 us row when its testbench loads the lines with the channel's own OTAs, sample cells and test drive. Its slowest line is the test string's at ss_0C, which recharges from 0 V through about 1 MOhm. The channel's own wake, at the CTIA outputs, is 5.35 us at ss_0C. Five planted faults are caught in the clean-clone run: a follower drawn with its n-well on VDDA in its schematic and layout (row `model_test_gain`, −27.6%), the test-level ladder left on in power-down in the bias schematic and layout (row `pd_current`, 1085 nA), the core's gain switches held in the default gain in its schematic and layout (row `test_gain_hg`, −50.5%), a capacitor strap one row short in the core's layout script (LVS of the core) and a test-edge flag cleared for the whole test wake (row `logic_bench`, 2955 failures).
+The pictures are in `doc/plots/` (`BLOCK_layout.png`). The bias block alone wakes within its 6 us row when its testbench loads the lines with the channel's own OTAs, sample cells and test drive. Its slowest line is the test string's at ss_0C, which recharges from 0 V through about 1 MOhm. The channel's own wake, at the CTIA outputs, is 5.35 us at ss_0C. Five planted faults are caught in the clean-clone run: a follower drawn with its n-well on VDDA in its schematic and layout (row `model_test_gain`, −27.6%), the test-level ladder left on in power-down in the bias schematic and layout (row `pd_current`, 1087 nA), the core's gain switches held in the default gain in its schematic and layout (row `test_gain_hg`, −50.4%), a capacitor strap one row short in the core's layout script (LVS of the core) and a test-edge flag cleared for the whole test wake (row `logic_bench`, 4594 failures).
 
-The whole `.ci/run` in that clean clone took 29.6 minutes on 8 cores (1,775 s, build and tests included), just within the 30-minute aim. The high-gain benches, the model's high-gain comparison and the fourth planted fault, whose row runs 30 test frames in high gain, took it from the 12 to 15 minutes of the runs before them. `make signoff` prints each configuration's time after its verdict; in that run:
+The whole `.ci/run` in that clean clone took 35.3 minutes on 8 cores (2,120 s, build and tests included), over the 30-minute aim, and this stands in `signoff/pending`. The frame of the opposite common mode, the linearity bench's frames of both signs and its second round, and the fourth planted fault, whose row runs 30 test frames in high gain at two or three at a time, took it from the 29.6 minutes of the run before the range build. Running the model bench's decks side by side and the high-gain test deck without its zero-step frame took 4.6 minutes off a run of 40.0 minutes. `make signoff` prints each configuration's time after its verdict; in that run:
 
 | Configuration | CPU time (user + system) | Wall time |
 |---|---|---|
-| bias | 109 s | 35 s |
-| cds_sample | 33 s | 9 s |
-| ctia_core, with its fault | 171 s | 27 s |
-| lvl_shift | 27 s | 7 s |
-| shipro, with its four faults | 10,290 s (172 minutes) | 1,664 s |
-| test_drive | 77 s | 23 s |
+| bias | 136 s | 46 s |
+| cds_sample | 27 s | 6 s |
+| ctia_core, with its fault | 143 s | 23 s |
+| lvl_shift | 23 s | 6 s |
+| shipro, with its four faults | 14,147 s (236 minutes) | 2,008 s |
+| test_drive | 69 s | 20 s |
 
 An earlier run, on ngspice's Sparse solver, took 76 minutes and 432 CPU minutes: Magic extracts each rhigh body of the bias ladders as a floating node coupled to its neighbours, and Sparse's ordering filled in around them, so a frame factorised its matrix for 92 of its 137 CPU seconds. On KLU the same frame takes 33 s. The change of solver also moved the figures that rest on a fraction of a millivolt: the dark output at ff_70C went from 0.54 to 1.27 mV and the worst common-mode rejection from 55.2 to 42.0 dB, and on one sample's deck KLU held its figure under tighter tolerances and another pivot threshold while Sparse's dark frame moved with its pivot threshold (`doc/failures.md`). The project row `cmrr_55db` is therefore listed as missed. The bias block's half-step tap and the core's redraw then renumbered the mismatch draws (R38), and the worst sample moved to 46.1 dB and then 41.6 dB.
 
