@@ -2,6 +2,7 @@
 
 .include benches/supply.spice
 .include benches/harness.spice
+.param ctr_level={vddl} start_offset=-0.179
 .include benches/direct_drive.spice
 
 * controls in the signal sample: integrating, with the signal hold capacitors tracking
@@ -15,8 +16,9 @@ vtst tst_s 0 0
 varm arm_s 0 0
 
 * Give the open integrators and hold nodes an operating point through noiseless conductances,
-* with each output at the start from which a normal frame integrates (vref plus start_offset,
-* as the linearity bench reads it at tt) and both plates on vctr.
+* which pull each output toward the start from which a normal frame integrates (vref plus
+* start_offset, as the linearity bench reads it at tt), with both plates on vctr. Leakage into the
+* output through the 1 pS leaves it about 66 mV lower at tt and 70 C.
 * At 1 pS the corner sits near 1.6 Hz, far below the 1/T of the CDS transfer. It works only
 * because the configuration cuts gmin to 1 fS, so gmin cannot pull the nodes instead.
 vstartA startA inA {start_offset}

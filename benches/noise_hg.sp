@@ -1,5 +1,5 @@
 SHIPRO high-gain noise bench, .noise while integrating
 
-.param gain_level={vddl} ctr_level={vddl} start_offset=-0.179
+.param gain_level={vddl}
 .include benches/noise.spice
 .end

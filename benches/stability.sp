@@ -43,8 +43,9 @@ cloadRB outRB 0 5p
 cloadSB outSB 0 5p
 
 * Noiseless 1 pS conductances give the open integrators and the held nodes an operating point,
-* with each integrating output at the centred start of a normal frame (vref plus start_offset, as
-* the linearity bench reads it at tt). In reset the closed switch holds the output at vref.
+* which pull each integrating output toward the centred start of a normal frame (vref plus
+* start_offset, as the linearity bench reads it at tt). Leakage into the output through the 1 pS
+* leaves it about 27 mV lower at tt. In reset the closed switch holds the output at vref.
 .param start_offset=-0.179
 vstartA startA inA {start_offset}
 vstartB startB inB {start_offset}

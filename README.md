@@ -35,7 +35,7 @@ All five analog blocks are drawn in Magic (`layout/`), and every channel bench s
 | Wake-up to 1 mV of the reset level | at most 20 us | 4.52 to 5.35 us | all | extraction | met |
 | Active power | at most 150 uW | 52.1 uW | tt | extraction | met |
 | Power-down current at 70 C, larger of early and leaked | at most 200 nA | 41.7 nA | ff_70C | extraction | met |
-| Smallest CTIA phase margin (common-mode loop, port-level AC, output at the centred start) | at least 60 deg | 86.6 deg | ff_70C | extraction | met |
+| Smallest CTIA phase margin (common-mode loop, port-level AC, output near the centred start) | at least 60 deg | 86.6 deg | ff_70C | extraction | met |
 | Test-mode gain error of the core alone (`core_test_gain`), mean ± 3 sigma of 10 samples | ±2% | −0.42% to +0.31% | all | extracted core | met |
 | Full scale, the smaller of both signs (project row `full_scale`) | at least 35 fC | 37.90 fC (42.75 fC at tt, 45.59 fC at ss_0C) | ff_70C | extraction | met |
 | Supply step, 50 mV on VDDA in mid-integration (project row) | at most 0.3 mV | 0.061 mV | ff_70C | extraction | met |

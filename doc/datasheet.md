@@ -19,11 +19,11 @@ Every analog block is drawn in Magic: the dual CTIA core (both OTAs, the 16 Cf a
 | Dark differential output | no signal, 70 C, no mismatch | | 0.10 mV (ss_0C) | 0.466 mV (tt) | 40 mV | dark | extraction |
 | Common-mode rejection | 2 pA common against 2 pA differential, 8 mismatch samples | 46.2 dB (ss_0C) | | 76.0 dB | at least 30 dB, and 55 dB in every sample (project, missed) | cmrr | extraction |
 | Rising against falling response of each side | 2 pA, dark frame subtracted, 8 mismatch samples | 0.06% (ff_70C) | 0.29% (tt, no mismatch) | 1.73% (ss_0C) | 0.1% (project, missed) | cmrr | extraction |
-| Input-referred noise | tt, 70 C, estimate, outputs at the centred start | | 124.0 e rms | | 250 e | noise | extraction |
+| Input-referred noise | tt, 70 C, estimate, outputs near the centred start | | 124.0 e rms | | 250 e | noise | extraction |
 | Wake-up to 1 mV of the reset level | from a leaked power-down | 4.52 us (ff_70C) | 5.06 us (tt) | 5.35 us (ss_0C) | 20 us | wake | extraction |
 | Active power | tt, 3.3 V | | 52.1 uW | | 150 uW | power | extraction |
 | Power-down current | ff_70C, VDDA, VDDL and ibias, larger of early and leaked | | | 41.7 nA | 200 nA | power | extraction |
-| Smallest CTIA phase margin | common-mode loop, reset, sampling and holding, integrating output at the centred start | 86.6 deg (ff_70C) | 87.9 deg (tt) | 90.1 deg (ss_0C) | at least 60 deg | stability | extraction |
+| Smallest CTIA phase margin | common-mode loop, reset, sampling and holding, integrating output near the centred start | 86.6 deg (ff_70C) | 87.9 deg (tt) | 90.1 deg (ss_0C) | at least 60 deg | stability | extraction |
 | Supply sensitivity | 50 mV, 1 us VDDA step in mid-integration | 0.002 mV (tt) | | 0.061 mV (ff_70C) | 0.3 mV (project) | supply_step | extraction |
 | Bias and follower nodes beyond the rails | for over 10 ns, power-down entry and wake | | | 20.1 mV (ss_0C) | 100 mV (project) | wake | extraction |
 | Test-mode gain error, no mismatch | from the block parameters alone | −0.056% (ff_70C) | | −0.039% (ss_0C) | ±2% (project) | model | model, on the extractions |

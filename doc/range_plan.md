@@ -140,7 +140,7 @@ Both columns come from the schematics, in this tree and in a copy of main, with 
 | charge into vbcp, vref or vbcn | none | each input jumps about 67 mV at the step before the loop answers, and the outputs' fall reaches the cascode lines, 15 us before the reset sample | 18.1 fC on about 270 fF a side |
 | static current | | unchanged | no new static path |
 
-The noise rises by 1.0% because the wider mirror has more transconductance against the input pair. The lower loop gain in the stability bench is larger than the OTA's own change of peak gain (0.3 to 0.6 dB), and its cause is not isolated. The test frames keep their start at vref and their timing, but their plates now pass one more gate. The noise and stability benches hold each integrating output at the centred start (vref − 0.179 V, as the linearity bench reads it at tt) with the plates on vctr, and the wake bench holds ctr low, as the sequencer does in wake. The plates sit on vctr while integrating, in place of vtl. vctr has no hold capacitance and a somewhat higher source resistance than vtl (about 0.9 MOhm against 0.6 MOhm, from the ladder's lengths), so its noise and its share of a supply step are common to both sides as before.
+The noise rises by 1.0% because the wider mirror has more transconductance against the input pair. The lower loop gain in the stability bench is larger than the OTA's own change of peak gain (0.3 to 0.6 dB), and its cause is not isolated. The test frames keep their start at vref and their timing, but their plates now pass one more gate. The noise and stability benches pull each integrating output toward the centred start (vref − 0.179 V, as the linearity bench reads it at tt) with the plates on vctr, and leakage through their 1 pS leaves it 27 mV lower at tt and 66 mV lower at 70 C, and the wake bench holds ctr low, as the sequencer does in wake. The plates sit on vctr while integrating, in place of vtl. vctr has no hold capacitance and a somewhat higher source resistance than vtl (about 0.9 MOhm against 0.6 MOhm, from the ladder's lengths), so its noise and its share of a supply step are common to both sides as before.
 
 The plates return to vtl in the plate return, while the ladder still drives vtl, so the line settles for 5 us before its hold switch opens. Returned inside power-down, the same charge would leave the held vtl line up to about 0.16 V away from its level (estimate, from the plates and Cl alone) and kick each floating CTIA input by about 18 fC. In a copy of the frame deck at tt on the schematics with vtl and the inputs saved, vtl is back within 0.03 mV of its awake level when pd rises. At 20 us into power-down it sits 107 mV below that level, 81 mV of it within 0.2 us of pd rising, which is the power-down entry itself, and inA and inB are 0.1 mV apart. With ctr falling 5 us into power-down, the same deck left vtl 124 mV above its level and the inputs 37 mV apart.
 
@@ -171,5 +171,5 @@ The redrawn core, bias and test drive pass DRC and LVS, and every channel bench 
 
 - Mismatch runs of the window edges and the start offset, so those terms of the budget are estimates. The channel's mismatch benches (test mode, common mode) do run on the centred start.
 - The crossings other than ff_70C_lo, and the ctia_range bench at them.
-- The stability bench at the window's edges. It reads the integrating output at the centred start only.
+- The stability bench at the window's edges. It reads the integrating output near the centred start only (about 27 mV below it at tt).
 - The tables of this section above the margin budget, which stay from the schematic design runs.
