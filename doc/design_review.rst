@@ -314,7 +314,8 @@ run is not built yet, the row says so, and the item stands in ``signoff/pending`
        vbsf line. A 1 uA vbsf diode branch gave 5.2 us at ss_0C and 4.7 us at ff_70C, but
        the wake run at tt then stopped with "timestep too small" on the bench reference,
        and it was not kept.
-     - ``wake`` row and ``wake_stretch``: 5.8 to 6.6 us. The 5 us aim is missed.
+     - ``wake`` row and ``wake_stretch``, at the CTIA outputs: 4.52 to 5.35 us in the
+       clean-clone run. The 5 us aim is missed.
    * - R33
      - The changed plan put the follower load at 10 um by 10 um and took the follower's
        gm/I as weak inversion. Simulated, the follower runs at 15 to 20 per volt, so the

@@ -32,9 +32,9 @@ All five analog blocks are drawn in Magic (`layout/`), and every channel bench s
 | Dark output at 70 C, no mismatch, both frames | at most 40 mV | 0.466 mV | tt | extraction | met |
 | Common-mode rejection, 8 mismatch samples | at least 30 dB | 46.2 dB | ss_0C | extraction | met |
 | Input-referred noise at 70 C (estimate from .noise) | at most 250 e | 124.0 e | tt | extraction | met |
-| Wake-up to 1 mV of the reset level | at most 20 us | 4.52 to 5.35 us | all | extraction | met |
+| Wake-up to 1 mV of the reset level, at the CTIA outputs | at most 20 us | 4.52 to 5.35 us | all | extraction | met |
 | Active power | at most 150 uW | 52.1 uW | tt | extraction | met |
-| Power-down current at 70 C, larger of early and leaked | at most 200 nA | 41.7 nA | ff_70C | extraction | met |
+| Power-down current at 70 C, larger of early and leaked, outputs loaded by 5 pF alone | at most 200 nA | 41.7 nA | ff_70C | extraction | met |
 | Smallest CTIA phase margin (common-mode loop, port-level AC, output near the centred start) | at least 60 deg | 86.6 deg | ff_70C | extraction | met |
 | Test-mode gain error of the core alone (`core_test_gain`), mean ± 3 sigma of 10 samples | ±2% | −0.42% to +0.31% | all | extracted core | met |
 | Full scale, the smaller of both signs (project row `full_scale`) | at least 35 fC | 37.90 fC (42.75 fC at tt, 45.59 fC at ss_0C) | ff_70C | extraction | met |
@@ -60,7 +60,7 @@ All five analog blocks are drawn in Magic (`layout/`), and every channel bench s
 | Worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.115 ns | routed | OpenROAD flow | met |
 | Routing, antenna and open-net violations | 0 | 0 | routed | OpenROAD flow | met |
 | Noise stretch | at most 150 e | 124.0 e | tt | extraction | met (stretch) |
-| Wake-up stretch | at most 8 us | 5.35 us | ss_0C | extraction | met (stretch) |
+| Wake-up stretch, at the CTIA outputs | at most 8 us | 5.35 us | ss_0C | extraction | met (stretch) |
 
 Normal frames start near the centre of the OTA's window: after reset opens, both test plates step from vtl to vctr, so each output starts about 179 mV below vref, and CDS removes the step. Full scale is the largest input charge of either sign for which both CTIA outputs stay within the OTA's linear swing, where its open-loop DC gain is within 6 dB of its peak. The `linearity` bench reads that swing from the drawn core, each output's start from its own frames and Cf from the extraction (datasheet, Full scale and linearity). At the crossing ff_70C_lo, outside the signoff corners, full scale is 27.4 fC on the schematic, and that case is listed in `signoff/pending`.
 
@@ -166,8 +166,10 @@ The testbench in `benches/logic/` checks these rules as they are written here.
 | ibias | input | 1 uA reference current, opened in power-down |
 | pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l, hg_l, ctr_l | input | sequencer controls on VDDL |
 | outRA, outSA, outRB, outSB | output | follower outputs, reset and signal samples of sides A and B, for a 5 pF load with no DC path to ground (at least 100 MOhm), because they sit at VDDA in power-down |
-| vth, vtl | output | test-step levels, brought to pads |
+| vth, vtl | output | test-step levels, brought to pads, for a meter of at least 10 MOhm and at most 20 pF |
 | vdda, vddl, vssa | supply | 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic supply, ground |
+
+In power-down a resistive load R to ground on an output draws VDDA/R.
 
 ## Using the project
 

@@ -20,9 +20,9 @@ Every analog block is drawn in Magic: the dual CTIA core (both OTAs, the 16 Cf a
 | Common-mode rejection | 2 pA common against 2 pA differential, 8 mismatch samples | 46.2 dB (ss_0C) | | 76.0 dB | at least 30 dB, and 55 dB in every sample (project, missed) | cmrr | extraction |
 | Rising against falling response of each side | 2 pA, dark frame subtracted, 8 mismatch samples | 0.06% (ff_70C) | 0.29% (tt, no mismatch) | 1.73% (ss_0C) | 0.1% (project, missed) | cmrr | extraction |
 | Input-referred noise | tt, 70 C, estimate, outputs near the centred start | | 124.0 e rms | | 250 e | noise | extraction |
-| Wake-up to 1 mV of the reset level | from a leaked power-down | 4.52 us (ff_70C) | 5.06 us (tt) | 5.35 us (ss_0C) | 20 us | wake | extraction |
+| Wake-up to 1 mV of the reset level | at the CTIA outputs, from a leaked power-down | 4.52 us (ff_70C) | 5.06 us (tt) | 5.35 us (ss_0C) | 20 us | wake | extraction |
 | Active power | tt, 3.3 V | | 52.1 uW | | 150 uW | power | extraction |
-| Power-down current | ff_70C, VDDA, VDDL and ibias, larger of early and leaked | | | 41.7 nA | 200 nA | power | extraction |
+| Power-down current | ff_70C, VDDA, VDDL and ibias, larger of early and leaked, outputs loaded by 5 pF alone | | | 41.7 nA | 200 nA | power | extraction |
 | Smallest CTIA phase margin | common-mode loop, reset, sampling and holding, integrating output near the centred start | 86.6 deg (ff_70C) | 87.9 deg (tt) | 90.1 deg (ss_0C) | at least 60 deg | stability | extraction |
 | Supply sensitivity | 50 mV, 1 us VDDA step in mid-integration | 0.002 mV (tt) | | 0.061 mV (ff_70C) | 0.3 mV (project) | supply_step | extraction |
 | Bias and follower nodes beyond the rails | for over 10 ns, power-down entry and wake | | | 20.1 mV (ss_0C) | 100 mV (project) | wake | extraction |
@@ -54,7 +54,7 @@ The margins of the signal rows are these, from the clean-clone run. At tt, 65.81
 
 The extracted Cf is 100.14 fF at tt. The kit's cap_cmim model covers the MIM electrode's own area and edge, and leaves the plate wiring to extraction, so Magic's plate fringe is not counted twice. Each Cf of the drawn array carries 3.47 fF besides its units: the generator's 0.01 um grid (0.35 fF for 2.835 um units), TopMetal1 over bare Metal5 between units (1.13 fF), TopMetal1 edge fringe onto Metal5 (1.51 fF) and take-off and OTA wiring (0.49 fF). The units are therefore 2.79 um (12.12 fF), so that 8 of them with the wiring make 100 fF. The same units make Ctest, so the test gain, their ratio, is not moved.
 
-Both stretch goals are met in the clean-clone run: noise at 122.9 e against 150 e, and wake-up at 5.24 us (ss_0C) against 8 us. The 5 us aim of the wake-up is missed by 0.24 us at ss_0C.
+Both stretch goals are met in the clean-clone run: noise at 124.0 e against 150 e, and wake-up at the CTIA outputs at 5.35 us (ss_0C) against 8 us. The 5 us aim of the wake-up is missed by 0.35 us at ss_0C.
 
 ## Modes
 
@@ -149,7 +149,7 @@ A finer sweep, `make linearity-sweep` with 12 currents spaced in logarithm from 
 
 In power-down the sampling switches are open, and each sample cell holds its hold node and its follower output at VDDA, so the follower has no gate-source voltage and draws nothing. A PMOS on pdb in each cell pulls the CTIA output below a threshold, against the leak of the open switches from the holds. At wake both holds connect to their CTIA output, which is in reset, and the OTA pulls the output and its two holds from where charge sharing leaves them down to vref. Each follower output comes down with its hold through the follower's own pull-down, so no output has to rise at the load's 1 uA into 5 pF.
 
-The wake bench holds the channel in reset, powers it down, pulls every held bias node and both CTIA outputs to the rail that their junctions leak to (which stands for a power-down of seconds), and releases it. It then powers down for 100 us and releases again. The sampling controls follow the sequencer, open in power-down and closed while awake. The figure is the slower of the two releases and of the two outputs: 6.2 us at tt, 6.6 us at ss_0C and 5.8 us at ff_70C. The short power-down settles in 4.7 to 5.1 us. The vbsf line, which comes down from VDDA to bias the four follower loads, sets most of what is left above 5 us. The same bench prints the largest excursion of 41 bias and follower nodes beyond VDDA or ground that lasts over 10 ns, outside the 10 us to 50 us in which its own leak switches act.
+The wake bench holds the channel in reset, powers it down, pulls every held bias node and both CTIA outputs to the rail that their junctions leak to (which stands for a power-down of seconds), and releases it. It then powers down for 100 us and releases again. The sampling controls follow the sequencer, open in power-down and closed while awake. The figure is the slower of the two releases and of the two CTIA outputs: 5.06 us at tt, 5.35 us at ss_0C and 4.52 us at ff_70C in the clean-clone run of the electrical table. At ss_0C the release after 100 us of power-down settles in 3.93 us, and the four follower outputs, the only ones a user can probe, settle to 1 mV later: 5.95 us from the leaked power-down and 4.73 us after 100 us (`make wake CORNER=ss_0C`, 2026-12-24, the followers read from its rails table with the same settling measure). The same bench prints the largest excursion of 41 bias and follower nodes beyond VDDA or ground that lasts over 10 ns, outside the 10 us to 50 us in which its own leak switches act.
 
 ![Wake-up](plots/wake.png)
 
@@ -171,7 +171,7 @@ The differential loop can't be reached at the core's ports and is not measured. 
 
 ## Test mode
 
-A tester pulses the test pin and keeps it high. The sequencer wakes for 15 periods with plate A moved to vth while reset is still closed, samples the reset level, steps plate A from vth to vtl and plate B from vtl to vth on one clock edge, samples the signal level 30 us later and reads out. In every other phase of a test frame both plates sit on vtl, so a supply move reaches both sides alike. While the pin stays high afterwards, the bias stays on with the CTIAs in reset, so a meter on the vth and vtl pads reads the step at DC. The gain is the CDS output divided by vth − vtl. The bench loads each pad with 10 MOhm and 20 pF, which lowers the step to 452 to 474 mV, and the division removes that.
+A tester pulses the test pin and keeps it high. The sequencer wakes for 15 periods with plate A moved to vth while reset is still closed, samples the reset level, steps plate A from vth to vtl and plate B from vtl to vth on one clock edge, samples the signal level 30 us later and reads out. In every other phase of a test frame both plates sit on vtl, so a supply move reaches both sides alike. While the pin stays high afterwards, the bias stays on with the CTIAs in reset, so a meter on the vth and vtl pads reads the step at DC. The gain is the CDS output divided by vth − vtl. The bench loads each pad with 10 MOhm and 20 pF, which lowers the step to 452 to 474 mV, and the division removes that. A meter of more capacitance leaves the pads short of their level when a test frame follows a power-down, so the gain reads low.
 
 ### Half step
 
@@ -271,8 +271,10 @@ The other blocks are drawn with the kit's device generators, each in its own Mag
 | ibias | input | 1 uA reference current, opened in power-down |
 | pd_l, rst_l, sh1_l, sh2_l, tst_l, arm_l, hg_l, ctr_l | input | sequencer controls on VDDL, hg_l high for high gain, ctr_l high while the plates sit on vctr |
 | outRA, outSA, outRB, outSB | output | follower outputs for a 5 pF load with no DC path to ground (at least 100 MOhm), because they sit at VDDA in power-down |
-| vth, vtl | output | test-step levels, brought to pads |
+| vth, vtl | output | test-step levels, brought to pads, for a meter of at least 10 MOhm and at most 20 pF |
 | vdda, vddl, vssa | supply | analog supply, logic supply, ground |
+
+In power-down a resistive load R to ground on an output draws VDDA/R.
 
 ## Frame timing
 
@@ -294,7 +296,7 @@ In a normal frame ctr rises 5 us after rst falls and falls 5 us after rst rises 
 Run one test frame in each gain. The sequencer latches the gain pin at the wake of every frame, including a test frame that starts from the hold, so the second test frame needs no power-down between.
 
 1. Supply VDDA and VDDL, feed 1 uA into ibias, run the clock at 100 kHz and release rst_n with test, frame, gain and short low.
-2. Connect a meter of at least 10 MOhm to the vth and vtl pads.
+2. Connect a meter of at least 10 MOhm and at most 20 pF, leads included, to the vth and vtl pads.
 3. Raise test and keep it high. The sequencer runs one test frame and then holds the bias on with the CTIAs in reset.
 4. While valid is high, read outRA, outSA, outRB and outSB, and form (outSA − outRA) − (outSB − outRB).
 5. During the hold, read vth − vtl at DC on the pads.
@@ -340,4 +342,5 @@ The block currents come from the block benches at tt (`bias_wake`, `cds_sample_d
 | model figures | `python3 -m shipro.model --corner CORNER --iin 2e-12 --tint 1.65e-3` at tt, ss_0C and ff_70C, 2026-12-23 |
 | sequencer figures | the `logic` and `flow` benches of `signoff run signoff/shipro.toml`, 2026-12-23 |
 | plots | `make plots`, which runs `doc/plots/make_plots.py` on the results of the channel run (the model's plots on its tt parameters) and `doc/plots/layout.py` on the built GDS |
+| wake-up of the follower outputs | `make wake CORNER=ss_0C`, 2026-12-24 |
 | block figures and crossings | the block benches of `benches/blocks/`, run with `make block` (`doc/crossings.md`) |
