@@ -54,7 +54,7 @@ The margins of the signal rows are these, from the clean-clone run. At tt, 65.81
 
 The extracted Cf is 100.14 fF at tt. The kit's cap_cmim model covers the MIM electrode's own area and edge, and leaves the plate wiring to extraction, so Magic's plate fringe is not counted twice. Each Cf of the drawn array carries 3.47 fF besides its units: the generator's 0.01 um grid (0.35 fF for 2.835 um units), TopMetal1 over bare Metal5 between units (1.13 fF), TopMetal1 edge fringe onto Metal5 (1.51 fF) and take-off and OTA wiring (0.49 fF). The units are therefore 2.79 um (12.12 fF), so that 8 of them with the wiring make 100 fF. The same units make Ctest, so the test gain, their ratio, is not moved.
 
-Both stretch goals are met in the clean-clone run: noise at 124.0 e against 150 e, and wake-up at the CTIA outputs at 5.35 us (ss_0C) against 8 us. The 5 us aim of the wake-up is missed by 0.35 us at ss_0C.
+Both stretch goals are met in the clean-clone run: noise at 124.0 e against 150 e, and wake-up at the CTIA outputs in 5.35 us (ss_0C) against 8 us. The 5 us aim of the wake-up is missed by 0.35 us at ss_0C.
 
 ## Modes
 
@@ -149,7 +149,7 @@ A finer sweep, `make linearity-sweep` with 12 currents spaced in logarithm from 
 
 In power-down the sampling switches are open, and each sample cell holds its hold node and its follower output at VDDA, so the follower has no gate-source voltage and draws nothing. A PMOS on pdb in each cell pulls the CTIA output below a threshold, against the leak of the open switches from the holds. At wake both holds connect to their CTIA output, which is in reset, and the OTA pulls the output and its two holds from where charge sharing leaves them down to vref. Each follower output comes down with its hold through the follower's own pull-down, so no output has to rise at the load's 1 uA into 5 pF.
 
-The wake bench holds the channel in reset, powers it down, pulls every held bias node and both CTIA outputs to the rail that their junctions leak to (which stands for a power-down of seconds), and releases it. It then powers down for 100 us and releases again. The sampling controls follow the sequencer, open in power-down and closed while awake. The figure is the slower of the two releases and of the two CTIA outputs: 5.06 us at tt, 5.35 us at ss_0C and 4.52 us at ff_70C in the clean-clone run of the electrical table. At ss_0C the release after 100 us of power-down settles in 3.93 us, and the four follower outputs, the only ones a user can probe, settle to 1 mV later: 5.95 us from the leaked power-down and 4.73 us after 100 us (`make wake CORNER=ss_0C`, 2026-12-24, the followers read from its rails table with the same settling measure). The same bench prints the largest excursion of 41 bias and follower nodes beyond VDDA or ground that lasts over 10 ns, outside the 10 us to 50 us in which its own leak switches act.
+The wake bench holds the channel in reset, powers it down, pulls every held bias node and both CTIA outputs to the rail that their junctions leak to (which stands for a power-down of seconds), and releases it. It then powers down for 100 us and releases again. The sampling controls follow the sequencer, open in power-down and closed while awake. The figure is the slower of the two releases and of the two CTIA outputs: 5.06 us at tt, 5.35 us at ss_0C and 4.52 us at ff_70C in the clean-clone run of the electrical table. At ss_0C the release after 100 us of power-down settles in 3.93 us, and the four follower outputs, the only ones a user can probe, settle to 1 mV later: 5.95 us from the leaked power-down and 4.73 us after 100 us (`make wake CORNER=ss_0C`, 2026-12-24, on all five extractions, the followers read from its rails table with the same settling measure). The same bench prints the largest excursion of 41 bias and follower nodes beyond VDDA or ground that lasts over 10 ns, outside the 10 us to 50 us in which its own leak switches act.
 
 ![Wake-up](plots/wake.png)
 
@@ -342,5 +342,5 @@ The block currents come from the block benches at tt (`bias_wake`, `cds_sample_d
 | model figures | `python3 -m shipro.model --corner CORNER --iin 2e-12 --tint 1.65e-3` at tt, ss_0C and ff_70C, 2026-12-23 |
 | sequencer figures | the `logic` and `flow` benches of `signoff run signoff/shipro.toml`, 2026-12-23 |
 | plots | `make plots`, which runs `doc/plots/make_plots.py` on the results of the channel run (the model's plots on its tt parameters) and `doc/plots/layout.py` on the built GDS |
-| wake-up of the follower outputs | `make wake CORNER=ss_0C`, 2026-12-24 |
+| wake-up of the follower outputs | `make wake CORNER=ss_0C` on the extractions, 2026-12-24 |
 | block figures and crossings | the block benches of `benches/blocks/`, run with `make block` (`doc/crossings.md`) |
